@@ -4,21 +4,21 @@
 * The deck sets .param tune and q. Each bit is a CMOS level through 1 kOhm.
 * Before a transient the deck sets code_dc=0 (alterparam, reset): the bits
 * then start low and load at 1 ns with 100 ps edges, as after power-on.
-* With code_dc=1 they hold their level for .op, .ac and .noise.
+* With code_dc=1 they hold their level from the operating point on.
 
 .param code_dc=1
 
 .func code_bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
 * tune[7:0]
-vtune0 tune0_drv 0 dc {code_dc*vdd*code_bit(tune, 0)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 0)})
-vtune1 tune1_drv 0 dc {code_dc*vdd*code_bit(tune, 1)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 1)})
-vtune2 tune2_drv 0 dc {code_dc*vdd*code_bit(tune, 2)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 2)})
-vtune3 tune3_drv 0 dc {code_dc*vdd*code_bit(tune, 3)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 3)})
-vtune4 tune4_drv 0 dc {code_dc*vdd*code_bit(tune, 4)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 4)})
-vtune5 tune5_drv 0 dc {code_dc*vdd*code_bit(tune, 5)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 5)})
-vtune6 tune6_drv 0 dc {code_dc*vdd*code_bit(tune, 6)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 6)})
-vtune7 tune7_drv 0 dc {code_dc*vdd*code_bit(tune, 7)} pwl(0 0 1n 0 1.1n {vdd*code_bit(tune, 7)})
+vtune0 tune0_drv 0 dc {code_dc*vdd*code_bit(tune, 0)} pwl(0 {code_dc*vdd*code_bit(tune, 0)} 1n {code_dc*vdd*code_bit(tune, 0)} 1.1n {vdd*code_bit(tune, 0)})
+vtune1 tune1_drv 0 dc {code_dc*vdd*code_bit(tune, 1)} pwl(0 {code_dc*vdd*code_bit(tune, 1)} 1n {code_dc*vdd*code_bit(tune, 1)} 1.1n {vdd*code_bit(tune, 1)})
+vtune2 tune2_drv 0 dc {code_dc*vdd*code_bit(tune, 2)} pwl(0 {code_dc*vdd*code_bit(tune, 2)} 1n {code_dc*vdd*code_bit(tune, 2)} 1.1n {vdd*code_bit(tune, 2)})
+vtune3 tune3_drv 0 dc {code_dc*vdd*code_bit(tune, 3)} pwl(0 {code_dc*vdd*code_bit(tune, 3)} 1n {code_dc*vdd*code_bit(tune, 3)} 1.1n {vdd*code_bit(tune, 3)})
+vtune4 tune4_drv 0 dc {code_dc*vdd*code_bit(tune, 4)} pwl(0 {code_dc*vdd*code_bit(tune, 4)} 1n {code_dc*vdd*code_bit(tune, 4)} 1.1n {vdd*code_bit(tune, 4)})
+vtune5 tune5_drv 0 dc {code_dc*vdd*code_bit(tune, 5)} pwl(0 {code_dc*vdd*code_bit(tune, 5)} 1n {code_dc*vdd*code_bit(tune, 5)} 1.1n {vdd*code_bit(tune, 5)})
+vtune6 tune6_drv 0 dc {code_dc*vdd*code_bit(tune, 6)} pwl(0 {code_dc*vdd*code_bit(tune, 6)} 1n {code_dc*vdd*code_bit(tune, 6)} 1.1n {vdd*code_bit(tune, 6)})
+vtune7 tune7_drv 0 dc {code_dc*vdd*code_bit(tune, 7)} pwl(0 {code_dc*vdd*code_bit(tune, 7)} 1n {code_dc*vdd*code_bit(tune, 7)} 1.1n {vdd*code_bit(tune, 7)})
 rtune0 tune0_drv tune0 1k
 rtune1 tune1_drv tune1 1k
 rtune2 tune2_drv tune2 1k
@@ -29,13 +29,13 @@ rtune6 tune6_drv tune6 1k
 rtune7 tune7_drv tune7 1k
 
 * q[6:0]
-vq0 q0_drv 0 dc {code_dc*vdd*code_bit(q, 0)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 0)})
-vq1 q1_drv 0 dc {code_dc*vdd*code_bit(q, 1)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 1)})
-vq2 q2_drv 0 dc {code_dc*vdd*code_bit(q, 2)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 2)})
-vq3 q3_drv 0 dc {code_dc*vdd*code_bit(q, 3)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 3)})
-vq4 q4_drv 0 dc {code_dc*vdd*code_bit(q, 4)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 4)})
-vq5 q5_drv 0 dc {code_dc*vdd*code_bit(q, 5)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 5)})
-vq6 q6_drv 0 dc {code_dc*vdd*code_bit(q, 6)} pwl(0 0 1n 0 1.1n {vdd*code_bit(q, 6)})
+vq0 q0_drv 0 dc {code_dc*vdd*code_bit(q, 0)} pwl(0 {code_dc*vdd*code_bit(q, 0)} 1n {code_dc*vdd*code_bit(q, 0)} 1.1n {vdd*code_bit(q, 0)})
+vq1 q1_drv 0 dc {code_dc*vdd*code_bit(q, 1)} pwl(0 {code_dc*vdd*code_bit(q, 1)} 1n {code_dc*vdd*code_bit(q, 1)} 1.1n {vdd*code_bit(q, 1)})
+vq2 q2_drv 0 dc {code_dc*vdd*code_bit(q, 2)} pwl(0 {code_dc*vdd*code_bit(q, 2)} 1n {code_dc*vdd*code_bit(q, 2)} 1.1n {vdd*code_bit(q, 2)})
+vq3 q3_drv 0 dc {code_dc*vdd*code_bit(q, 3)} pwl(0 {code_dc*vdd*code_bit(q, 3)} 1n {code_dc*vdd*code_bit(q, 3)} 1.1n {vdd*code_bit(q, 3)})
+vq4 q4_drv 0 dc {code_dc*vdd*code_bit(q, 4)} pwl(0 {code_dc*vdd*code_bit(q, 4)} 1n {code_dc*vdd*code_bit(q, 4)} 1.1n {vdd*code_bit(q, 4)})
+vq5 q5_drv 0 dc {code_dc*vdd*code_bit(q, 5)} pwl(0 {code_dc*vdd*code_bit(q, 5)} 1n {code_dc*vdd*code_bit(q, 5)} 1.1n {vdd*code_bit(q, 5)})
+vq6 q6_drv 0 dc {code_dc*vdd*code_bit(q, 6)} pwl(0 {code_dc*vdd*code_bit(q, 6)} 1n {code_dc*vdd*code_bit(q, 6)} 1.1n {vdd*code_bit(q, 6)})
 rq0 q0_drv q0 1k
 rq1 q1_drv q1 1k
 rq2 q2_drv q2 1k

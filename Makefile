@@ -1,0 +1,59 @@
+# ==============================================================================
+# Makefile   Miktune benches, tables, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER  ?= tt
+
+.PHONY: all deps chain gmid pytest signoff test p1db-step clean
+
+all: chain
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Main job: the chain demodulating UWB-FM
+# ------------------------------------------------------------------------------
+chain: deps
+	@mkdir -p build
+	signoff sim signoff/miktune.toml chain --corner $(CORNER)
+	cp build/signoff/miktune.sim.chain/spec/chain/$(CORNER)/chain.png build/chain_$(CORNER).png
+	@echo "pulse plot in build/chain_$(CORNER).png"
+
+# ------------------------------------------------------------------------------
+# gm/ID tables from the kit (not committed)
+# ------------------------------------------------------------------------------
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+pytest: deps
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@status=0; \
+	for config in $(SIGNED); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+# ------------------------------------------------------------------------------
+# Longer runs, outside CI
+# ------------------------------------------------------------------------------
+# p1db at a 2 ps step against the 4 ps of the sign-off deck
+p1db-step: deps
+	@mkdir -p build/step
+	sed 's/tran 4p 680.1n 0 4p/tran 2p 680.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
+	sed 's|benches/p1db.sp|build/step/p1db_2ps.sp|' signoff/miktune.toml > build/step/step.toml
+	signoff sim build/step/step.toml p1db --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+=======================
+Miktune design review
+=======================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed against the requirements before design work. Each finding below has the case that failed, its severity, the fix taken into the plan and the bench or run that covers it. Findings DR1 to DR13 come from the first review and R1 to R4 from a second reading of the start-up search and the Q DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A compression sweep that ends at -50 dBm cannot show a 1 dB drop on a design that meets -50 dBm, and outp/outn carry no 4.5 GHz tone.
+     - serious
+     - One stepped transient from -62 to -30 dBm, fundamental of v(tp,tn) fitted per level, interpolated crossing, -30 printed as a lower bound.
+     - p1db bench, whose log lists the gain of every level and the two levels around the crossing.
+   * - DR2
+     - A 10 ps trapezoidal step pulls the tank 30 MHz low, and Gear damping makes a lossless tank look stable.
+     - serious
+     - Trapezoidal method and a 4 ps maximum step in every carrier transient, and an ideal LC rung with the same options.
+     - qcode prints ctrl_decay_db of the ideal LC. The p1db run at 2 ps against 4 ps is not yet recorded.
+   * - DR3
+     - A 6-bit DAC sized for tt runs out at ss_hot and is too coarse at ff_cold.
+     - serious
+     - 7-bit DAC of about 2.4 mA full scale, sized from ss_hot.
+     - qcode rows at every corner, with q80_code printed.
+   * - DR4
+     - Crossed-pair overdrive falls to 0.15 V at ff_cold and the pair compresses near -53 dBm.
+     - serious
+     - rppd degeneration between split tails and a 32 to 34 dB gain budget.
+     - p1db row at ff_cold.
+   * - DR5
+     - Settling judged against the reference's own final value passes a reference that never starts.
+     - serious
+     - The target is the current of a run with the loop forced on, and the run length is printed when it is never reached.
+     - startup bench and the cut start-up leg fault, which must fail bias_startup.
+   * - DR6
+     - A q code set low in the band oscillates high in the band, since the coil loss falls with frequency.
+     - serious
+     - Tune is always trimmed before q, with q at a stable code, and the tank bench tracks q per tune code.
+     - benches/include/trim.inc, used by every bench, and the tank bench.
+   * - DR7
+     - Near a sweep edge the two crossings merge into one pulse every 500 ns, and equal intervals fool a symmetry search.
+     - serious
+     - The search requires intervals of 16 plus or minus 2 clocks at 64 MHz.
+     - Search bench, not built yet (signoff/pending).
+   * - DR8
+     - A source resistor at the corner temperature reads a 10.8 dB noise figure as 9.97 dB at ss_hot.
+     - serious
+     - Source resistors held at 290 K in the noise bench.
+     - noise bench, whose log gives the source's own contribution.
+   * - DR9
+     - At 4 ps the planned compression sweep, chain, model and agreement runs come to 47 minutes of CI.
+     - serious
+     - One stepped p1db transient, compression in the model from a DC describing function, and a 0.7 us agreement window.
+     - CI wall time of each run, written in the README.
+   * - DR10
+     - Model compression fitted to -50 dBm was extrapolated to -30 dBm.
+     - serious
+     - Describing function over every amplitude, cross-checked by the p1db row.
+     - Model, not built yet (signoff/pending).
+   * - DR11
+     - 7 tuning bits give 13.4 MHz steps at 5 GHz, over the step budget.
+     - minor
+     - 8 tuning bits and varactors of L at least 0.2 um.
+     - tune_step rows, with and without mismatch.
+   * - DR12
+     - The power items did not add up to the stated total.
+     - minor
+     - 3.9 mW at tt with the larger DAC current.
+     - power row.
+   * - DR13
+     - The stimulus phase covered one subcarrier period and did not wrap.
+     - minor
+     - x = frac(t/T) in the source.
+     - chain bench, which needs five pulses in 1.3 us.
+   * - R1
+     - With a strong input and the search's low Q, an ordinary pulse keeps the slicer high for about 190 ns, longer than the 125 ns taken as oscillation, so the search stops with Q under 22.
+     - serious
+     - Oscillation is reported only when the slicer stays high for more than a whole subcarrier period (over 32 clocks). Bench cases with strong inputs and realistic low-Q pulse widths.
+     - Search bench, not built yet (signoff/pending).
+   * - R2
+     - One code back-off cannot give Q 60 to 100 at every corner, because a DAC code is worth 29 uS at ff_cold and 12 uS at ss_hot.
+     - serious
+     - Back-off as a programmable fraction of the code where oscillation starts. Search bench run with each corner's loss and DAC curve.
+     - Search bench, not built yet (signoff/pending).
+   * - R3
+     - The slicer the search reads is no planned cell, and its 1 mV pulses at the search's Q lie below ordinary comparator offset.
+     - serious
+     - Slicer as a transistor leaf cell with offset cancellation and a stated threshold range, tested with mismatch at the search's q code and lowest input.
+     - Slicer cell and its bench, not built yet (signoff/pending).
+   * - R4
+     - At ss_hot a DAC sized only to reach the Q-80 code by 100 may not make the tank oscillate by code 127, so the search has no end.
+     - serious
+     - DAC sized so that the tank oscillates at 4.5 GHz by code 120 at every corner. Code 127 with no oscillation is to be a flagged search failure with a safe q code.
+     - qcode prints osc_code, held by the project's own row q_osc_code. The flagged failure belongs to the search, not built yet.

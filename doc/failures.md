@@ -1,0 +1,17 @@
+# Miktune design failures
+
+## 1 Failures met in the first cut
+
+Each failure below was met while the first cut was brought up at tt. The note gives the cause and the fix, or says plainly where the fix is still open.
+
+| No. | Block or bench | Failure | Cause | Fix |
+|---|---|---|---|---|
+| F1 | codes.inc | The code pins dropped to 0 V at the start of every transient and came back at 1 ns. | ngspice takes a source's DC value for the transient operating point when one is given, then applies the PWL value at t = 0. | The PWL starts from the same level as the DC value. With code_dc = 0 both are low and the bits load at 1 ns. |
+| F2 | trim.inc, every bench | A deck whose inp/inn had no DC path fell back to a transient operating point, where every code bit read 0, so the trim searched on wrong codes. | The transient fallback of a failed .op. | Every deck terminates inp/inn with its source or 50 Ohm per side. |
+| F3 | mt_qdac | Switching the mirror gates per bit left about 3 pF to be slewed by the 10 uA reference, and the current was still settling 60 ns after a code change at ss_hot. | Gate switching of a low-current mirror. | The gates stay on iref and the drains are switched. |
+| F4 | mt_qdac | After the codes load, the tank gain stays about 3 dB high for some 100 ns, so the first levels of the p1db sweep read a false 1 dB drop (ip1db -61 dBm at tt). | A drain switch that turns on lifts its mirror drain from 0 V, and the charge it couples into the shared gate node is restored by the 10 uA reference alone. | The p1db bench holds the codes from the operating point. The DAC itself is still open: a dump path that keeps every mirror drain at the tail voltage, or a lower-impedance gate node, is needed before the start-up search steps q (signoff/pending). |
+| F5 | mt_qdac, mt_negr | The planned 2.4 mA DAC with 1.0 mA at the Q-80 code could not make the tank oscillate by code 120 at ss_hot. | With degeneration the pair's negative conductance grows little per code once the tail is large. | Full scale 1.0 mA, 165 Ohm of degeneration. The cost is a thin P1dB margin at ff_cold. |
+| F6 | mt_inpair | At 36 um the input devices drew 0.69 mA, not 0.9 mA. | The bias diode sits at Vds = Vgs, near 0.62 V, and the input device at about 0.27 V, and at L 0.13 um that loses 23 % of the mirrored current. | 46 um input devices. |
+| F7 | mt_inpair | A cap_cmim gate-source capacitor to lower the input Q left S11 near -10.5 dB at the worst corner and the gain spread at 2 dB. | The MIM moves by +-10 % over corners, apart from the device's own Cgs. | An inversion-mode MOS gate of the same oxide, which tracks Cgs. |
+| F8 | mt_bias | With its start-up leg cut, the reference still came up from the supply ramp, so the leg was never shown to matter. | Supply coupling through the mirror gate capacitance. | 0.49 pF from the PMOS gates to vdd and from the NMOS gate to vss, which also improves supply rejection. The cut leg now stays dead on the 1 us ramp. |
+| F9 | noise.sp | A source resistor given temp = 16.85 made noise as if at about 317 K in .noise, at every corner. | How ngspice 45 applies an instance temperature in .noise. It was seen in the source's contribution and not traced further. | dtemp is set after the trim so that the resistors sit at 290 K, and the log prints their noise against 4kTR at 290 K. |

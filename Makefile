@@ -12,7 +12,7 @@ CORNER  ?= tt
 all: chain
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Main job: the chain demodulating UWB-FM

@@ -25,7 +25,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - A 10 ps trapezoidal step pulls the tank 30 MHz low, and Gear damping makes a lossless tank look stable.
      - serious
      - Trapezoidal method and a 4 ps maximum step in every carrier transient, and an ideal LC rung with the same options.
-     - qcode prints ctrl_decay_db of the ideal LC. The p1db run at 2 ps against 4 ps is not yet recorded.
+     - qcode prints ctrl_decay_db of the ideal LC. make p1db-step ran p1db at 2 ps against 4 ps (doc/records.md).
    * - DR3
      - A 6-bit DAC sized for tt runs out at ss_hot and is too coarse at ff_cold.
      - serious

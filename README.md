@@ -97,7 +97,7 @@ The external parts are fixed, so nothing is tuned through them. Every coil has a
 
 ## 6 Blocks
 
-The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads. Each block's current at tt, from the run above, is listed below.
+The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads. Each block's current at tt is listed below, from operating points of the schematic read in the block benches at tt (`signoff sim`).
 
 | Cell | Function | Current at tt |
 |---|---|---|
@@ -109,7 +109,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | mt_lpf | two RC sections per side | 0 |
 | mt_bias | beta-multiplier reference with a start-up leg | 0.12 mA |
 
-The plan's Q DAC of 2.4 mA full scale could not make the tank oscillate by code 120 at ss_hot with a degenerated pair, so the DAC is 1.0 mA full scale (doc/failures.md, F5). The ff_cold Q-80 code is 24, one code under the plan's budget of 25. The step there is still 1.9 % of the tank loss. The bias block has no vbp port, because no block needs a PMOS gate voltage. At ss_cold the constant-gm reference runs about 35 % low, so the input pair draws about 0.52 mA per side and its devices keep only 0.21 V of drain-source voltage. Every built row still holds there.
+The plan's Q DAC of 2.4 mA full scale could not make the tank oscillate by code 120 at ss_hot with a degenerated pair, so the DAC is 1.0 mA full scale (doc/failures.md, F5). The ff_cold Q-80 code is 24, one code under the plan's budget of 25. The step there is still 1.9 % of the tank loss. The bias block has no vbp port, because no block needs a PMOS gate voltage. In the s11 and startup benches at ss_cold (schematic), the constant-gm reference runs about 35 % low, so the input pair draws about 0.52 mA per side and its devices keep only 0.21 V of drain-source voltage. Every built row still holds there.
 
 ## 7 Documents
 

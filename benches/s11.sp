@@ -1,6 +1,6 @@
-s11 bench: differential input match and gain at the trimmed codes
+s11 bench: differential input match over the band at three tank trims
 * ==============================================================================
-* s11.sp   input match and gain at the tank centre
+* s11.sp   input match with the tank at 4.1, 4.5 and 4.9 GHz
 * ==============================================================================
 
 .param tune=128 q=0
@@ -16,49 +16,60 @@ esrcn   srcn   0     drive 0  -0.5
 rsrcp   srcp   inp   50
 rsrcn   srcn   inn   50
 
+* ------------------------------------------------------------------------------
+* Three trims
+* ------------------------------------------------------------------------------
+* The tank trimmed to a band edge raises the impedance at the cascode source
+* there, which Cgd feeds back to the gate, so each edge gets its own trim.
+.control
+setplot const
+let s11_worst = -1000
+let s11_valid = 1
+set trim_ghz = 4.1
+.endc
 .include benches/include/trim.inc
+.include benches/include/s11at.inc
+
+.control
+set trim_ghz = 4.9
+.endc
+.include benches/include/trim.inc
+.include benches/include/s11at.inc
+
+.control
+unset trim_ghz
+.endc
+.include benches/include/trim.inc
+.include benches/include/s11at.inc
 
 .control
 set width=200
 
-if (trim_qload le 0) or (trim_f0_ghz le 0)
-  echo trim found no stable Q code so no figure is printed
-else
-  let f_centre = trim_f0_ghz*1e9
-
 * pair bias
-  op
-  let dc_vbn  = v(xdut.vbn)
-  let dc_vcas = v(xdut.vcas)
-  let dc_gate = v(gp)
-  let dc_src  = v(sp)
-  let dc_tank = v(tp)
-  echo pair bias vbn $&dc_vbn vcas $&dc_vcas gate $&dc_gate source $&dc_src tank $&dc_tank V
-
-  alter vdrive acmag = 1
+op
+let dc_vbn  = v(xdut.vbn)
+let dc_vcas = v(xdut.vcas)
+let dc_gate = v(gp)
+let dc_src  = v(sp)
+let dc_tank = v(tp)
+echo pair bias vbn $&dc_vbn vcas $&dc_vcas gate $&dc_gate source $&dc_src tank $&dc_tank V
 
 * ------------------------------------------------------------------------------
-* S11 over the band
+* Figures
 * ------------------------------------------------------------------------------
-  ac lin 161 4.1e9 4.9e9
-  let vdiff    = v(inp) - v(inn)
-  let idiff    = (v(srcp) - v(inp) - v(srcn) + v(inn))/100
-  let zdiff    = vdiff/idiff
-  let s11      = db((zdiff - 100)/(zdiff + 100))
-  let s11_db   = vecmax(s11)
-  let k_worst  = vecmax(vector(length(s11))*(s11 ge s11_db))
-  let f_worst  = real(frequency[k_worst])/1e9
-  let s11_low  = s11[0]
-  let s11_high = s11[length(s11) - 1]
-  echo worst S11 at $&f_worst GHz with $&s11_low dB at 4.1 GHz and $&s11_high dB at 4.9 GHz
+if const.s11_valid
+  let s11_db = const.s11_worst
   print s11_db
+else
+  echo a trim found no stable Q code, so s11_db is not printed
+end
 
-* ------------------------------------------------------------------------------
-* Gain at the tank centre
-* ------------------------------------------------------------------------------
+* gain at the 4.5 GHz trim
+if (trim_qload gt 0) and (trim_f0_ghz gt 0)
+  let f_centre = trim_f0_ghz*1e9
+  alter vdrive acmag = 1
   ac lin 1 $&f_centre $&f_centre
-  let gain    = db((v(tp) - v(tn))/(v(inp) - v(inn)))
-  let gain_db = vecmax(gain)
+  let gain_db = vecmax(db((v(tp) - v(tn))/(v(inp) - v(inn))))
   print gain_db
 end
 .endc

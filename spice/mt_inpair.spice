@@ -7,27 +7,33 @@
 * ------------------------------------------------------------------------------
 * Input devices
 * ------------------------------------------------------------------------------
-* 0.9 mA at Vds 0.29 V. The bias diode runs at Vds = Vgs, and DIBL at
-* L 0.13 um drops the mirrored current by a quarter, so W is 46 um, not 36 um.
-xmp   dp   gp    sp   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
-xmn   dn   gn    sn   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
+* 1.07 mA and 11 mS at tt, so the real part gm Ls / Cgs stays near 50 Ohm
+* at ss_cold, where the constant-gm reference gives only 0.62 mA. The bias
+* diode runs at Vds = Vgs and DIBL at L 0.13 um drops the mirrored current
+* by a fifth, which the width already allows for.
+xmp   dp   gp    sp   vss  sg13_lv_nmos  w=54u  l=0.13u  ng=27
+xmn   dn   gn    sn   vss  sg13_lv_nmos  w=54u  l=0.13u  ng=27
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
-* input finger, 29 fF and 56 uS per tank node at 4.5 GHz
-xcp   tp   vcas  dp   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
-xcn   tn   vcas  dn   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
+* 70 um for a low Vgs, so the input device keeps 0.23 V at ss_cold, and a
+* low source impedance, so a tank trimmed to 4.9 GHz adds little Miller
+* capacitance at the gate there.
+xcp   tp   vcas  dp   vss  sg13_lv_nmos  w=70u  l=0.13u  ng=35
+xcn   tn   vcas  dn   vss  sg13_lv_nmos  w=70u  l=0.13u  ng=35
 
 * ------------------------------------------------------------------------------
 * Gate-source capacitors
 * ------------------------------------------------------------------------------
-* 220 fF in inversion, for 270 fF of Cgs in all and an input loop Q of 1.3.
-* A MOS gate is used, not a cap_cmim, because it tracks the input device's
-* own Cgs within 5 % over the corners. A MIM moves 10 % on its own, which
-* leaves under 1 dB of S11 margin at the band edges.
-xcsp  sp   gp    sp   vss  sg13_lv_nmos  w=38u  l=0.5u   ng=19
-xcsn  sn   gn    sn   vss  sg13_lv_nmos  w=38u  l=0.5u   ng=19
+* A MOS gate tracks the input device's own Cgs, which is 9 % higher at
+* ff_cold than at ss_cold, and a cap_cmim moves the other way with the
+* passive corner. Two thirds MOS and one third MIM hold the match centre
+* over the corners.
+xcsp  sp   gp    sp   vss  sg13_lv_nmos  w=21u  l=0.5u   ng=7     $ 120 fF in inversion
+xcsn  sn   gn    sn   vss  sg13_lv_nmos  w=21u  l=0.5u   ng=7
+xcmp  sp   gp              cap_cmim      w=7.3u l=7.3u            $ 80 fF
+xcmn  sn   gn              cap_cmim      w=7.3u l=7.3u
 
 * ------------------------------------------------------------------------------
 * Gate bias

@@ -4,6 +4,8 @@
 * Codes are stepped by altering the code sources during the search, so no
 * reset is needed per point. The chosen codes are then set by alterparam and
 * reset, so a later transient sees the power-on code edges of codes.inc.
+* A deck may set the variable trim_ghz first to trim to another centre, and
+* may include this file more than once.
 
 .control
 
@@ -13,6 +15,9 @@
 setplot const
 let trim_vdd    = @vsup[dc]
 let trim_target = 4.5e9
+if $?trim_ghz
+  let trim_target = $trim_ghz*1e9
+end
 let trim_qgoal  = 80
 let trim_tc     = 0
 let trim_qc     = 0

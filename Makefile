@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps chain gmid pytest signoff test p1db-step clean
+.PHONY: all deps chain gmid layout pytest signoff test p1db-step clean
 
 all: chain
 
@@ -30,12 +30,18 @@ gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 # ------------------------------------------------------------------------------
+# Drawn core cells from the kit's PCells (GDS not committed)
+# ------------------------------------------------------------------------------
+layout: deps
+	$(PYTHON) tools/layout.py --out build/gds
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(SIGNED); do \
 	  signoff run $$config || status=1; \

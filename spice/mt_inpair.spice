@@ -7,19 +7,17 @@
 * ------------------------------------------------------------------------------
 * Input devices
 * ------------------------------------------------------------------------------
-* 1.07 mA and 11 mS at tt, so the real part gm Ls / Cgs stays near 50 Ohm
-* at ss_cold, where the constant-gm reference gives only 0.62 mA. The bias
-* diode runs at Vds = Vgs and DIBL at L 0.13 um drops the mirrored current
-* by a fifth, which the width already allows for.
-xmp   dp   gp    sp   vss  sg13_lv_nmos  w=54u  l=0.13u  ng=27
-xmn   dn   gn    sn   vss  sg13_lv_nmos  w=54u  l=0.13u  ng=27
+* 0.9 mA at Vds 0.33 V. The bias diode runs at Vds = Vgs, and DIBL at
+* L 0.13 um drops the mirrored current by a fifth, so W is 46 um, not 36 um.
+xmp   dp   gp    sp   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
+xmn   dn   gn    sn   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
-* 70 um for a low Vgs, so the input device keeps 0.23 V at ss_cold, and a
-* low source impedance, so a tank trimmed to 4.9 GHz adds little Miller
-* capacitance at the gate there.
+* 70 um for a low Vgs, so the input device keeps its Vds at ss_cold, where
+* the constant-gm reference gives only 0.52 mA, and for a low source
+* impedance, so a tank trimmed to 4.9 GHz adds little Miller capacitance.
 xcp   tp   vcas  dp   vss  sg13_lv_nmos  w=70u  l=0.13u  ng=35
 xcn   tn   vcas  dn   vss  sg13_lv_nmos  w=70u  l=0.13u  ng=35
 

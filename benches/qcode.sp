@@ -1,23 +1,24 @@
-qcode: loaded Q, oscillation code and ring-down at 4.5 GHz
+qcode: loaded Q, threshold code and ring-down at 4.5 GHz
 * ==============================================================================
-* qcode.sp   loaded Q, oscillation code and ring-down
+* qcode.sp   loaded Q, threshold code and ring-down
 * ==============================================================================
 
 .include benches/include/board.inc
 
-.param tune=128 q=40
+.param tune=128 q=40 tkick=60n
 
 * source resistance, no input
 rsrcp inp 0 50
 rsrcn inn 0 50
 
-* ring-down kick, 0.2 ns
-ikick tn tp dc 0 pulse(0 0.5m 60n 20p 20p 0.2n 1)
+* Ring-down kick of 22 fC, 10 ps wide against a 222 ps carrier period, so it
+* starts a ring of about 35 mV on the 0.63 pF differential tank.
+ikick tn tp dc 0 pulse(0 1.5m {tkick} 5p 5p 10p 1)
 
 * ideal LC control, same kick and options
 lctrl ctrla 0 2n
 cctrl ctrla 0 0.625p
-ikctrl 0 ctrla dc 0 pulse(0 0.5m 60n 20p 20p 0.2n 1)
+ikctrl 0 ctrla dc 0 pulse(0 1.5m {tkick} 5p 5p 10p 1)
 
 .options method=trap
 
@@ -41,21 +42,38 @@ end
 alter itank acmag = 1
 
 * ------------------------------------------------------------------------------
-* Q at the Q-80 code and one above, then the lowest oscillating code
+* AC steps
 * ------------------------------------------------------------------------------
-* Codes are walked upward from the Q-80 code, because mismatch can make
-* the binary DAC non-monotonic at a carry and a bisection could skip a code.
-let qc_code  = q80_code
-let osc_code = 128
-let qc_q80   = 0
-let qc_st80  = 0
-let qc_qnext = 0
-let qc_stnx  = 0
-repeat 128
-  foreach bit 0 1 2 3 4 5 6
+* Phase 0 and 1 read the Q-80 code and one above with damp high. Phase 2
+* steps down with damp low until the tank is stable, and phase 3 walks up
+* one code at a time to the first code whose conductance is negative. A
+* walk is used, because mismatch can make the DAC non-monotonic at a carry
+* and a bisection could skip a code. Phases 4 and 5 read that threshold
+* code and one above with damp high again, and phase 6 reads the tank loss
+* at code 0 with damp low, against which the DAC step at threshold is given.
+let qc_phase  = 0
+let qc_code   = q80_code
+let qc_damp   = 1
+let osc_code  = 256
+let qc_q80    = 0
+let qc_st80   = 0
+let qc_qnext  = 0
+let qc_stnx   = 0
+let qc_qth    = 0
+let qc_stth   = 0
+let qc_qthn   = 0
+let qc_stthn  = 0
+let qc_found  = 0
+let qc_gprev  = 0
+let qc_step   = 0
+let qc_loss   = 0
+repeat 300
+  foreach bit 0 1 2 3 4 5 6 7
     let qc_v = qc_vdd*(floor(qc_code/2^$bit) - 2*floor(qc_code/2^($bit+1)))
     alter vq$bit dc = $&qc_v
   end
+  let qc_v = qc_vdd*qc_damp
+  alter vdamp dc = $&qc_v
   ac lin 151 $&qc_fa $&qc_fb
   let tm_z   = v(tp) - v(tn)
   let tm_m   = mag(tm_z)
@@ -85,62 +103,161 @@ repeat 128
   let qc_ql = {$qc_plot}.tm_ql
   destroy $qc_plot
   let qc_gms = qc_g*1e3
-  echo code $&qc_code conductance $&qc_gms mS loaded Q $&qc_ql
-  if qc_code eq q80_code
+  echo code $&qc_code damp $&qc_damp conductance $&qc_gms mS loaded Q $&qc_ql
+  let qc_p = qc_phase
+
+  if qc_p eq 0
     let qc_q80  = qc_ql
     let qc_st80 = qc_g gt 0
+    let qc_code = q80_code + 1
+    let qc_phase = 1
+    if qc_code gt 255
+      let qc_code  = q80_code
+      let qc_damp  = 0
+      let qc_phase = 2
+    end
   end
-  if qc_code eq q80_code + 1
+  if qc_p eq 1
     let qc_qnext = qc_ql
     let qc_stnx  = qc_g gt 0
+    let qc_code  = max(q80_code - 16, 0)
+    let qc_damp  = 0
+    let qc_phase = 2
   end
-  if qc_g lt 0
-    let osc_code = qc_code
-    break
+
+* stable start with damp low
+  if qc_p eq 2
+    if qc_g gt 0
+      let qc_gprev = qc_g
+      let qc_code  = qc_code + 1
+      let qc_phase = 3
+    else
+      if qc_code eq 0
+        let qc_code  = 0
+        let qc_phase = 6
+      else
+        let qc_code = max(qc_code - 16, 0)
+      end
+    end
   end
-  let qc_code = qc_code + 1
-  if qc_code gt 127
+
+* walk up to the threshold
+  if qc_p eq 3
+    if qc_g lt 0
+      let osc_code = qc_code
+      let qc_found = 1
+      let qc_step  = qc_gprev - qc_g
+      let qc_damp  = 1
+      let qc_phase = 4
+    else
+      let qc_gprev = qc_g
+      let qc_code  = qc_code + 1
+      if qc_code gt 255
+        let qc_code  = 0
+        let qc_damp  = 0
+        let qc_phase = 6
+      end
+    end
+  end
+
+* damp high at the threshold code and one above
+  if qc_p eq 4
+    let qc_qth   = qc_ql
+    let qc_stth  = qc_g gt 0
+    let qc_code  = osc_code + 1
+    let qc_phase = 5
+    if qc_code gt 255
+      let qc_code  = 0
+      let qc_damp  = 0
+      let qc_phase = 6
+    end
+  end
+  if qc_p eq 5
+    let qc_qthn  = qc_ql
+    let qc_stthn = qc_g gt 0
+    let qc_code  = 0
+    let qc_damp  = 0
+    let qc_phase = 6
+  end
+
+* tank loss with the pair off
+  if qc_p eq 6
+    let qc_loss  = qc_g
+    let qc_phase = 7
+  end
+  if qc_phase eq 7
     break
   end
 end
 alter itank acmag = 0
+alter vdamp dc = $&qc_vdd
 
 * ------------------------------------------------------------------------------
-* Ring-down at the Q-80 code and one above
+* Ring-down at the Q-80 code and one above, then the top code with damp low
 * ------------------------------------------------------------------------------
-* The code bits load at 1 ns, as after power-on. The kick waits until 60 ns,
-* so the DAC gates have settled.
+* The code bits load at 1 ns, as after power-on, and the kick waits until
+* 60 ns, well after the DAC has settled. Each window holds over four
+* periods, and half its peak-to-peak is taken, so a DC offset of the tank
+* under mismatch is not read as ring. The top code needs no settled DAC, so
+* its kick comes at 20 ns and the peak is read once the swing has limited.
 let decay_db      = 0
 let decay_next_db = 0
 let ctrl_decay_db = 0
-let qc_ok80 = 0
-let qc_oknx = 0
-let qc_okct = 0
-let qc_run  = 0
+let vpeak255_v    = 0
+let qc_ok80  = 0
+let qc_oknx  = 0
+let qc_okpk  = 0
+let qc_run   = 0
 save v(tp) v(tn) v(ctrla)
-repeat 2
+repeat 3
   let qc_code = q80_code + qc_run
-  if qc_code le 127
+  let qc_dmp  = 1
+  let qc_tk   = 60e-9
+  let qc_stop = 101e-9
+  if qc_run eq 2
+    let qc_code = 255
+    let qc_dmp  = 0
+    let qc_tk   = 20e-9
+    let qc_stop = 61e-9
+  end
+  if qc_code le 255
     alterparam code_dc = 0
+    alterparam damp = $&qc_dmp
     alterparam q = $&qc_code
+    alterparam tkick = $&qc_tk
     reset
-    tran 4p 101n 0 4p
-    let vdiff = abs(v(tp) - v(tn))
-    let vctrl = abs(v(ctrla))
+    tran 4p $&qc_stop 0 4p
+    let vdiff = v(tp) - v(tn)
+    let vctrl = v(ctrla)
     let win10 = (time ge 69.5n) and (time le 70.5n)
     let win40 = (time ge 99.5n) and (time le 100.5n)
-    let qc_dec = 20*log10(vecmax(vdiff*win10)/vecmax(vdiff*win40))
-    let qc_ctl = 20*log10(vecmax(vctrl*win10)/vecmax(vctrl*win40))
+    let a10 = (vecmax(vdiff*win10 - 10*(1 - win10)) - vecmin(vdiff*win10 + 10*(1 - win10)))/2
+    let a40 = (vecmax(vdiff*win40 - 10*(1 - win40)) - vecmin(vdiff*win40 + 10*(1 - win40)))/2
+    let c10 = (vecmax(vctrl*win10 - 10*(1 - win10)) - vecmin(vctrl*win10 + 10*(1 - win10)))/2
+    let c40 = (vecmax(vctrl*win40 - 10*(1 - win40)) - vecmin(vctrl*win40 + 10*(1 - win40)))/2
+    let qc_dec = 20*log10(a10/a40)
+    let qc_ctl = 20*log10(c10/c40)
+    let wintop = time ge qc_stop - 16n
+    let qc_pk  = max(vecmax(v(tp)*wintop), vecmax(v(tn)*wintop))
+    let qc_a10 = a10*1e3
+    let qc_a40 = a40*1e3
+    if qc_run lt 2
+      echo code $&qc_code ring $&qc_a10 mV at 10 ns and $&qc_a40 mV at 40 ns
+    end
     set qc_plot = $curplot
     setplot const
     if qc_run eq 0
       let decay_db      = {$qc_plot}.qc_dec
       let ctrl_decay_db = {$qc_plot}.qc_ctl
       let qc_ok80 = 1
-      let qc_okct = 1
-    else
+    end
+    if qc_run eq 1
       let decay_next_db = {$qc_plot}.qc_dec
       let qc_oknx = 1
+    end
+    if qc_run eq 2
+      let vpeak255_v = {$qc_plot}.qc_pk
+      let qc_okpk = 1
     end
     destroy $qc_plot
   end
@@ -153,9 +270,10 @@ end
 * A figure whose measure could not run is left unprinted, so its row fails.
 print tune_code
 print q80_code
-print osc_code
-if osc_code gt 127
-  echo no q code up to 127 makes the tank oscillate at this corner
+if qc_found
+  print osc_code
+else
+  echo no q code up to 255 makes the tank oscillate with damp low at this corner
 end
 if qc_st80 and (qc_q80 gt 0)
   let q_loaded = qc_q80
@@ -164,6 +282,25 @@ else
   echo loaded Q not printed, the Q-80 code is unstable or its 3 dB width is outside the sweep
 end
 echo loaded Q one code up $&qc_qnext, stable $&qc_stnx
+if qc_found and qc_stth and (qc_qth gt 0)
+  let q_thresh_loaded = qc_qth
+  print q_thresh_loaded
+else
+  echo loaded Q at the threshold code not printed
+end
+if qc_found and qc_stthn and (qc_qthn gt 0)
+  let q_thresh_next_loaded = qc_qthn
+  print q_thresh_next_loaded
+else
+  echo loaded Q one above the threshold code not printed
+end
+if qc_found and (qc_loss gt 0)
+  let dac_step_pct = 100*qc_step/qc_loss
+  let qc_lms = qc_loss*1e3
+  let qc_sus = qc_step*1e6
+  echo DAC step $&qc_sus uS at the threshold code against $&qc_lms mS of tank loss
+  print dac_step_pct
+end
 if qc_ok80
   print decay_db
   print ctrl_decay_db
@@ -172,6 +309,11 @@ if qc_oknx
   print decay_next_db
 else
   echo decay one code up not measured, the Q-80 code is the top code
+end
+if qc_okpk
+  print vpeak255_v
+  let qc_over = vpeak255_v - qc_vdd
+  echo peak tank voltage at code 255 with damp low is $&qc_over V above vdd
 end
 .endc
 

@@ -21,7 +21,7 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * quiet while the DAC's diode still loads iref.
 xbias  vbn vcas iref ibias vdd 0 mt_bias
 xpair  gp gn sp sn tp tn vbn vcas vdd 0 mt_inpair
-xdac   tailp tailn iref 0 0 0 0 0 0 0 vdd 0 mt_qdac
+xdac   tailp tailn iref 0 0 0 0 0 0 0 0 vdd 0 mt_qdac
 xnegr  tp tn tailp tailn 0 mt_negr
 xdet   tp tn dp dn ibias vdd 0 mt_envdet
 xlpf   dp dn outp outn 0 mt_lpf

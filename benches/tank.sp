@@ -1,6 +1,6 @@
-tank: tuning range and largest centre step, q tracked per code
+tank: tuning range, largest centre step and backward step, q tracked per code
 * ==============================================================================
-* tank.sp   tuning range and largest centre step
+* tank.sp   tuning range, largest centre step and backward step
 * ==============================================================================
 
 .include benches/include/board.inc
@@ -58,7 +58,7 @@ repeat 2
     repeat 10
 
 * codes onto the q drivers
-      foreach bit 0 1 2 3 4 5 6
+      foreach bit 0 1 2 3 4 5 6 7
         let tk_v = tk_vdd*(floor(tk_q/2^$bit) - 2*floor(tk_q/2^($bit+1)))
         alter vq$bit dc = $&tk_v
       end
@@ -114,7 +114,7 @@ repeat 2
             let tk_done = 1
           end
         else
-          if (tk_ql lt 70) and (tk_q lt 127)
+          if (tk_ql lt 70) and (tk_q lt 255)
             let tk_q = tk_q + 1
           else
             let tk_done = 1
@@ -166,6 +166,17 @@ repeat 256
   end
   let tk_i = tk_i + 1
 end
+* ------------------------------------------------------------------------------
+* Largest backward step in code order
+* ------------------------------------------------------------------------------
+let tk_back = 0
+let tk_i    = 0
+repeat 255
+  let tk_drop = tk_centre[tk_i] - tk_centre[tk_i + 1]
+  let tk_back = max(tk_back, tk_drop)
+  let tk_i    = tk_i + 1
+end
+
 let tk_bad = 256 - mean(tk_stable)*256
 if tk_bad gt 0
   echo $&tk_bad tune codes ended without a stable q code near Q 80
@@ -177,9 +188,11 @@ end
 let f_low_ghz  = vecmin(tk_centre)/1e9
 let f_high_ghz = vecmax(tk_centre)/1e9
 let step_mhz   = tk_gap/1e6
+let back_mhz   = tk_back/1e6
 print f_low_ghz
 print f_high_ghz
 print step_mhz
+print back_mhz
 .endc
 
 .end

@@ -46,8 +46,26 @@ xrc   ncas  vss   vss        rppd          w=0.5u  l=25u   b=0     $ 13 kOhm
 xcc   vcas  vss              cap_cmim      w=26u   l=26u           $ 1 pF decoupling
 
 * ------------------------------------------------------------------------------
-* Current outputs
+* Detector tail
 * ------------------------------------------------------------------------------
-xmpi  iref  pref  vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ 1 unit, 10 uA to the Q DAC
 xmpb  ibias pref  vdd   vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2    $ 2 units, 20 uA to the detector
+
+* ------------------------------------------------------------------------------
+* Q DAC reference
+* ------------------------------------------------------------------------------
+* The coil loss rises with temperature, and the crossed pair needs about
+* +0.9 %/K of tail current to follow it, much the same at every process
+* corner. The core current alone rises 0.36 %/K, so a Vgs/R current of
+* almost no temperature coefficient is taken off 40 % of it, which leaves
+* about +0.66 %/K. More would widen the process spread of the difference,
+* which the DAC range has to cover.
+xmpt  nvg   pref  vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ 10 uA into xmt1
+xmt1  nvg   nvr   vss   vss  sg13_lv_nmos  w=8u    l=1u    ng=4    $ gm/ID 22, Vgs 0.3 V onto xrt
+xmt2  nvd   nvg   nvr   vss  sg13_lv_nmos  w=8u    l=0.5u  ng=4    $ follower, low Vgs for headroom at 1.08 V
+xrt   nvr   vss   vss        rppd          w=0.5u  l=42u   b=0     $ 22 kOhm, 14 uA
+xmtd  nvd   nvd   vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ PMOS unit
+xmtm  nvn   nvd   vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1
+xmtn  nvn   nvn   vss   vss  sg13_lv_nmos  w=2u    l=1u    ng=1    $ as xmn1
+xmts  iref  nvn   vss   vss  sg13_lv_nmos  w=4u    l=1u    ng=2    $ 2 units, 28 uA off iref
+xmpi  iref  pref  vdd   vdd  sg13_lv_pmos  w=35u   l=0.5u  ng=7    $ 7 units, 70 uA, 42 uA net at tt
 .ends mt_bias

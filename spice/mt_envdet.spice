@@ -2,54 +2,55 @@
 * mt_envdet.spice   Gilbert squarer envelope detector
 * ==============================================================================
 
-.subckt mt_envdet tp tn dp dn ibias vdd vss
+.subckt mt_envdet ap an dp dn ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Tail reference
 * ------------------------------------------------------------------------------
-xmr   ibias ibias vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1    $ 20 uA, 1/8 of a lower device
+* The RF amplifier biases its gates from this diode too.
+xmr   ibias ibias vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1    $ 20 uA, 20 uA/um
 
 * ------------------------------------------------------------------------------
-* Bleed and upper gate bias
+* Upper gate bias
 * ------------------------------------------------------------------------------
-* The PMOS bleed feeds 90 uA into each lower drain, so the upper quad and the
-* loads carry only 60 uA a side. The loads can then be 8 kOhm, which doubles
-* the conversion gain within the headroom at 1.08 V.
+* A replica of one upper device sits on xrs, so the lower drains hold
+* about 0.3 V at every corner.
 xmm   nmir  ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
-xmpd  nmir  nmir  vdd   vdd  sg13_lv_pmos  w=2u    l=0.5u  ng=1    $ PMOS unit, 10 uA
-xmbp  xp    nmir  vdd   vdd  sg13_lv_pmos  w=18u   l=0.5u  ng=9    $ 9 units, 90 uA
-xmbn  xn    nmir  vdd   vdd  sg13_lv_pmos  w=18u   l=0.5u  ng=9
-xmps  vbt   nmir  vdd   vdd  sg13_lv_pmos  w=2u    l=0.5u  ng=1    $ 10 uA
-xmt   vbt   vbt   nbt   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1    $ upper quad replica
-xrs   nbt   vss   vss        rppd          w=0.5u  l=58u   b=0     $ 30 kOhm, lower Vds 0.27 V
+xmpd  nmir  nmir  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1    $ PMOS unit, 10 uA
+xmps  vbt   nmir  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1
+xmt   vbt   vbt   nbt   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1    $ upper density
+xrs   nbt   vss   vss        rppd          w=0.5u  l=77u   b=0     $ 39 kOhm
 
 * ------------------------------------------------------------------------------
 * Input coupling
 * ------------------------------------------------------------------------------
-* Each path is 74 fF in series with the gate. Longer bias resistors lower the
-* conductance but add their own capacitance at the gate, so 80 um is kept.
-xcbp  tp    gbp              cap_cmim      w=7u    l=7u
-xcbn  tn    gbn              cap_cmim      w=7u    l=7u
-xctp  tp    gtp              cap_cmim      w=7u    l=7u
-xctn  tn    gtn              cap_cmim      w=7u    l=7u
-xrbp  ibias gbp   vss        rppd          w=0.5u  l=80u   b=0     $ 42 kOhm
-xrbn  ibias gbn   vss        rppd          w=0.5u  l=80u   b=0
-xrtp  vbt   gtp   vss        rppd          w=0.5u  l=80u   b=0
-xrtn  vbt   gtn   vss        rppd          w=0.5u  l=80u   b=0
+xcbp  ap    gbp              cap_cmim      w=7u    l=7u            $ 74 fF
+xcbn  an    gbn              cap_cmim      w=7u    l=7u
+xctp  ap    gtp              cap_cmim      w=6u    l=6u            $ 54 fF
+xctn  an    gtn              cap_cmim      w=6u    l=6u
+xrbp  ibias gbp   vss        rppd          w=0.5u  l=40u   b=0     $ 21 kOhm
+xrbn  ibias gbn   vss        rppd          w=0.5u  l=40u   b=0
+xrtp  vbt   gtp   vss        rppd          w=0.5u  l=40u   b=0
+xrtn  vbt   gtn   vss        rppd          w=0.5u  l=40u   b=0
 
 * ------------------------------------------------------------------------------
 * Squarer core
 * ------------------------------------------------------------------------------
-xm1   xp    gbp   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4    $ gm/ID 10.5, 150 uA
-xm2   xn    gbn   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4
-xm3   dn    gtp   xp    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2    $ gm/ID 13.5, 30 uA
-xm4   dp    gtn   xp    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2
-xm5   dp    gtp   xn    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2
-xm6   dn    gtn   xn    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2
+* Lower noise is common mode at zero signal, so the output noise comes from
+* the upper quad and the loads. The quad carries the whole lower current. A
+* PMOS bleed that cut it to a quarter gained 3 dB of SNR, but under mismatch
+* the unbalanced quad then passed the RF amplifier's baseband noise at up to
+* seven times the nominal output noise.
+xm1   xp    gbp   vss   vss  sg13_lv_nmos  w=4u    l=0.13u ng=2    $ 4 x ibias, 75 uA
+xm2   xn    gbn   vss   vss  sg13_lv_nmos  w=4u    l=0.13u ng=2
+xm3   dn    gtp   xp    vss  sg13_lv_nmos  w=2u    l=0.13u ng=1    $ gm/ID 10, 38 uA
+xm4   dp    gtn   xp    vss  sg13_lv_nmos  w=2u    l=0.13u ng=1
+xm5   dp    gtp   xn    vss  sg13_lv_nmos  w=2u    l=0.13u ng=1
+xm6   dn    gtn   xn    vss  sg13_lv_nmos  w=2u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-xrlp  vdd   dp    vss        rppd          w=1u    l=30u   b=0     $ 7.8 kOhm
-xrln  vdd   dn    vss        rppd          w=1u    l=30u   b=0
+xrlp  vdd   dp    vss        rppd          w=1u    l=20u   b=0     $ 5.2 kOhm
+xrln  vdd   dn    vss        rppd          w=1u    l=20u   b=0
 .ends mt_envdet

@@ -4,19 +4,20 @@
 
 .subckt mt_lpf dp dn outp outn vss
 
+* The squarer loads are the first resistor. Most of the capacitance is
+* placed across the pair, where it counts twice against differential noise.
+
 * ------------------------------------------------------------------------------
 * First section
 * ------------------------------------------------------------------------------
-xr1p  dp    mp    vss        rppd          w=1u    l=8u    b=0     $ 2.1 kOhm
-xr1n  dn    mn    vss        rppd          w=1u    l=8u    b=0
-xc1p  mp    vss              cap_cmim      w=8u    l=8u            $ 97 fF
-xc1n  mn    vss              cap_cmim      w=8u    l=8u
+xc1   dp    dn               cap_cmim      w=10.8u l=10.8u         $ 180 fF
 
 * ------------------------------------------------------------------------------
 * Second section
 * ------------------------------------------------------------------------------
-xr2p  mp    outp  vss        rppd          w=1u    l=16u   b=0     $ 4.2 kOhm
-xr2n  mn    outn  vss        rppd          w=1u    l=16u   b=0
-xc2p  outp  vss              cap_cmim      w=5u    l=5u            $ 38 fF, with the 50 fF load
-xc2n  outn  vss              cap_cmim      w=5u    l=5u
+xr2p  dp    outp  vss        rppd          w=1u    l=8u    b=0     $ 2.0 kOhm
+xr2n  dn    outn  vss        rppd          w=1u    l=8u    b=0
+xc2   outp  outn             cap_cmim      w=17.1u l=17.1u         $ 445 fF
+xc2p  outp  vss              cap_cmim      w=7.8u  l=7.8u          $ 95 fF, with the 50 fF load
+xc2n  outn  vss              cap_cmim      w=7.8u  l=7.8u
 .ends mt_lpf

@@ -1,12 +1,13 @@
 * ==============================================================================
-* codes.inc   tune and q code drivers
+* codes.inc   tune, q and damp drivers
 * ==============================================================================
-* The deck sets .param tune and q. Each bit is a CMOS level through 1 kOhm.
+* The deck sets .param tune and q. Each pin is a CMOS level through 1 kOhm.
 * Before a transient the deck sets code_dc=0 (alterparam, reset): the bits
 * then start low and load at 1 ns with 100 ps edges, as after power-on.
-* With code_dc=1 they hold their level from the operating point on.
+* With code_dc=1 they hold their level from the operating point on. damp
+* holds its level throughout and is high unless the deck sets damp=0.
 
-.param code_dc=1
+.param code_dc=1 damp=1
 
 .func code_bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
@@ -28,7 +29,7 @@ rtune5 tune5_drv tune5 1k
 rtune6 tune6_drv tune6 1k
 rtune7 tune7_drv tune7 1k
 
-* q[6:0]
+* q[7:0]
 vq0 q0_drv 0 dc {code_dc*vdd*code_bit(q, 0)} pwl(0 {code_dc*vdd*code_bit(q, 0)} 1n {code_dc*vdd*code_bit(q, 0)} 1.1n {vdd*code_bit(q, 0)})
 vq1 q1_drv 0 dc {code_dc*vdd*code_bit(q, 1)} pwl(0 {code_dc*vdd*code_bit(q, 1)} 1n {code_dc*vdd*code_bit(q, 1)} 1.1n {vdd*code_bit(q, 1)})
 vq2 q2_drv 0 dc {code_dc*vdd*code_bit(q, 2)} pwl(0 {code_dc*vdd*code_bit(q, 2)} 1n {code_dc*vdd*code_bit(q, 2)} 1.1n {vdd*code_bit(q, 2)})
@@ -36,6 +37,7 @@ vq3 q3_drv 0 dc {code_dc*vdd*code_bit(q, 3)} pwl(0 {code_dc*vdd*code_bit(q, 3)} 
 vq4 q4_drv 0 dc {code_dc*vdd*code_bit(q, 4)} pwl(0 {code_dc*vdd*code_bit(q, 4)} 1n {code_dc*vdd*code_bit(q, 4)} 1.1n {vdd*code_bit(q, 4)})
 vq5 q5_drv 0 dc {code_dc*vdd*code_bit(q, 5)} pwl(0 {code_dc*vdd*code_bit(q, 5)} 1n {code_dc*vdd*code_bit(q, 5)} 1.1n {vdd*code_bit(q, 5)})
 vq6 q6_drv 0 dc {code_dc*vdd*code_bit(q, 6)} pwl(0 {code_dc*vdd*code_bit(q, 6)} 1n {code_dc*vdd*code_bit(q, 6)} 1.1n {vdd*code_bit(q, 6)})
+vq7 q7_drv 0 dc {code_dc*vdd*code_bit(q, 7)} pwl(0 {code_dc*vdd*code_bit(q, 7)} 1n {code_dc*vdd*code_bit(q, 7)} 1.1n {vdd*code_bit(q, 7)})
 rq0 q0_drv q0 1k
 rq1 q1_drv q1 1k
 rq2 q2_drv q2 1k
@@ -43,3 +45,8 @@ rq3 q3_drv q3 1k
 rq4 q4_drv q4 1k
 rq5 q5_drv q5 1k
 rq6 q6_drv q6 1k
+rq7 q7_drv q7 1k
+
+* damp
+vdamp damp_drv 0 dc {vdd*damp}
+rdamp damp_drv damp 1k

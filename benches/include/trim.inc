@@ -29,7 +29,7 @@ let trim_elo    = 0
 let trim_ehi    = 0
 let trim_f0lo   = 0
 let trim_qlo    = 0
-let trim_qhi    = 128
+let trim_qhi    = 256
 let trim_qllo   = 0
 let trim_qlhi   = 0
 let trim_sthi   = 0
@@ -43,14 +43,14 @@ let trim_bql    = 0
 let trim_bst    = 0
 alter itank acmag = 1
 
-repeat 40
+repeat 44
 
 * codes onto the drivers
   foreach bit 0 1 2 3 4 5 6 7
     let trim_v = trim_vdd*(floor(trim_tc/2^$bit) - 2*floor(trim_tc/2^($bit+1)))
     alter vtune$bit dc = $&trim_v
   end
-  foreach bit 0 1 2 3 4 5 6
+  foreach bit 0 1 2 3 4 5 6 7
     let trim_v = trim_vdd*(floor(trim_qc/2^$bit) - 2*floor(trim_qc/2^($bit+1)))
     alter vq$bit dc = $&trim_v
   end
@@ -144,7 +144,7 @@ repeat 40
     end
   end
   if (trim_phase eq 3) and (trim_p ne 3)
-    let trim_qc = 64
+    let trim_qc = 128
   end
 
 * q bisection, highest stable code below the goal
@@ -160,7 +160,7 @@ repeat 40
     let trim_qc = floor((trim_qlo + trim_qhi)/2)
     if trim_qhi - trim_qlo le 1
       let trim_qc = trim_qlo
-      if (trim_qhi le 127) and trim_sthi and (abs(trim_qlhi - trim_qgoal) lt abs(trim_qllo - trim_qgoal))
+      if (trim_qhi le 255) and trim_sthi and (abs(trim_qlhi - trim_qgoal) lt abs(trim_qllo - trim_qgoal))
         let trim_qc = trim_qhi
       end
       let trim_phase = 4
@@ -218,7 +218,7 @@ repeat 40
     end
     let trim_walk = trim_walk + 1
     let trim_qc   = trim_bq + trim_step
-    if (trim_walk gt 6) or (trim_qc lt 0) or (trim_qc gt 127)
+    if (trim_walk gt 6) or (trim_qc lt 0) or (trim_qc gt 255)
       let trim_qc    = trim_bq
       let trim_phase = 6
     end

@@ -21,6 +21,7 @@ CELLS = ["mt_negr", "mt_varbank", "mt_qdac", "mt_inpair"]
 # Layers
 # ------------------------------------------------------------------------------
 ACTIV   = (1, 0)
+NWELL   = (31, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
 METAL1  = (8, 0)
@@ -265,53 +266,6 @@ class Mos:
         return {"d": self.drain, "g": self.gate, "s": self.source}[terminal]
 
 
-class NarrowMos:
-    """An nmos PCell for fingers too short to hold straps over the channel.
-    Sources drop to a Metal1 bar below, the gate is contacted on a poly
-    strap between that bar and the channel and carried on a Metal2 line,
-    and drains rise to a Metal1 bar above, or are left to the caller."""
-
-    source_bar = (-1.19, -0.95)
-    gate_line  = (-0.55, -0.25)
-
-    def __init__(self, kit, w, l, ng, drain_bar=True):
-        device = kit.device("nmos", w=f"{w:g}u", l=f"{l:g}u", ng=ng)
-        self.cell = gdstk.Cell(device.name + ("_bars" if drain_bar else "_open"))
-        self.cell.add(gdstk.Reference(device))
-        self.stripes = boxes(device, METAL1)
-        self.finger = max(box[3] for box in self.stripes)
-        self.width = max(box[2] for box in boxes(device, ACTIV))
-        self.span = (self.stripes[0][0], self.stripes[-1][2])
-        sources = self.stripes[0::2]
-        self.drains = self.stripes[1::2]
-        centre = [(box[0] + box[2]) / 2 for box in self.stripes]
-
-        # Sources
-        y0, y1 = self.source_bar
-        for x0, _, x1, _ in sources:
-            rect(self.cell, METAL1, x0, y0, x1, 0)
-        rect(self.cell, METAL1, self.span[0], y0, self.span[1], y1)
-
-        # Gate strap, contacted under each drain
-        rect(self.cell, GATPOLY, centre[0] - 0.15, -0.55, centre[-1] + 0.15, -0.10)
-        for x0, _, x1, _ in self.drains:
-            xc = (x0 + x1) / 2
-            rect(self.cell, CONT, xc - 0.08, -0.48, xc + 0.08, -0.32)
-            rect(self.cell, METAL1, xc - 0.105, -0.70, xc + 0.105, -0.255)
-            via(self.cell, 1, xc, -0.40)
-        rect(self.cell, METAL2, centre[0] - 0.15, self.gate_line[0], centre[-1] + 0.15, self.gate_line[1])
-
-        # Drains
-        self.top = self.finger + 0.18
-        if drain_bar:
-            self.drain_bar = (self.finger + 0.45, self.finger + 0.69)
-            for x0, _, x1, _ in self.drains:
-                rect(self.cell, METAL1, x0, self.finger, x1, self.drain_bar[1])
-            rect(self.cell, METAL1, self.span[0], self.drain_bar[0], self.span[1], self.drain_bar[1])
-            self.top = self.drain_bar[1]
-        self.bottom = self.source_bar[0]
-
-
 # ==============================================================================
 # Substrate ring
 # ==============================================================================
@@ -468,360 +422,991 @@ def draw_negr(kit, schematic):
 
 
 # ==============================================================================
-# mt_varbank: unit varactor arrays with the bits interleaved
+# Logic rows: wired devices, channels and trunks
 # ==============================================================================
-def interleave(cells, counts, centre=None, turn=None):
-    """Hands the cells (row, column) to groups of units by halving the
-    array again and again and splitting each group evenly between the
-    halves, so every group is spread over the whole array. An odd unit goes
-    to the half nearer the array's centre, or to each half in turn."""
-    if not cells:
-        return {}
-    if centre is None:
-        centre = (sum(c[0] for c in cells) / len(cells), sum(c[1] for c in cells) / len(cells))
-        turn = [0]
-    if len(cells) == 1:
-        owner = [key for key, count in counts.items() if count]
-        return {cells[0]: owner[0]} if owner else {}
-    rows = {cell[0] for cell in cells}
-    cols = {cell[1] for cell in cells}
-    axis = 1 if len(cols) >= len(rows) else 0
-    ordered = sorted(cells, key=lambda cell: (cell[axis], cell[1 - axis]))
-    parts = [ordered[:len(ordered) // 2], ordered[len(ordered) // 2:]]
-
-    def distance(part):
-        return round(sum(abs(c[0] - centre[0]) + abs(c[1] - centre[1]) for c in part) / len(part), 6)
-
-    near = [distance(part) for part in parts]
-    room = [len(part) for part in parts]
-    split = [{}, {}]
-    for key, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
-        share = [count // 2, count // 2]
-        if count % 2:
-            if near[0] != near[1]:
-                side = 0 if near[0] < near[1] else 1
-            else:
-                side = turn[0]
-                turn[0] = 1 - turn[0]
-            if room[side] - share[side] < 1:
-                side = 1 - side
-            share[side] += 1
-        for side in (0, 1):
-            if share[side] > room[side]:
-                share[1 - side] += share[side] - room[side]
-                share[side] = room[side]
-        for side in (0, 1):
-            split[side][key] = share[side]
-            room[side] -= share[side]
-    return {**interleave(parts[0], split[0], centre, turn), **interleave(parts[1], split[1], centre, turn)}
+TRACK_PITCH = 0.50
+TRACK_WIDTH = 0.29
+STUB_WIDTH  = 0.29
+DEVICE_GAP  = 0.30
+PTAP_HEIGHT = 0.78
+NTAP_HEIGHT = 1.00
 
 
-class Varactor:
-    """One finger of the bank: source and drain joined under the channel,
-    a contacted poly head above it."""
+class Wired:
+    """A MOS PCell ready for a channel above it. The gate is strapped in
+    poly below the fingers and led on Metal1 to a column right of the
+    device, the sources are joined on a Metal1 bar above the fingers and
+    the drains on Metal2 across them. Each terminal ends in a Metal2 pad;
+    a lifted unit carries every pad on up to Metal4."""
 
-    def __init__(self, kit, w, l):
-        device = kit.device("nmos", w=f"{w:g}u", l=f"{l:g}u", ng=1)
-        self.cell = gdstk.Cell(device.name + "_unit")
+    def __init__(self, kit, kind, w, l, ng, lifted=False):
+        device = kit.device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        self.cell = gdstk.Cell(device.name + ("_lifted" if lifted else "_wired"))
         self.cell.add(gdstk.Reference(device))
-        (sx0, _, sx1, top), (dx0, _, dx1, _) = boxes(device, METAL1)
-        gate = boxes(device, GATPOLY)[0]
-        self.width = max(box[2] for box in boxes(device, ACTIV))
-        self.centre = snap((gate[0] + gate[2]) / 2)
-        self.finger = top
+        self.kind = kind
+        stripes = sorted(set(boxes(device, METAL1)))
+        gates = sorted(set(boxes(device, GATPOLY)))
+        xs = [(box[0] + box[2]) / 2 for box in stripes]
+        gx = [(box[0] + box[2]) / 2 for box in gates]
+        bottom = min(box[1] for box in stripes)
+        top = max(box[3] for box in stripes)
+        middle = snap((bottom + top) / 2)
+        poly_low = min(box[1] for box in gates)
 
-        # Joined source and drain
-        rect(self.cell, METAL1, sx0, -0.45, sx1, 0)
-        rect(self.cell, METAL1, dx0, -0.45, dx1, 0)
-        rect(self.cell, METAL1, sx0, -0.69, dx1, -0.45)
-        self.bar = -0.69
+        # Gate strap below the fingers, out to its column
+        yg = snap(bottom - 0.40)
+        xg = snap(xs[-1] + 0.51)
+        rect(self.cell, GATPOLY, min(gates[0][0], gx[0] - 0.15), bottom - 0.55,
+             max(gates[-1][2], gx[-1] + 0.15), poly_low)
+        for x in gx:
+            rect(self.cell, CONT, x - CONT_SIZE / 2, yg - CONT_SIZE / 2, x + CONT_SIZE / 2, yg + CONT_SIZE / 2)
+        rect(self.cell, METAL1, gx[0] - 0.13, yg - 0.13, xg + 0.145, yg + 0.13)
 
-        # Poly head
-        xc = self.centre
-        rect(self.cell, GATPOLY, xc - 0.15, top + 0.13, xc + 0.15, top + 0.43)
-        rect(self.cell, CONT, xc - 0.08, top + 0.20, xc + 0.08, top + 0.36)
-        self.strap = (top + 0.18, top + 0.41)
+        # Sources on a bar above
+        sources, drains = stripes[0::2], stripes[1::2]
+        ys = snap(top + 0.35)
+        rect(self.cell, METAL1, xs[0] - 0.145, ys - 0.13, max(sources[-1][2], xs[0] + 0.145), ys + 0.13)
+        for x0, _, x1, _ in sources:
+            rect(self.cell, METAL1, x0, top - 0.05, x1, ys)
+
+        # Drains across the fingers
+        xd = [(box[0] + box[2]) / 2 for box in drains]
+        for x in xd:
+            rect(self.cell, METAL1, x - 0.145, middle - 0.17, x + 0.145, middle + 0.17)
+            via(self.cell, 1, x, middle)
+        rect(self.cell, METAL2, xd[0] - 0.145, middle - 0.145, xd[-1] + 0.145, middle + 0.145)
+
+        self.pins = {"g": (xg, yg), "s": (snap(xs[0]), ys), "d": (snap(xd[0]), middle)}
+        for terminal, (x, y) in self.pins.items():
+            if terminal != "d":
+                via(self.cell, 1, x, y)
+            pad(self.cell, METAL2, x, y)
+            if lifted:
+                via(self.cell, 2, x, y)
+                pad(self.cell, METAL3, x, y)
+                via(self.cell, 3, x, y)
+                pad(self.cell, METAL4, x, y)
+        self.left = min(0.0, snap(xs[0] - 0.145))
+        self.right = snap(xg + 0.145)
+        self.low = snap(yg - PAD_LENGTH / 2)
+        self.high = snap(ys + PAD_LENGTH / 2)
+        self.wells = boxes(device, NWELL)
+
+
+class Rows:
+    """Rows of wired devices in pairs, each pair facing one channel of
+    Metal3 tracks. Pins of the lower row rise to their track on Metal2, pins
+    of the upper row drop on Metal4. Nets that leave a channel do so on
+    Metal4 trunks at given columns or at the block's edges."""
+
+    def __init__(self, kit, ground, supply):
+        self.kit = kit
+        self.ground = ground
+        self.supply = supply
+        self.units = {}
+
+    def unit(self, device, lifted=False):
+        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[device["model"]]
+        w, l = value_um(device["params"]["w"]), value_um(device["params"]["l"])
+        ng = int(device["params"].get("ng", 1))
+        key = (kind, w, l, ng, lifted)
+        if key not in self.units:
+            self.units[key] = Wired(self.kit, kind, w, l, ng, lifted)
+        return self.units[key]
+
+    def pack(self, groups, start, direction, flip=False):
+        """Places groups of (lower devices, upper devices) side by side from
+        start, rightward (direction 1) or leftward (-1). The lower and upper
+        devices of a group start at the same column."""
+        lower, upper = [], []
+        edge = [start, start]
+        for group in groups:
+            begin = max(edge) if direction > 0 else min(edge)
+            for row, (devices, placed) in enumerate(zip(group, (lower, upper))):
+                x = begin
+                for device in devices:
+                    unit = self.unit(device)
+                    width = unit.right - unit.left
+                    if direction > 0:
+                        origin = x + width if flip else x - unit.left
+                        x += width + DEVICE_GAP
+                    else:
+                        origin = x if flip else x - unit.right
+                        x -= width + DEVICE_GAP
+                    placed.append((device, snap(origin), flip))
+                edge[row] = x if devices else begin
+        return lower, upper
+
+    def draw(self, cell, pairs, trunks, y0, partner=None):
+        """Draws the pairs upward from y0. trunks maps nets to a column, or
+        to "left" or "right" for a column at that edge. Returns the trunks
+        drawn as net: (x, low, high), the strips as (kind, y0, y1) and the
+        extent of the block."""
+        partner = partner or {}
+        extents = []
+        for pair in pairs:
+            for row, lifted in ((pair[0], False), (pair[1], True)):
+                for device, x, flip in row:
+                    unit = self.unit(device, lifted)
+                    extents += [x - unit.right, x - unit.left] if flip else [x + unit.left, x + unit.right]
+        xmin, xmax = min(extents), max(extents)
+        edges = {"left": [], "right": []}
+        for net, where in trunks.items():
+            if where in edges:
+                edges[where].append(net)
+        column = dict((net, x) for net, x in trunks.items() if net not in edges["left"] + edges["right"])
+        for k, net in enumerate(edges["left"]):
+            column[net] = snap(xmin - 0.6 - TRACK_WIDTH / 2 - k * TRACK_PITCH)
+        for k, net in enumerate(edges["right"]):
+            column[net] = snap(xmax + 0.6 + TRACK_WIDTH / 2 + k * TRACK_PITCH)
+        x0 = min([xmin] + list(column.values())) - 0.6
+        x1 = max([xmax] + list(column.values())) + 0.6
+
+        # Pins of each channel, y still from their row's base
+        channels = []
+        for lower, upper in pairs:
+            pins = []
+            for side, row in ((0, lower), (1, upper)):
+                for device, x, flip in row:
+                    unit = self.unit(device, side == 1)
+                    nodes = dict(zip("dgs", device["nodes"][:3]))
+                    body = device["nodes"][3]
+                    if body != (self.ground if unit.kind == "nmos" else self.supply):
+                        raise SystemExit(f"layout: {device['name']} has its body on {body}")
+                    for terminal, (px, py) in unit.pins.items():
+                        pins.append((nodes[terminal], snap(x - px if flip else x + px), py, side))
+            channels.append(pins)
+        seen = {}
+        for index, pins in enumerate(channels):
+            for net, *_ in pins:
+                seen.setdefault(net, set()).add(index)
+        for net, where in seen.items():
+            if len(where) > 1 and net not in column:
+                raise SystemExit(f"layout: net {net} spans channels with no trunk")
+
+        # Tracks by the left edge rule, a net and its partner together
+        layouts = []
+        for pins in channels:
+            span = {}
+            for net, x, _, _ in pins:
+                span.setdefault(net, []).append(x)
+            for net in span:
+                if net in column:
+                    span[net].append(column[net])
+            tracks, track_of = [], {}
+            for net in sorted(span, key=lambda name: (min(span[name]), name)):
+                if net in track_of:
+                    continue
+                group = [net] + ([partner[net]] if partner.get(net) in span and partner[net] not in track_of else [])
+                wanted = [(min(span[n]) - TRACK_WIDTH / 2 - max(0.0, 0.25 - (max(span[n]) - min(span[n])) / 2),
+                           max(span[n]) + TRACK_WIDTH / 2 + max(0.0, 0.25 - (max(span[n]) - min(span[n])) / 2))
+                          for n in group]
+                if len(wanted) == 2 and not (wanted[0][0] > wanted[1][1] + 0.21 or wanted[1][0] > wanted[0][1] + 0.21):
+                    group, wanted = group[:1], wanted[:1]
+                for index, used in enumerate(tracks + [[]]):
+                    if all(a > d + 0.21 or c > b + 0.21 for a, b in wanted for c, d in used):
+                        break
+                if index == len(tracks):
+                    tracks.append([])
+                tracks[index] += wanted
+                for name in group:
+                    track_of[name] = index
+            layouts.append((span, track_of, len(tracks)))
+
+        # Stack the pairs
+        strips = []
+        trunk_y = {}
+        y = y0
+        previous = None
+        for (lower, upper), pins, (span, track_of, count) in zip(pairs, channels, layouts):
+            kinds = [self.unit(row[0][0]).kind for row in (lower, upper)]
+            if previous != kinds[0]:
+                if previous is not None:
+                    y += 0.6
+                height = PTAP_HEIGHT if kinds[0] == "nmos" else NTAP_HEIGHT
+                strips.append((kinds[0], y, y + height))
+                y += height
+            units = [[self.unit(device, side == 1) for device, _, _ in row] for side, row in enumerate((lower, upper))]
+            base = snap(y + 0.4 - min(unit.low for unit in units[0]))
+            channel = snap(base + max(unit.high for unit in units[0]) + 0.3)
+            track_y = [snap(channel + TRACK_WIDTH / 2 + k * TRACK_PITCH) for k in range(count)]
+            roof = snap(channel + TRACK_WIDTH + (count - 1) * TRACK_PITCH + 0.3)
+            head = snap(roof + max(unit.high for unit in units[1]))
+            y = snap(head - min(unit.low for unit in units[1]) + 0.4)
+
+            for side, row, row_base in ((0, lower, base), (1, upper, head)):
+                for device, x, flip in row:
+                    unit = self.unit(device, side == 1)
+                    place(cell, unit.cell, x, row_base, flip_x=flip, flip_y=side == 1)
+                if kinds[side] == "pmos":
+                    wells = [transform(box, x, row_base, flip_x=flip, flip_y=side == 1)
+                             for device, x, flip in row for box in self.unit(device, side == 1).wells]
+                    if side == 1:
+                        low, high = min(box[1] for box in wells), y + NTAP_HEIGHT + 0.24
+                    else:
+                        low, high = strips[-1][1] - 0.24, max(box[3] for box in wells)
+                    rect(cell, NWELL, x0 - 0.24, low, x1 + 0.24, high)
+
+            for net, x, py, side in pins:
+                yt = track_y[track_of[net]]
+                if side == 0:
+                    yp = base + py
+                    rect(cell, METAL2, x - STUB_WIDTH / 2, yp, x + STUB_WIDTH / 2, yt)
+                    pad(cell, METAL2, x, yt)
+                    via(cell, 2, x, yt)
+                else:
+                    yp = head - py
+                    rect(cell, METAL4, x - STUB_WIDTH / 2, yt, x + STUB_WIDTH / 2, yp)
+                    pad(cell, METAL4, x, yt)
+                    via(cell, 3, x, yt)
+            for net, xs in span.items():
+                yt = track_y[track_of[net]]
+                reach = max(0.0, 0.25 - (max(xs) - min(xs)) / 2)
+                rect(cell, METAL3, min(xs) - TRACK_WIDTH / 2 - reach, yt - TRACK_WIDTH / 2,
+                     max(xs) + TRACK_WIDTH / 2 + reach, yt + TRACK_WIDTH / 2)
+                if net in column:
+                    via(cell, 3, column[net], yt)
+                    trunk_y.setdefault(net, []).append(yt)
+
+            kind = kinds[1]
+            height = PTAP_HEIGHT if kind == "nmos" else NTAP_HEIGHT
+            strips.append((kind, y, y + height))
+            y += height
+            previous = kind
+
+        # Strips across the block, each tied to its trunk
+        for kind, s0, s1 in strips:
+            tap = "ptap1" if kind == "nmos" else "ntap1"
+            place(cell, self.kit.device(tap, w=f"{snap(x1 - x0):g}u", l=f"{snap(s1 - s0):g}u"), x0, s0)
+            rect(cell, METAL1, x0 + 0.14, s0 + 0.14, x1 - 0.14, s1 - 0.14)
+            net = self.ground if kind == "nmos" else self.supply
+            if net in column:
+                stack(cell, column[net], (s0 + s1) / 2, 1, 4)
+                trunk_y.setdefault(net, []).append((s0 + s1) / 2)
+
+        drawn = {}
+        for net, ys in trunk_y.items():
+            x = column[net]
+            low, high = min(ys), max(ys)
+            rect(cell, METAL4, x - TRACK_WIDTH / 2, low - 0.2, x + TRACK_WIDTH / 2, high + 0.2)
+            drawn[net] = (x, low - 0.2, high + 0.2)
+        return drawn, strips, (x0, y0, x1, y)
+
+
+# ==============================================================================
+# mt_varbank: mirrored varactor halves, thermometer decoder below
+# ==============================================================================
+SLOT_FINGERS = 8
+SLOT_PITCH   = 5.6
+STRAP        = 2.13     # strap centre above the base of the lower row
+COMB         = (-0.69, -0.45)
+CODE_PITCH   = 0.86
+CODE_WIDTH   = 0.62
+
+
+class Slot:
+    """Varactors of one slot, drawn as the lower row of a pair: fingers up
+    to the gate strap that the pair shares, source and drain joined on a
+    Metal1 comb below."""
+
+    def __init__(self, kit, counts, finger_w, finger_l):
+        self.cell = gdstk.Cell("slot_" + "_".join(str(ng) for ng in counts))
+        self.drops = []
+        self.fingers = []
+        x = 0.0
+        for ng in counts:
+            device = kit.device("nmos", w=f"{snap(finger_w * ng):g}u", l=f"{finger_l:g}u", ng=ng)
+            place(self.cell, device, x, 0)
+            stripes = [transform(box, x, 0) for box in sorted(set(boxes(device, METAL1)))]
+            for x0, _, x1, _ in stripes:
+                rect(self.cell, METAL1, x0, COMB[1], x1, 0.05)
+            rect(self.cell, METAL1, stripes[0][0], COMB[0], stripes[-1][2], COMB[1])
+            self.drops.append(snap((stripes[0][0] + stripes[-1][2]) / 2))
+            self.fingers += [snap(x + (box[0] + box[2]) / 2) for box in sorted(set(boxes(device, GATPOLY)))]
+            x = snap(x + max(box[2] for box in boxes(device, ACTIV)) + 0.21)
+        self.width = snap(x - 0.21)
+        if self.width > SLOT_PITCH - 0.21:
+            raise SystemExit(f"layout: varactor slot {counts} is wider than its pitch")
+
+
+def slot_contents(counts):
+    """Splits each code net's fingers into whole slots, and packs what is
+    left over into shared slots."""
+    whole, rest = [], []
+    for net, ng in counts:
+        whole += [[(net, SLOT_FINGERS)]] * (ng // SLOT_FINGERS)
+        if ng % SLOT_FINGERS:
+            rest.append((net, ng % SLOT_FINGERS))
+    shared = []
+    for net, ng in sorted(rest, key=lambda item: -item[1]):
+        width = ng * 0.58 + 0.3
+        for contents in shared:
+            if sum(n * 0.58 + 0.51 for _, n in contents) + width <= SLOT_PITCH - 0.21:
+                contents.append((net, ng))
+                break
+        else:
+            shared.append([(net, ng)])
+    return whole, shared
 
 
 def draw_varbank(kit, schematic):
     ports, devices = read_subckt(schematic, "mt_varbank")
-    varactors = [device for device in devices if device["model"] == "sg13_lv_nmos"]
-    caps = [device for device in devices if device["model"] == "cap_cmim"]
-    ground = varactors[0]["nodes"][3]
-    gates = [net for net in ports if any(device["nodes"][1] == net for device in varactors)]
-    if len(gates) != 2:
+    mos = [d for d in devices if d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    caps = [d for d in devices if d["model"] == "cap_cmim"]
+    foreign = [d["name"] for d in devices if d not in mos + caps]
+    if foreign:
+        raise SystemExit(f"layout: mt_varbank has devices of other kinds: {foreign}")
+    tank = [net for net in ports if any(d["model"] == "sg13_lv_nmos" and d["nodes"][1] == net
+                                        and d["nodes"][0] == d["nodes"][2] for d in mos)]
+    if len(tank) != 2:
         raise SystemExit("layout: mt_varbank needs varactors on exactly two tank nodes")
+    varactors = [d for d in mos if d["nodes"][1] in tank]
+    logic = [d for d in mos if d not in varactors]
+    ground = varactors[0]["nodes"][3]
+    supply = next(d["nodes"][3] for d in logic if d["model"] == "sg13_lv_pmos")
 
-    # Units of each side, grouped by the code net on source and drain
-    finger = {(round(value_um(d["params"]["w"]) / int(d["params"].get("ng", 1)), 3),
-               value_um(d["params"]["l"])) for d in varactors}
+    # Fingers on each tank node, by code net
+    finger = {(round(value_um(d["params"]["w"]) / int(d["params"].get("ng", 1)), 3), value_um(d["params"]["l"]))
+              for d in varactors}
     if len(finger) != 1:
-        raise SystemExit(f"layout: mt_varbank varactors differ in unit size: {sorted(finger)}")
-    unit_w, unit_l = finger.pop()
-    codes = sorted({d["nodes"][0] for d in varactors}, key=lambda net: ports.index(net))
+        raise SystemExit(f"layout: mt_varbank varactors differ in finger size: {sorted(finger)}")
+    finger_w, finger_l = finger.pop()
     sides = []
-    for gate in gates:
+    for gate in tank:
         counts = {}
-        for device in varactors:
-            drain, node, source, _ = device["nodes"]
-            if node != gate:
-                continue
-            if drain != source:
-                raise SystemExit(f"layout: varactor {device['name']} has source and drain apart")
-            counts[drain] = counts.get(drain, 0) + int(device["params"].get("ng", 1))
+        for d in varactors:
+            if d["nodes"][1] == gate:
+                if d["nodes"][0] != d["nodes"][2]:
+                    raise SystemExit(f"layout: varactor {d['name']} has source and drain apart")
+                counts[d["nodes"][0]] = counts.get(d["nodes"][0], 0) + int(d["params"].get("ng", 1))
         sides.append(counts)
+    if sides[0] != sides[1]:
+        raise SystemExit("layout: mt_varbank sides differ, so they cannot be drawn as mirror images")
+    codes = list(sides[0])
 
-    unit = Varactor(kit, unit_w, unit_l)
-    count = max(sum(side.values()) for side in sides)
-    columns = 2 ** math.ceil(math.log2(math.sqrt(2 * count)))
-    rows = math.ceil(count / columns)
-    cells = [(row, column) for row in range(rows) for column in range(columns)]
-    sides = [interleave(cells[:sum(side.values())], side) for side in sides]
-    pitch = snap(unit.width + 0.32)
-    line_pitch = 0.5
-    trunk_pitch = 0.7
-    gap = snap(len(codes) * trunk_pitch + 1.2)
-    outer = gap / 2 + columns * pitch
-    tank_trunk = snap(outer + 0.9)
+    # Slots of one half on a grid of point-symmetric pairs of places. Single
+    # slots take the central pairs, and each net of two slots or more takes
+    # pairs of its own, nearest the centre first in code order.
+    whole, shared = slot_contents(list(sides[0].items()))
+    columns = 4
+    slots = len(whole) + len(shared)
+    rows = 2 * math.ceil(slots / (2 * columns))
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    order = sorted(((r, c) for r in range(rows) for c in range(columns)),
+                   key=lambda cell: (abs(cell[0] - middle[0]) + abs(cell[1] - middle[1]), cell))
+    pairs = []
+    for cell in order:
+        if all(cell not in pair for pair in pairs):
+            pairs.append((cell, (rows - 1 - cell[0], columns - 1 - cell[1])))
+    singles = [contents for contents in whole if whole.count(contents) == 1] + shared
+    doubles = [contents for contents in whole if whole.count(contents) > 1]
+    grid = {}
+    for pair, contents in zip(pairs, [singles[k:k + 2] for k in range(0, len(singles), 2)]):
+        grid.update(zip(pair, contents))
+    free = [pair for pair in pairs if pair[0] not in grid and pair[1] not in grid]
+    for pair, first, second in zip(free, doubles[0::2], doubles[1::2]):
+        grid[pair[0]], grid[pair[1]] = first, second
+    if len(grid) != slots:
+        raise SystemExit("layout: mt_varbank slots do not fit the grid")
+    units = {}
+    for contents in grid.values():
+        key = tuple(ng for _, ng in contents)
+        if key not in units:
+            units[key] = Slot(kit, key, finger_w, finger_l)
+
+    # Code trunks in the gap between the halves
+    decoded = [net for net in codes if any(net in d["nodes"][:3] for d in logic)]
+    inputs = [net for net in ports if net not in codes and net not in (ground, supply)
+              and any(net in d["nodes"][:3] for d in logic)]
+    trunk_nets = [net for net in codes if net not in decoded] + decoded + inputs
+    gap = snap(len(trunk_nets) * TRACK_PITCH + 1.2)
+    trunk_x = {net: snap((k - (len(trunk_nets) - 1) / 2) * TRACK_PITCH) for k, net in enumerate(trunk_nets)}
 
     top = gdstk.Cell("mt_varbank")
-    code_x = {net: snap((k - (len(codes) - 1) / 2) * trunk_pitch) for k, net in enumerate(codes)}
+
+    # Decoder rows, half either side of the gap
+    engine = Rows(kit, ground, supply)
+    groups = {}
+    for d in logic:
+        key = re.sub(r"[np]\d*$", "", d["name"])
+        groups.setdefault(key, ([], []))[0 if d["model"] == "sg13_lv_nmos" else 1].append(d)
+    groups = list(groups.values())
+
+    def width(group):
+        return max(sum(engine.unit(d).right - engine.unit(d).left + DEVICE_GAP for d in row) for row in group)
+
+    total = sum(width(group) for group in groups)
+    split, run = 0, 0.0
+    while split < len(groups) and run < total / 2:
+        run += width(groups[split])
+        split += 1
+    left = engine.pack(groups[:split], -gap / 2, -1)
+    right = engine.pack(groups[split:], gap / 2, 1)
+    decoder_trunks = {net: trunk_x[net] for net in decoded + inputs}
+    decoder_trunks[ground] = "left"
+    decoder_trunks[supply] = "right"
+    drawn, strips, (_, dy0, _, dy1) = engine.draw(top, [(left[0] + right[0], left[1] + right[1])],
+                                                   decoder_trunks, 0.0)
+
+    # Pairs of slot rows, tp on the left and the mirror image on the right,
+    # with a band of code lines and a substrate strip between pairs
+    half = snap(gap / 2 + 0.6)
+    row_nets = {}
+    for (r, c) in sorted(grid):
+        for net, _ in grid[(r, c)]:
+            row_nets.setdefault(r, [])
+            if net not in row_nets[r]:
+                row_nets[r].append(net)
     line_y = {}
     strap_y = []
-    tap_y = []
-
-    # Rows, with a substrate strip under every second one
-    y = 0.0
-    for row in range(rows):
-        if row % 2 == 0:
-            tap_y.append(y)
-            y += 0.78 + 0.6
-        lines = {net: snap(y + 0.4 + line_pitch * k) for k, net in enumerate(codes)}
-        bar = snap(max(lines.values()) + 0.12 + 0.35)
-        base = snap(bar - unit.bar)
-        for side, order in enumerate(sides):
-            flip = side == 1
+    drops = []
+    fingers = []
+    band_strips = []
+    y = snap(dy1 + 1.0)
+    for k in range(rows // 2):
+        lower, upper = 2 * k, 2 * k + 1
+        band_strips.append(y)
+        count = len(row_nets[lower])
+        floor = y + PTAP_HEIGHT + 0.45 + CODE_WIDTH / 2
+        base = snap(floor + (count - 1) * CODE_PITCH + 0.40 - COMB[0])
+        for index, net in enumerate(row_nets[lower]):
+            line_y[(lower, net)] = snap(floor + index * CODE_PITCH)
+        for index, net in enumerate(row_nets[upper]):
+            line_y[(upper, net)] = snap(base + 2 * STRAP - COMB[0] + 0.40 + index * CODE_PITCH)
+        strap_y.append(snap(base + STRAP))
+        pair_fingers = []
+        for row, flip_y in ((lower, False), (upper, True)):
             for column in range(columns):
-                net = order.get((row, column))
-                if net is None:
+                contents = grid.get((row, column))
+                if contents is None:
                     continue
-                x = -outer + column * pitch + (pitch - unit.width) / 2
-                xc = x + unit.centre
-                xs = -xc if flip else xc
-                place(top, unit.cell, -x if flip else x, base, flip_x=flip)
-                rect(top, METAL1, xs - 0.105, lines[net] - 0.145, xs + 0.105, base + unit.bar)
-                via(top, 1, xs, lines[net])
-        for net, yl in lines.items():
-            rect(top, METAL2, -outer, yl - 0.12, outer, yl + 0.12)
-            via(top, 2, code_x[net], yl)
-        line_y[row] = lines
+                unit = units[tuple(ng for _, ng in contents)]
+                x = snap(half + column * SLOT_PITCH)
+                yb = base + 2 * STRAP if flip_y else base
+                for sign in (-1, 1):
+                    place(top, unit.cell, sign * x, yb, flip_x=sign < 0, flip_y=flip_y)
+                    for (net, _), dx in zip(contents, unit.drops):
+                        edge = yb - COMB[1] if flip_y else yb + COMB[1]
+                        drops.append((net, snap(sign * (x + dx)), line_y[(row, net)], edge))
+                    pair_fingers += [snap(sign * (x + fx)) for fx in unit.fingers]
+        fingers.append(pair_fingers)
+        y = snap(max(line_y[(upper, net)] for net in row_nets[upper]) + CODE_WIDTH / 2 + 0.45)
+    band_strips.append(y)
 
-        # Gate straps out to the tank trunks. Metal2 doubles each strap,
-        # stitched between the units, to keep the series resistance of the
-        # far varactors low.
-        y0, y1 = base + unit.strap[0], base + unit.strap[1]
-        strap_y.append((y0 + y1) / 2)
+    # Drops from the combs and the code lines across both halves. A code
+    # line also carries the differential current from a tp slot to its
+    # mirror image, so the drops are wide, the vias paired, and each Metal2
+    # line is doubled on Metal3.
+    for net, x, yl, edge in drops:
+        reach = CODE_WIDTH / 2 if yl < edge else -CODE_WIDTH / 2
+        rect(top, METAL1, x - CODE_WIDTH / 2, yl - reach, x + CODE_WIDTH / 2, edge)
+        for dx in (-0.205, 0.205):
+            via(top, 1, x + dx, yl)
+            via(top, 2, x + dx, yl)
+    for (row, net), yl in line_y.items():
+        xs = [x for n, x, ly, _ in drops if n == net and ly == yl]
+        for layer in (METAL2, METAL3):
+            rect(top, layer, min(xs) - 0.31, yl - CODE_WIDTH / 2, max(xs) + 0.31, yl + CODE_WIDTH / 2)
+        via(top, 3, trunk_x[net], yl)
+
+    # Gate straps shared by each pair of rows, a stack per slot column up
+    # to TopMetal1, which runs over the strap out to the spine
+    outer = snap(half + columns * SLOT_PITCH)
+    spine_half = 1.0
+    spine = snap(outer + 1.2 + spine_half)
+    for ys, pair_fingers in zip(strap_y, fingers):
         for sign in (-1, 1):
-            inner = sign * (gap / 2 + 0.2)
-            rect(top, METAL1, sign * (tank_trunk + 0.2), y0, inner, y1)
-            rect(top, METAL2, sign * (tank_trunk + 0.2), y0, inner, y1)
-            stack(top, sign * tank_trunk, (y0 + y1) / 2, 1, 3)
-            for column in range(0, columns, 2):
-                via(top, 1, sign * (outer - column * pitch), (y0 + y1) / 2)
-        y = snap(y1 + 0.8)
-    array_top = y
+            own = sorted(fx for fx in set(pair_fingers) if fx * sign > 0)
+            contacts = []
+            for fx in own:
+                if all(abs(fx - other) >= CONT_SIZE + 0.18 for other in contacts):
+                    contacts.append(fx)
+            rect(top, GATPOLY, own[0] - 0.15, ys - 0.15, own[-1] + 0.15, ys + 0.15)
+            rect(top, METAL1, own[0] - 0.13, ys - 0.08, own[-1] + 0.13, ys + 0.08)
+            for fx in contacts:
+                rect(top, CONT, fx - CONT_SIZE / 2, ys - CONT_SIZE / 2, fx + CONT_SIZE / 2, ys + CONT_SIZE / 2)
+            for column in range(columns):
+                xc = sign * (half + column * SLOT_PITCH + SLOT_PITCH / 2 - 0.3)
+                rect(top, METAL1, xc - 0.25, ys - 0.145, xc + 0.25, ys + 0.145)
+                via(top, 1, xc, ys)
+                for level in (2, 3, 4):
+                    pad(top, METALS[level - 1], xc, ys, vertical=False)
+                    via(top, level, xc, ys)
+                rect(top, METAL5, xc - 0.31, ys - 0.31, xc + 0.31, ys + 0.31)
+                rect(top, TOPVIA1, xc - 0.21, ys - 0.21, xc + 0.21, ys + 0.21)
+            inner = sign * (half + SLOT_PITCH / 2 - 0.3 - 0.82)
+            rect(top, TOPMET1, inner, ys - 0.82, sign * spine, ys + 0.82)
 
-    # Code trunks between the halves
-    low = min(min(lines.values()) for lines in line_y.values()) - 0.3
-    for net, x in code_x.items():
-        rect(top, METAL3, x - 0.15, low, x + 0.15, array_top + 1.0)
-
-    # Fixed capacitors under the array, top plate out to the tank trunk
-    tank_low = min(strap_y) - 0.3
+    # Spines, with the fixed capacitor's top plate merged into each
+    mid = (min(strap_y) + max(strap_y)) / 2
     plates = []
     for cap in caps:
         plate, bottom = cap["nodes"][:2]
-        if plate not in gates or bottom != ground:
+        if plate not in tank or bottom != ground:
             raise SystemExit(f"layout: {cap['name']} must sit between a tank node and {ground}")
-        sign = -1 if plate == gates[0] else 1
+        sign = -1 if plate == tank[0] else 1
         mim = kit.device("cmim", w=f"{value_um(cap['params']['w']):g}u", l=f"{value_um(cap['params']['l']):g}u")
         mx0, my0, mx1, my1 = boxes(mim, METAL5)[0]
-        x = sign * (gap / 2 + 2.0) - (mx1 if sign < 0 else mx0)
-        y = -1.5 - my1
-        place(top, mim, x, y)
-        tx0, ty0, tx1, ty1 = boxes(mim, TOPMET1)[0]
-        ty = y + (ty0 + ty1) / 2
-        xt = sign * tank_trunk
-        rect(top, TOPMET1, xt + sign * 0.82, ty - 0.82, x + (tx0 if sign < 0 else tx1), ty + 0.82)
-        rect(top, METAL5, xt - 0.82, ty - 0.82, xt + 0.82, ty + 0.82)
-        rect(top, TOPVIA1, xt - 0.21, ty - 0.21, xt + 0.21, ty + 0.21)
-        stack(top, xt, ty, 3, 5)
-        tank_low = min(tank_low, ty - 0.4)
-        plates.append((x + mx0, y + my0, x + mx1))
-
-    # Tank trunks
+        tx0, _, tx1, _ = boxes(mim, TOPMET1)[0]
+        inner = spine - spine_half + 0.6
+        x = snap(-inner - tx1 if sign < 0 else inner - tx0)
+        ym = snap(mid - (my0 + my1) / 2)
+        place(top, mim, x, ym)
+        plates.append((sign, x + mx0, ym + my0, x + mx1, ym + my1))
     for sign in (-1, 1):
-        rect(top, METAL3, sign * tank_trunk - 0.4, tank_low, sign * tank_trunk + 0.4, array_top + 1.0)
+        rect(top, TOPMET1, sign * (spine - spine_half), min(strap_y) - 0.82, sign * (spine + spine_half),
+             max(strap_y) + 0.82)
 
-    # Substrate strips across the array, ring round everything
-    (bx0, by0), (bx1, by1) = top.bounding_box()
-    ring = ptap_ring(kit, top, bx0 - 0.6, by0 - 1.6, bx1 + 0.6, by1 + 0.6)
-    tap_strips(kit, top, ring, tap_y)
+    # Trunks of the code nets, ports at their foot
+    foot = snap(dy0 - 1.6)
+    for net, x in trunk_x.items():
+        ys = [yl for (row, n), yl in line_y.items() if n == net]
+        high = max(ys + [drawn[net][2] if net in drawn else foot])
+        low = foot if net in ports else drawn[net][1]
+        rect(top, METAL4, x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high + 0.2)
+        if net in ports:
+            port(top, net, METAL4, x - TRACK_WIDTH / 2, foot, x + TRACK_WIDTH / 2, foot + 0.6)
+    sx = drawn[supply][0]
+    rect(top, METAL4, sx - TRACK_WIDTH / 2, foot, sx + TRACK_WIDTH / 2, drawn[supply][1])
+    port(top, supply, METAL4, sx - TRACK_WIDTH / 2, foot, sx + TRACK_WIDTH / 2, foot + 0.6)
 
-    # Bottom plates down to the ring
-    for px0, py0, px1 in plates:
-        rect(top, METAL5, px0, ring[1] + 0.14, px1, py0 + 1.0)
-        for k in range(int((px1 - px0 - 1.0) / 0.8)):
-            stack(top, px0 + 0.7 + 0.8 * k, ring[1] + 0.39, 1, 5)
+    # Ring, with the decoder's substrate strips and the bands' strips tied to it
+    (bx0, _), (bx1, by1) = top.bounding_box()
+    by1 = max(by1, band_strips[-1] + PTAP_HEIGHT)
+    ring = ptap_ring(kit, top, bx0 - 0.6, foot - 0.6, bx1 + 0.6, by1 + 0.6)
+    for kind, s0, s1 in strips:
+        if kind == "nmos":
+            rect(top, METAL1, ring[0] + 0.14, s0 + 0.14, ring[2] - 0.14, s1 - 0.14)
+    tap_strips(kit, top, ring, band_strips)
+    for sign, px0, py0, px1, py1 in plates:
+        xr = ring[0] + 0.39 if sign < 0 else ring[2] - 0.39
+        rect(top, METAL5, min(xr - 0.31, px0), py0, max(xr + 0.31, px1), py1)
+        for k in range(int((py1 - py0 - 1.0) / 0.8)):
+            stack(top, xr, py0 + 0.7 + 0.8 * k, 1, 5)
 
     # Ports
-    yp = array_top + 0.2
-    for net, x in code_x.items():
-        port(top, net, METAL3, x - 0.15, yp, x + 0.15, yp + 0.6)
-    for sign, gate in zip((-1, 1), gates):
-        port(top, gate, METAL3, sign * tank_trunk - 0.4, yp, sign * tank_trunk + 0.4, yp + 0.6)
+    for sign, net in zip((-1, 1), tank):
+        high = max(strap_y) + 0.82
+        port(top, net, TOPMET1, sign * spine - spine_half, high - 1.64, sign * spine + spine_half, high)
     port(top, ground, METAL1, ring[0] + 0.14, ring[1] + 1.0, ring[0] + 0.64, ring[3] - 1.0)
-    spare = [net for net in ports if net not in codes and net not in gates and net != ground]
-    for k, net in enumerate(spare):
-        x = tank_trunk - 2.0 - 1.0 * k
-        rect(top, METAL3, x - 0.15, yp, x + 0.15, yp + 0.6)
-        port(top, net, METAL3, x - 0.15, yp, x + 0.15, yp + 0.6)
+    missing = [net for net in ports if net not in trunk_x and net not in tank and net not in (ground, supply)]
+    if missing:
+        raise SystemExit(f"layout: mt_varbank ports not drawn: {missing}")
     return top
 
 
 # ==============================================================================
-# mt_qdac: mirror fingers in shared rows with the bits interleaved
+# mt_qdac: mirror unit array, steering switches and inverters above
 # ==============================================================================
-def bar_to_trunk(cell, x, y, level):
-    """Drops a Metal1 bar (level 1) or a Metal2 line (level 2) onto the
-    Metal3 trunk at x."""
-    if level == 1:
-        via(cell, 1, x, y)
-        pad(cell, METAL2, x, y, vertical=False)
-    via(cell, 2, x, y)
+MIRROR_ROWS = 16
+BUS_PITCH   = 1.00
+SHARED_PITCH = 0.75    # lines of a column shared by many nets
+HEAD        = 0.30     # diffusion head of a narrow finger
+STRAP_GAP   = 0.40     # strap centre beyond the heads it serves
+BAR_GAP     = 0.35     # source bar centre beyond the heads it serves
+
+
+def spread(counts, total):
+    """Orders total places among nets so each net's places are spread
+    evenly, the largest counts placed first."""
+    places = [None] * total
+    for net, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
+        for k in range(count):
+            want = (k + 0.5) * total / count - 0.5
+            free = [index for index, owner in enumerate(places) if owner is None]
+            places[min(free, key=lambda index: (abs(index - want), index))] = net
+    return places
+
+
+def mirror_plan(units, reference, rows):
+    """Columns of one half, outer to inner, and the centre column, each a
+    list of nets by row (None for a spare). A net of n units puts n/2 in
+    each half, whole columns first; what is left shares columns."""
+    full, rest = {}, {}
+    for net, count in units.items():
+        if net == reference or count == 1:
+            continue
+        if count % 2:
+            raise SystemExit(f"layout: mt_qdac mirror {net} has an odd unit count")
+        if count // 2 >= rows:
+            full[net] = count // 2 // rows
+        if count // 2 % rows:
+            rest[net] = count // 2 % rows
+    order = spread(full, sum(full.values()))
+    shared = []
+    for net, count in sorted(rest.items(), key=lambda item: (-item[1], item[0])):
+        for column in shared:
+            if len(column) + count <= rows:
+                column += [net] * count
+                break
+        else:
+            shared.append([net] * count)
+    half = [[net] * rows for net in order]
+    for column in sorted(shared, key=len, reverse=True):
+        spares = rows - len(column)
+        body = spread({net: column.count(net) for net in set(column)}, len(column))
+        half.append([None] * (spares // 2) + body + [None] * (spares - spares // 2))
+    centre = [net for net, count in units.items() if count == 1]
+    own = min(units[reference], rows - len(centre))
+    above = (own + 1) // 2
+    middle = [reference] * (own - above) + centre + [reference] * above
+    return half, middle
 
 
 def draw_qdac(kit, schematic):
     ports, devices = read_subckt(schematic, "mt_qdac")
-    foreign = [device["name"] for device in devices if device["model"] != "sg13_lv_nmos"]
+    nmos = [d for d in devices if d["model"] == "sg13_lv_nmos"]
+    pmos = [d for d in devices if d["model"] == "sg13_lv_pmos"]
+    foreign = [d["name"] for d in devices if d not in nmos + pmos]
     if foreign:
         raise SystemExit(f"layout: mt_qdac has devices of other kinds: {foreign}")
-    ground = devices[0]["nodes"][3]
-    diodes = [d for d in devices if d["nodes"][0] == d["nodes"][1] and d["nodes"][2] == ground]
+    ground = nmos[0]["nodes"][3]
+    supply = pmos[0]["nodes"][3]
+    diodes = [d for d in nmos if d["nodes"][0] == d["nodes"][1] and d["nodes"][2] == ground]
     if len(diodes) != 1:
         raise SystemExit("layout: mt_qdac needs exactly one diode-connected reference")
-    gate = diodes[0]["nodes"][1]
-    mirrors = [d for d in devices if d["nodes"][1] == gate and d["nodes"][2] == ground]
-    switches = [d for d in devices if d not in mirrors]
+    reference = diodes[0]["nodes"][0]
+    mirrors = [d for d in nmos if d["nodes"][1] == reference]
+    inverters = [d for d in devices if d not in mirrors and any(d["nodes"][0] == other["nodes"][0] and other is not d
+                                                              and other["model"] != d["model"] for other in devices)]
+    switches = [d for d in nmos if d not in mirrors + inverters]
 
-    # Mirror fingers share one size; two fingers hang on each drain stripe
+    # Mirror units of two fingers each
     finger = {(round(value_um(d["params"]["w"]) / int(d["params"]["ng"]), 3), value_um(d["params"]["l"]))
               for d in mirrors}
     if len(finger) != 1:
         raise SystemExit(f"layout: mt_qdac mirrors differ in finger size: {sorted(finger)}")
     finger_w, finger_l = finger.pop()
-    counts = {}
-    for device in mirrors:
-        if int(device["params"]["ng"]) % 2:
-            raise SystemExit(f"layout: mirror {device['name']} needs an even finger count")
-        counts[device["nodes"][0]] = counts.get(device["nodes"][0], 0) + int(device["params"]["ng"]) // 2
+    units = {}
+    lone = 0
+    for d in mirrors:
+        ng = int(d["params"]["ng"])
+        if ng % 2 and d["nodes"][0] != reference:
+            raise SystemExit(f"layout: mirror {d['name']} needs an even finger count")
+        lone += ng % 2
+        units[d["nodes"][0]] = units.get(d["nodes"][0], 0) + ng // 2
+    half, middle = mirror_plan(units, reference, MIRROR_ROWS)
 
-    nets = [gate] + [net for net in counts if net != gate]
-    for device in switches:
-        nets += [net for net in device["nodes"][:3] if net != ground and net not in nets]
-    trunk_pitch = 0.8
+    # Columns left to right: a dummy, the left half, the centre, the right
+    # half as its point image, a dummy
+    columns = [[None] * MIRROR_ROWS] + half + [middle] + [column[::-1] for column in half[::-1]]
+    columns += [[None] * MIRROR_ROWS]
+    count = len(columns)
+    centre = count // 2
 
-    # Rows of about square aspect
-    sample = NarrowMos(kit, finger_w * 2, finger_l, 2, drain_bar=False)
-    stripe_pitch = sample.stripes[1][0] - sample.stripes[0][0]
-    row_height = 2.4 + 0.45 * len(counts)
-    total = sum(counts.values())
-    per_row = max(4, math.ceil(math.sqrt(total * row_height / (2 * stripe_pitch))))
-    cells = [(k // per_row, k % per_row) for k in range(total)]
-    owner = interleave(cells, counts)
-    rows = [[owner[(row, column)] for column in range(per_row) if (row, column) in owner]
-            for row in range(math.ceil(total / per_row))]
+    # Reference units beyond the centre column take spare places in the
+    # outer rows, left and right in turn, each tied to the strap beside it.
+    # An odd reference finger sits alone under the bottom strap.
+    extra = units[reference] - middle.count(reference)
+    spares = [(j, r) for j in range(1, count - 1) for r in (0, MIRROR_ROWS - 1) if columns[j][r] is None]
+    spares.sort(key=lambda place: (abs(place[0] - centre), place[0] > centre, place[1]))
+    if extra > len(spares) or lone > 1:
+        raise SystemExit("layout: mt_qdac reference does not fit the mirror array")
+    for j, r in spares[:extra]:
+        columns[j][r] = reference
+    row_device = kit.device("nmos", w=f"{snap(finger_w * 2 * count):g}u", l=f"{finger_l:g}u", ng=2 * count)
+    stripes = [snap((box[0] + box[2]) / 2) for box in sorted(set(boxes(row_device, METAL1)))]
+    gates = sorted(set(boxes(row_device, GATPOLY)))
+    pitch = stripes[2] - stripes[0]
+    x_row = snap(-stripes[count])
+    drain_x = [snap(x_row + stripes[2 * j + 1]) for j in range(count)]
+    gate_x = [snap(x_row + (box[0] + box[2]) / 2) for box in gates]
+
+    # Column lines, one per net of each column
+    line_x = {}
+    for j, column in enumerate(columns):
+        nets = [net for net in dict.fromkeys(column) if net is not None and (net != reference or j == centre)]
+        if j > count // 2:
+            nets = nets[::-1]
+        spacing = SHARED_PITCH if len(nets) > 3 else TRACK_PITCH
+        for k, net in enumerate(nets):
+            line_x[(j, net)] = snap(drain_x[j] + (k - (len(nets) - 1) / 2) * spacing)
+    placed = sorted(line_x.values())
+    if any(b - a < TRACK_PITCH - 0.001 for a, b in zip(placed, placed[1:])):
+        raise SystemExit("layout: mt_qdac has too many nets in one mirror column")
 
     top = gdstk.Cell("mt_qdac")
-    ground_bars = []
-    tap_y = []
-    drops = []
-    y = 0.0
 
-    # Switches and any other device, one band each, bottom up
-    for index, device in enumerate(switches):
-        if index % 3 == 0:
-            tap_y.append(y)
-            y += 0.78 + 0.6
-        unit = NarrowMos(kit, value_um(device["params"]["w"]), value_um(device["params"]["l"]),
-                         int(device["params"].get("ng", 1)))
-        base = snap(y - unit.bottom)
-        place(top, unit.cell, 0, base)
-        drain, node, source, _ = device["nodes"]
-        for net, (y0, y1), level in ((source, unit.source_bar, 1), (node, unit.gate_line, 2),
-                                     (drain, unit.drain_bar, 1)):
-            layer = METAL1 if level == 1 else METAL2
-            if net == ground:
-                ground_bars.append((base + y0, base + y1, unit.span[0]))
+    # Rows in pairs about a shared source bar, pairs joined by gate straps
+    heads = []
+    y = STRAP_GAP
+    for r in range(MIRROR_ROWS):
+        heads.append(snap(y))
+        y += HEAD + (2 * BAR_GAP if r % 2 == 0 else 2 * STRAP_GAP)
+    straps = [0.0] + [snap(heads[r] + HEAD + STRAP_GAP) for r in range(1, MIRROR_ROWS, 2)]
+    bars = [snap(heads[r] + HEAD + BAR_GAP) for r in range(0, MIRROR_ROWS, 2)]
+    for r in range(MIRROR_ROWS):
+        place(top, row_device, x_row, heads[r])
+
+    # Source bars, source stripes and the dummy and spare drains
+    left_end, right_end = x_row + stripes[0] - 0.08, x_row + stripes[-1] + 0.08
+    for r in range(MIRROR_ROWS):
+        bar = bars[r // 2]
+        above = r % 2 == 0
+        y0, y1 = (heads[r] + HEAD - 0.05, bar) if above else (bar, heads[r] + 0.05)
+        tied = [x_row + s for s in stripes[0::2]]
+        tied += [drain_x[j] for j, column in enumerate(columns) if column[r] is None]
+        for x in tied:
+            rect(top, METAL1, x - 0.08, y0, x + 0.08, y1)
+    for bar in bars:
+        rect(top, METAL1, left_end, bar - 0.12, right_end, bar + 0.12)
+
+    # Drains to their column lines on Metal2
+    for j, column in enumerate(columns):
+        for r, net in enumerate(column):
+            if net is None:
                 continue
-            drops.append((net, base + (y0 + y1) / 2, level, layer, base + y0, base + y1, unit.span[1]))
-        y = snap(base + unit.top + 0.6)
+            yc = heads[r] + HEAD / 2
+            x = drain_x[j]
+            rect(top, METAL1, x - 0.145, yc - 0.17, x + 0.145, yc + 0.17)
+            if (j, net) not in line_x:
+                ys = straps[0] if r == 0 else straps[-1]
+                rect(top, METAL1, x - 0.145, min(yc, ys), x + 0.145, max(yc, ys))
+                continue
+            xl = line_x[(j, net)]
+            via(top, 1, x, yc)
+            grow = 0.25 if abs(x - xl) < 0.21 else 0.145
+            rect(top, METAL2, min(x, xl) - grow, yc - 0.145, max(x, xl) + grow, yc + 0.145)
+            via(top, 2, xl, yc)
 
-    # Mirror rows
-    for index, row in enumerate(rows):
-        if index % 2 == 0:
-            tap_y.append(y)
-            y += 0.78 + 0.6
-        unit = NarrowMos(kit, finger_w * 2 * len(row), finger_l, 2 * len(row), drain_bar=False)
-        base = snap(y - unit.bottom)
-        place(top, unit.cell, 0, base)
-        ground_bars.append((base + unit.source_bar[0], base + unit.source_bar[1], unit.span[0]))
-        y0, y1 = unit.gate_line
-        drops.append((gate, base + (y0 + y1) / 2, 2, METAL2, base + y0, base + y1, unit.span[1]))
+    # Gate straps. A gate that belongs to no unit (dummy or spare) is
+    # strapped apart and tied to ground instead.
+    def owner(j, rows_served):
+        return any(columns[j][r] is not None for r in rows_served)
 
-        present = [net for net in nets if net in row]
-        line_y = {net: snap(base + unit.finger + 0.7 + 0.45 * k) for k, net in enumerate(present)}
-        first = {}
-        for (x0, _, x1, _), net in zip(unit.drains, row):
-            yl = line_y[net]
-            rect(top, METAL1, x0, base + unit.finger, x1, yl + 0.145)
-            rect(top, METAL1, x0 - 0.025, yl - 0.145, x1 + 0.025, yl + 0.145)
-            via(top, 1, (x0 + x1) / 2, yl)
-            first.setdefault(net, x0 - 0.1)
-        for net, yl in line_y.items():
-            drops.append((net, yl, 2, METAL2, yl - 0.11, yl + 0.11, first[net]))
-        y = snap(max(line_y.values()) + 0.11 + 0.6)
+    ties = []
+    for level, ys in enumerate(straps):
+        served = [r for r in (2 * level - 1, 2 * level) if 0 <= r < MIRROR_ROWS]
+        runs = []
+        for j in range(count):
+            live = owner(j, served)
+            if runs and runs[-1][0] == live:
+                runs[-1][1].append(j)
+            else:
+                runs.append((live, [j]))
+        live_ends = []
+        for live, members in runs:
+            xs = [gate_x[2 * j + k] for j in members for k in (0, 1)]
+            if live:
+                live_ends.append((xs[0] - 0.13, xs[-1] + 0.13))
+            x0, x1 = xs[0] - 0.5, xs[-1] + 0.5
+            low = heads[served[0]] + HEAD + 0.13 if served[0] % 2 else ys - 0.15
+            high = heads[served[-1]] - 0.13 if served[-1] % 2 == 0 else ys + 0.15
+            rect(top, GATPOLY, x0, min(low, ys - 0.15), x1, max(high, ys + 0.15))
+            for x in xs:
+                rect(top, CONT, x - CONT_SIZE / 2, ys - CONT_SIZE / 2, x + CONT_SIZE / 2, ys + CONT_SIZE / 2)
+            rect(top, METAL1, xs[0] - 0.13, ys - 0.08, xs[-1] + 0.13, ys + 0.08)
+            if not live:
+                ties.append((level, xs[0] - 0.13, xs[-1] + 0.13, ys))
 
-    # Trunks right of everything, each bar or line carried out to its own
-    (_, _), (right, _) = top.bounding_box()
-    trunk_x = {net: snap(right + 1.2 + trunk_pitch * k) for k, net in enumerate(nets)}
-    reach = {}
-    for net, yc, level, layer, y0, y1, start in drops:
-        xt = trunk_x[net]
-        rect(top, layer, start, y0, xt + 0.3, y1)
-        bar_to_trunk(top, xt, yc, level)
-        reach.setdefault(net, []).append(yc)
-    low = -1.0
-    for net, xt in trunk_x.items():
-        rect(top, METAL3, xt - 0.2, low, xt + 0.2, max(reach[net]) + 0.35)
+        # A spare splits an outer strap, so its live pieces are bridged on Metal2
+        stack_x = line_x[(count // 2, reference)]
+        for (_, end), (start, _) in zip(live_ends, live_ends[1:]):
+            ends = []
+            for x in (end - 0.2, start + 0.2):
+                if abs(x - stack_x) < 0.5:
+                    ends.append(stack_x)
+                    continue
+                rect(top, METAL1, x - 0.145, ys - 0.105, x + 0.145, ys + 0.105)
+                via(top, 1, x, ys)
+                ends.append(x)
+            rect(top, METAL2, min(ends) - 0.145, ys - 0.145, max(ends) + 0.145, ys + 0.145)
+    for ys in straps:
+        x = line_x[(centre, reference)]
+        rect(top, METAL1, x - 0.145, ys - 0.105, x + 0.145, ys + 0.105)
+        via(top, 1, x, ys)
+        rect(top, METAL2, x - 0.25, ys - 0.145, x + 0.25, ys + 0.145)
+        via(top, 2, x, ys)
+    array_top = straps[-1] + 0.5
+    array_bottom = straps[0] - 0.5
 
-    # Ring, strips and the grounded bars
-    (bx0, by0), (bx1, by1) = top.bounding_box()
-    ring = ptap_ring(kit, top, bx0 - 2.0, by0 - 0.6, bx1 + 0.6, by1 + 0.6)
-    tap_strips(kit, top, ring, tap_y)
-    for y0, y1, start in ground_bars:
-        rect(top, METAL1, ring[0] + 0.14, y0, start + 0.2, y1)
+    # The odd reference finger, gate up into the bottom strap, drain tied
+    # to it, source down to the ring
+    lone_source = None
+    if lone:
+        single = kit.device("nmos", w=f"{finger_w:g}u", l=f"{finger_l:g}u", ng=1)
+        ends = sorted(set(boxes(single, METAL1)))
+        poly = boxes(single, GATPOLY)[0]
+        xs = snap(drain_x[centre] + pitch / 2 - (poly[0] + poly[2]) / 2)
+        ys = snap(straps[0] - 0.15 - poly[3])
+        place(top, single, xs, ys)
+        (sx0, sy0, sx1, _), (dx0, _, dx1, dy1) = ends
+        rect(top, METAL1, xs + dx0, ys + dy1 - 0.05, xs + dx1, straps[0])
+        lone_source = (xs + sx0, xs + sx1, ys + sy0)
+        array_bottom = min(array_bottom, ys - 0.5)
 
-    # Ports at the foot of their trunks
-    for net in ports:
-        if net == ground:
-            port(top, net, METAL1, ring[0] + 0.14, ring[1] + 1.0, ring[0] + 0.64, ring[3] - 1.0)
-        elif net in trunk_x:
-            port(top, net, METAL3, trunk_x[net] - 0.2, low, trunk_x[net] + 0.2, low + 0.6)
+    # Substrate strip over the array, for the top spares and the taps
+    strip_y = snap(array_top + 0.6)
+    strip = kit.device("ptap1", w=f"{snap(right_end - left_end + 1.0):g}u", l=f"{PTAP_HEIGHT:g}u")
+    place(top, strip, left_end - 0.5, strip_y)
+    rect(top, METAL1, left_end - 0.36, strip_y + 0.14, right_end + 0.36, strip_y + PTAP_HEIGHT - 0.14)
+    for level, x0, x1, ys in ties:
+        if level == len(straps) - 1:
+            xc = (x0 + x1) / 2
+            rect(top, METAL1, xc - 0.13, ys, xc + 0.13, strip_y + 0.2)
+
+    # Buses above the strip, one per source net, in the order of the
+    # switch rows' sides
+    sides = {}
+    for d in switches:
+        sides.setdefault(d["nodes"][2], set()).add(d["nodes"][0])
+    tails = sorted({net for nets in sides.values() for net in nets if net != supply},
+                   key=lambda net: ports.index(net))
+    if len(tails) != 2:
+        raise SystemExit("layout: mt_qdac needs switches onto exactly two tails")
+    side_of = {src: tails.index(next(n for n in nets if n != supply)) for src, nets in sides.items()}
+    sources = sorted(side_of, key=lambda net: (-units[net], side_of[net], net))
+    bus_y = {net: snap(strip_y + PTAP_HEIGHT + 0.6 + 0.145 + k * BUS_PITCH) for k, net in enumerate(sources)}
+    blocks_y = snap(max(bus_y.values()) + 1.0)
+
+    # Bits whose lines all lie in the centre columns turn into the centre gap
+    # of the switch rows, just outside the columns of the gate nets, so their
+    # buses stay a few microns long. The larger bits run to the cell edges.
+    inner = [net for net in sources if units[net] < MIRROR_ROWS]
+    outer = [net for net in sources if net not in inner]
+    central = max(abs(x) for (j, n), x in line_x.items() if n in inner or n == reference)
+    gate_nets = {d["nodes"][1] for d in switches} | {supply, ground}
+    first = snap(max(central + 0.5, (len(gate_nets) - 1) / 2 * TRACK_PITCH + TRACK_PITCH))
+    turn_x = {}
+    for side in (0, 1):
+        nets = [net for net in inner if side_of[net] == side]
+        for k, net in enumerate(nets):
+            turn_x[net] = snap((first + k * TRACK_PITCH) * (-1 if side == 0 else 1))
+
+    # Switches and inverters: two pairs of switch rows, the source node of
+    # each bit in one channel, and a pair of inverter rows above
+    engine = Rows(kit, ground, supply)
+    by_bit = {}
+    for d in switches:
+        by_bit.setdefault(d["nodes"][2], []).append(d)
+    left_side = [src for src in sources if side_of[src] == 0]
+    right_of = {}
+    for src in left_side:
+        rank = units[src]
+        right_of[src] = next(net for net in sources if side_of[net] == 1 and units[net] == rank)
+
+    def parts(src):
+        tail = [d for d in by_bit[src] if d["nodes"][0] != supply]
+        dump = [d for d in by_bit[src] if d["nodes"][0] == supply]
+        return tail, dump
+
+    # Rows fill from the centre gap outward: the bits that turn into the
+    # gap sit next to it, smallest first, and the bits fed from the cell
+    # edge sit outermost.
+    ranked = sorted(left_side, key=lambda net: -units[net])
+    rows_plan = [[], [], [], []]
+    big, next_big, rest = ranked[0], ranked[1], ranked[2:]
+    rows_plan[0] += parts(big)[0]
+    rows_plan[1] += parts(big)[1]
+    rows_plan[2] += parts(next_big)[0] + parts(next_big)[1]
+    for index, src in enumerate(rest):
+        tail, dump = parts(src)
+        if index == 0:
+            rows_plan[0] += tail
+            rows_plan[1] += dump
+        elif index == 1:
+            rows_plan[2] += tail
+            rows_plan[3] += dump
         else:
-            x = max(trunk_x.values()) + trunk_pitch * (1 + ports.index(net) % 4)
-            rect(top, METAL3, x - 0.2, low, x + 0.2, low + 0.6)
-            port(top, net, METAL3, x - 0.2, low, x + 0.2, low + 0.6)
+            rows_plan[3] = tail + dump + rows_plan[3]
+    for row in rows_plan:
+        row.sort(key=lambda d: (d["nodes"][2] not in turn_x, units[d["nodes"][2]]))
+
+    def mirrored(device):
+        src = device["nodes"][2]
+        match = [d for d in by_bit[right_of[src]] if (d["nodes"][0] == supply) == (device["nodes"][0] == supply)]
+        return match[0]
+
+    centre_nets = []
+    for src in ranked:
+        for d in by_bit[src]:
+            if d["nodes"][1] not in centre_nets:
+                centre_nets.append(d["nodes"][1])
+    centre_nets += [supply, ground]
+    block_trunks = {net: snap((k - (len(centre_nets) - 1) / 2) * TRACK_PITCH) for k, net in enumerate(centre_nets)}
+    block_trunks.update(turn_x)
+    gap = snap(2 * max(abs(x) for x in block_trunks.values()) + 1.4)
+    for net in [tails[0]] + [src for src in outer if side_of[src] == 0]:
+        block_trunks[net] = "left"
+    for net in [tails[1]] + [src for src in outer if side_of[src] == 1]:
+        block_trunks[net] = "right"
+    partner = {}
+    for src in left_side:
+        partner[src], partner[right_of[src]] = right_of[src], src
+    partner[tails[0]], partner[tails[1]] = tails[1], tails[0]
+
+    pairs = []
+    for lower, upper in ((rows_plan[0], rows_plan[1]), (rows_plan[2], rows_plan[3])):
+        left = engine.pack([(lower, upper)], -gap / 2, -1, flip=True)
+        right = engine.pack([([mirrored(d) for d in lower], [mirrored(d) for d in upper])], gap / 2, 1)
+        pairs.append((left[0] + right[0], left[1] + right[1]))
+    inv_n = [d for d in inverters if d["model"] == "sg13_lv_nmos"]
+    inv_p = [d for d in inverters if d["model"] == "sg13_lv_pmos"]
+    groups = [([n], [p]) for n in inv_n for p in inv_p if n["nodes"][0] == p["nodes"][0]]
+    left = engine.pack(groups[:len(groups) // 2][::-1], -gap / 2, -1, flip=True)
+    right = engine.pack(groups[len(groups) // 2:], gap / 2, 1)
+    pairs.append((left[0] + right[0], left[1] + right[1]))
+    drawn, strips, (_, _, _, by1) = engine.draw(top, pairs, block_trunks, blocks_y, partner=partner)
+
+    # Buses, the columns down to them, and the column lines up to them.
+    # The reference line leaves at the bottom instead.
+    for net in sources:
+        yb = bus_y[net]
+        xs = [x for (j, n), x in line_x.items() if n == net]
+        xe = drawn[net][0]
+        rect(top, METAL2, min(xs + [xe]) - 0.145, yb - 0.145, max(xs + [xe]) + 0.145, yb + 0.145)
+        for x in xs:
+            via(top, 2, x, yb)
+        via(top, 2, xe, yb)
+        pad(top, METAL3, xe, yb)
+        via(top, 3, xe, yb)
+        rect(top, METAL4, xe - TRACK_WIDTH / 2, yb - 0.2, xe + TRACK_WIDTH / 2, drawn[net][1] + 0.2)
+        if net in inner and any(abs(x - xe) < 0.5 for (j, n), x in line_x.items()
+                                if n != net and bus_y.get(n, yb + 1) > yb):
+            raise SystemExit(f"layout: mt_qdac bus of {net} turns up across a column line")
+    for (j, net), x in line_x.items():
+        rows_of = [heads[r] + HEAD / 2 for r, n in enumerate(columns[j]) if n == net]
+        if net == reference:
+            rect(top, METAL3, x - TRACK_WIDTH / 2, array_bottom - 1.8, x + TRACK_WIDTH / 2, straps[-1] + 0.2)
+        else:
+            rect(top, METAL3, x - TRACK_WIDTH / 2, min(rows_of) - 0.2, x + TRACK_WIDTH / 2, bus_y[net] + 0.2)
+
+    # Ports on the trunks at the top edge
+    roof = snap(by1 + 0.6)
+    for net in ports:
+        if net in drawn and net not in sources:
+            x, _, high = drawn[net]
+            rect(top, METAL4, x - TRACK_WIDTH / 2, high, x + TRACK_WIDTH / 2, roof + 0.6)
+            port(top, net, METAL4, x - TRACK_WIDTH / 2, roof, x + TRACK_WIDTH / 2, roof + 0.6)
+
+    # Ring, strips tied to it, the bars, dummy gates and the reference port
+    (cx0, _), (cx1, cy1) = top.bounding_box()
+    ring = ptap_ring(kit, top, cx0 - 0.6, array_bottom - 2.4, cx1 + 0.6, cy1 + 0.6)
+    for kind, s0, s1 in strips:
+        if kind == "nmos":
+            rect(top, METAL1, ring[0] + 0.14, s0 + 0.14, ring[2] - 0.14, s1 - 0.14)
+    rect(top, METAL1, ring[0] + 0.14, strip_y + 0.14, ring[2] - 0.14, strip_y + PTAP_HEIGHT - 0.14)
+    for bar in bars:
+        rect(top, METAL1, ring[0] + 0.14, bar - 0.12, ring[2] - 0.14, bar + 0.12)
+    for level, x0, x1, ys in ties:
+        if level == len(straps) - 1:
+            continue
+        if x1 < 0 and level > 0:
+            rect(top, METAL1, ring[0] + 0.14, ys - 0.08, x1, ys + 0.08)
+        elif x0 > 0 and level > 0:
+            rect(top, METAL1, x0, ys - 0.08, ring[2] - 0.14, ys + 0.08)
+        else:
+            xc = (x0 + x1) / 2
+            rect(top, METAL1, xc - 0.13, ring[1] + 0.14, xc + 0.13, ys)
+    if lone_source:
+        x0, x1, y1 = lone_source
+        rect(top, METAL1, x0, ring[1] + 0.14, x1, y1 + 0.05)
+    x = line_x[(centre, reference)]
+    port(top, reference, METAL3, x - TRACK_WIDTH / 2, array_bottom - 1.8, x + TRACK_WIDTH / 2, array_bottom - 1.2)
+    port(top, ground, METAL1, ring[0] + 0.14, ring[1] + 1.0, ring[0] + 0.64, ring[3] - 1.0)
+    missing = [net for net in ports if net not in drawn and net not in (reference, ground)]
+    if missing:
+        raise SystemExit(f"layout: mt_qdac ports not drawn: {missing}")
     return top
 
 
@@ -1036,7 +1621,7 @@ def draw_inpair(kit, schematic):
 # ==============================================================================
 COLOURS = {ACTIV: ("Activ", "#3a9e3a"), GATPOLY: ("GatPoly", "#d23b3b"), POLYRES: ("PolyRes", "#7a4a1a"),
            METAL1: ("Metal1", "#3b6fd2"), METAL2: ("Metal2", "#b45bd2"), METAL3: ("Metal3", "#d2a23b"),
-           METAL4: ("Metal4", "#3bbcd2"), (36, 0): ("MIM", "#555555")}
+           METAL4: ("Metal4", "#3bbcd2"), TOPMET1: ("TopMetal1", "#e07b20"), (36, 0): ("MIM", "#555555")}
 
 
 def write_png(cell, path):
@@ -1045,14 +1630,14 @@ def write_png(cell, path):
     import matplotlib.pyplot as plt
 
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(6.4, 6 * (y1 - y0) / (x1 - x0) + 0.9), dpi=110)
+    figure, axes = plt.subplots(figsize=(6.4, 6 * (y1 - y0) / (x1 - x0) + 1.3), dpi=110)
     for polygon in cell.get_polygons():
         key = (polygon.layer, polygon.datatype)
         if key in COLOURS:
             axes.fill(*zip(*polygon.points), color=COLOURS[key][1], alpha=0.35, linewidth=0)
     for name, colour in COLOURS.values():
         axes.fill([], [], color=colour, alpha=0.5, label=name)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=len(COLOURS), fontsize=7, frameon=False)
+    figure.legend(loc="lower center", ncol=(len(COLOURS) + 1) // 2, fontsize=7, frameon=False)
     for label in cell.get_labels(depth=0):
         axes.text(*label.origin, label.text, fontsize=7, ha="center", va="center")
     axes.set_aspect("equal")
@@ -1060,7 +1645,7 @@ def write_png(cell, path):
     axes.set_ylim(y0, y1)
     axes.set_xlabel("um")
     axes.set_title(cell.name, fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.7 / figure.get_figheight(), 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
@@ -1073,6 +1658,7 @@ def main():
     parser.add_argument("cells", nargs="*", default=CELLS, help="cells to draw")
     parser.add_argument("--out", default="build/gds", help="GDS folder")
     parser.add_argument("--png", help="folder for a picture of each cell")
+    parser.add_argument("--spice", default=str(ROOT / "spice"), help="schematic folder")
     args = parser.parse_args()
 
     kit = Kit()
@@ -1081,7 +1667,7 @@ def main():
     for name in args.cells:
         if name not in DRAW:
             raise SystemExit(f"layout: no drawing for {name}")
-        cell = DRAW[name](kit, ROOT / "spice" / f"{name}.spice")
+        cell = DRAW[name](kit, Path(args.spice) / f"{name}.spice")
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         library.write_gds(out / f"{name}.gds")

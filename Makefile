@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps chain gmid layout pytest signoff test p1db-step clean
+.PHONY: all deps chain gmid layout pytest signoff test p1db-step crossings clean
 
 all: chain
 
@@ -60,6 +60,16 @@ p1db-step: deps
 	sed 's/tran 4p 680.1n 0 4p/tran 2p 680.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
 	sed 's|benches/p1db.sp|build/step/p1db_2ps.sp|' signoff/miktune.toml > build/step/step.toml
 	signoff sim build/step/step.toml p1db --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply, temperature
+# and passive ranges, schematic, no mismatch
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
+crossings: deps
+	@mkdir -p build
+	@status=0; \
+	signoff sim signoff/crossings/crossings.toml s11 tank qcode dacstep detsnr startup power \
+	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings > build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

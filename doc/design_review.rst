@@ -5,7 +5,7 @@ Miktune design review
 1 Findings on the plan
 ======================
 
-The plan was reviewed against the requirements before design work. Each finding below has the case that failed, its severity, the fix taken into the plan and the bench or run that covers it. Findings DR1 to DR13 come from the first review and R1 to R4 from a second reading of the start-up search and the Q DAC.
+The plan was reviewed against the requirements before design work. Each finding below has the case that failed, its severity, the fix taken into the plan and the bench or run that covers it. Findings DR1 to DR13 come from the first review and R1 to R4 from a second reading of the start-up search and the Q DAC. DR14 to DR24 come from a review of the first cut, with its benches rerun, and of the revised start-up search.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +101,58 @@ The plan was reviewed against the requirements before design work. Each finding 
      - serious
      - DAC sized so that the tank oscillates at 4.5 GHz by code 120 at every corner. Code 127 with no oscillation is to be a flagged search failure with a safe q code.
      - qcode prints osc_code, held by the project's own row q_osc_code. The flagged failure belongs to the search, not built yet.
+   * - DR14
+     - At -70 dBm the detector's own output noise (435 uV rms) is larger than the 0.28 mV pulse, a pulse SNR near -4 dB.
+     - serious
+     - RF gain ahead of the squarer (mt_rfamp), a new squarer and a filter matched to the 22 ns pulse.
+     - detsnr bench, project row det_snr (at least 20 dB at every corner, an estimate from .noise). The model's pulse_snr rows follow the model.
+   * - DR15
+     - Codes trimmed at 85 C oscillate at -20 C, and Q leaves 60 to 100 after 14 to 17 K.
+     - serious
+     - A DAC reference whose temperature coefficient tracks the coil loss, and a cal pin in the search.
+     - tempspan bench, project row q_temp_span (at least 40 K at tt). The 20 K step case of the search bench follows the search.
+   * - DR16
+     - S11 was read with the tank at 4.5 GHz only. With the tank at 4.9 GHz it fell to -10.29 dB at ff_cold.
+     - serious
+     - Worst S11 over tank trims at 4.1, 4.5 and 4.9 GHz. Wider input devices and cascodes, and gate-source capacitors split between MOS and MIM so the match centre holds over the corners.
+     - s11 bench, which trims the tank three times.
+   * - DR17
+     - A 0.2 ns kick rang the tank to under 2 mV, and under mismatch the 40 ns window read the tank's DC offset.
+     - serious
+     - A kick much shorter than half a period, sized for a ring of at least 20 mV after the DAC has settled, and the AC part of the ring in each window.
+     - qcode bench, with its ideal-LC control.
+   * - DR18
+     - No single back-off in DAC codes gives Q 60 to 100 at every corner.
+     - serious
+     - The search finds the threshold with the Q reference off, then switches it on.
+     - qcode bench, project rows q_thresh and q_thresh_next (loaded Q with damp high at the threshold code and one up, every corner and five mismatch samples).
+   * - DR19
+     - A mid-resistor switch leaves 36 uS of off-state loss that the threshold absorbs, and slow growth near threshold lands the search two steps high, so Q reaches 106 to 118 at ss_hot.
+     - serious
+     - PMOS switches at the tank ends (mt_qref), sized on the on-state conductance less the off-state loss, with two DAC steps of landing error.
+     - qcode rows of DR18. The search-bench cases follow the search.
+   * - DR20
+     - An AC-coupled slicer carries one trial into the next and lands the search up to 5 codes high.
+     - serious
+     - The slicer stores the quiet detector level during az at the start of every trial.
+     - Slicer and search benches, not built yet (signoff/pending).
+   * - DR21
+     - At ss_hot the DAC cannot cancel the coil loss below about 4.3 GHz, so a search that visits tune 0 fails before tune moves.
+     - serious
+     - The search starts at the tt 4.5 GHz code and moves tune up on code 127 without oscillation.
+     - Search bench, not built yet (signoff/pending).
+   * - DR22
+     - Under mismatch the tuning bank's major carry steps backward, and the sorted centres hide it.
+     - minor
+     - Top bits as equal thermometer segments, each its own instance, and the largest backward step printed in code order.
+     - tank bench (back_mhz beside step_mhz), with mismatch.
+   * - DR23
+     - At ff_cold q 127 lifts the tank nodes to 1.71 V, 0.39 V over the supply, onto thin-oxide varactor gates.
+     - minor
+     - No search trial lifts the tank nodes more than 0.3 V above vdd.
+     - qcode prints the peak tank voltage at q 127 at every corner. The search's limit follows the search.
+   * - DR24
+     - With no input, lowering the slicer threshold until pulses appear reaches 0.25 mV, under the slicer's offset.
+     - minor
+     - The threshold never goes below 1 mV.
+     - Search bench, not built yet (signoff/pending).

@@ -59,9 +59,10 @@ xmpb  ibias pref  vdd   vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2    $ 2 units, 20
 * almost no temperature coefficient is taken off 40 % of it, which leaves
 * about +0.66 %/K. More would widen the process spread of the difference,
 * which the DAC range has to cover.
-xmpt  nvg   pref  vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ 10 uA into xmt1
-xmt1  nvg   nvr   vss   vss  sg13_lv_nmos  w=8u    l=1u    ng=4    $ gm/ID 22, Vgs 0.3 V onto xrt
-xmt2  nvd   nvg   nvr   vss  sg13_lv_nmos  w=8u    l=0.5u  ng=4    $ follower, low Vgs for headroom at 1.08 V
+xmpt  nvg   pref  vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ 10 uA into the stack
+xmt3  nvg   nvg   nvb   vss  sg13_lv_nmos  w=8u    l=1u    ng=4    $ gm/ID 22, as xmt2
+xmt1  nvb   nvb   vss   vss  sg13_lv_nmos  w=8u    l=1u    ng=4    $ gm/ID 22, its Vgs lands on xrt
+xmt2  nvd   nvg   nvr   vss  sg13_lv_nmos  w=11.2u l=1u    ng=4    $ xmt3 density at 14 uA
 xrt   nvr   vss   vss        rppd          w=0.5u  l=42u   b=0     $ 22 kOhm, 14 uA
 xmtd  nvd   nvd   vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ PMOS unit
 xmtm  nvn   nvd   vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1

@@ -71,8 +71,6 @@ xs15n seg15 tn    seg15 vss  sg13_lv_nmos  w=28.8u   l=0.2u  ng=16
 * 1 kOhm pin driver of a binary bit.
 
 * input complements
-xib4n nb4   tune4 vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
-xib4p nb4   tune4 vdd   vdd  sg13_lv_pmos  w=0.6u   l=0.13u ng=1
 xib5n nb5   tune5 vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
 xib5p nb5   tune5 vdd   vdd  sg13_lv_pmos  w=0.6u   l=0.13u ng=1
 xib6n nb6   tune6 vss   vss  sg13_lv_nmos  w=0.3u   l=0.13u ng=1
@@ -182,7 +180,8 @@ xos15p2 seg15 nl3   s15x  vdd  sg13_lv_pmos  w=1.2u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Fixed part
 * ------------------------------------------------------------------------------
-* 0.34 pF per side sets the top of the band at 5.1 GHz
-xfixp tp    vss               cap_cmim      w=15u     l=15u
-xfixn tn    vss               cap_cmim      w=15u     l=15u
+* 0.19 pF per side, with the drawn cells' own tank wiring, sets the top
+* of the band near 5.0 GHz at ss_cold
+xfixp tp    vss               cap_cmim      w=11.3u   l=11.3u
+xfixn tn    vss               cap_cmim      w=11.3u   l=11.3u
 .ends mt_varbank

@@ -15,3 +15,13 @@ Each failure below was met while the first cut was brought up at tt. The note gi
 | F7 | mt_inpair | A cap_cmim gate-source capacitor to lower the input Q left S11 near -10.5 dB at the worst corner and the gain spread at 2 dB. | The MIM moves by +-10 % over corners, apart from the device's own Cgs. | An inversion-mode MOS gate of the same oxide, which tracks Cgs. |
 | F8 | mt_bias | With its start-up leg cut, the reference still came up from the supply ramp, so the leg was never shown to matter. | Supply coupling through the mirror gate capacitance. | 0.49 pF from the PMOS gates to vdd and from the NMOS gate to vss, which also improves supply rejection. The cut leg now stays dead on the 1 us ramp. |
 | F9 | noise.sp | A source resistor given temp = 16.85 made noise as if at about 317 K in .noise, at every corner. | How ngspice 45 applies an instance temperature in .noise. It was seen in the source's contribution and not traced further. | dtemp is set after the trim so that the resistors sit at 290 K, and the log prints their noise against 4kTR at 290 K. |
+
+## 2 Failures met in the repairs and the drawn core
+
+The failures below were met while the first review's repairs were made and the four core cells were drawn. Figures are from the schematic unless a row says extracted.
+
+| No. | Block or bench | Failure | Cause | Fix |
+|---|---|---|---|---|
+| F10 | mt_inpair, s11.sp | With the tank trimmed to 4.9 GHz, S11 at 4.9 GHz was -10.29 dB at ff_cold and -10.64 dB at ss_cold. | The MOS gate-source capacitor tracks the input device, whose Cgs is 9 % higher at ff_cold than at ss_cold, so the match centre moved with the process. At ss_cold the constant-gm reference gives 0.52 mA, so the real part of the input fell to about 0.8 of the source. The resonant tank also raised the Miller capacitance at the band edge. | Cascodes of 70 um, so the input device keeps its Vds at ss_cold, and the gate-source capacitor split into 120 fF of MOS and 80 fF of cap_cmim, which moves the other way with the passive corner. Input devices of 54 um were tried too and dropped, because they cost 0.4 mW and gained nothing at ss_cold. |
+| F11 | tools/layout.py | The first drawn cells failed DRC on ptap ring spacing (pSD.b), a Metal1 area minimum at the DAC gate pads (M1.d) and a pin overhanging the ring (Pin.e), and failed LVS on an open varactor MIM plate and a dummy tie that stopped short. | Drawing errors. | Ring gap of 0.4 um, longer gate pads, shorter pin, the MIM strap on the right side of its trunk and extended ties. |
+| F12 | tools/layout.py, mt_inpair | The first drawn input pair had 13 fF between sn and tp, and 40 uS of output conductance extracted against 28 uS on the schematic. | Full-width parallel buses of the gates, sources and tank nodes. | Buses reordered (gates, then sources, then tank nodes) and trimmed. |

@@ -68,7 +68,7 @@ crossings: deps
 	@mkdir -p build
 	@status=0; \
 	signoff sim signoff/crossings/crossings.toml s11 tank qcode dacstep detsnr startup power \
-	  --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings > build/crossings.log 2>&1 || status=1; \
+	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings > build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; exit $$status
 
 clean:

@@ -105,7 +105,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At -70 dBm the detector's own output noise (435 uV rms) is larger than the 0.28 mV pulse, a pulse SNR near -4 dB.
      - serious
      - RF gain ahead of the squarer (mt_rfamp), a new squarer and a filter matched to the 22 ns pulse.
-     - detsnr bench, project row det_snr (at least 20 dB at every corner, an estimate from .noise). The model's pulse_snr rows follow the model.
+     - detsnr bench, project rows det_snr (at least 20 dB at every corner, an estimate from .noise) and det_offset_mismatch. The model's pulse_snr rows follow the model.
    * - DR15
      - Codes trimmed at 85 C oscillate at -20 C, and Q leaves 60 to 100 after 14 to 17 K.
      - serious
@@ -150,7 +150,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At ff_cold q 127 lifts the tank nodes to 1.71 V, 0.39 V over the supply, onto thin-oxide varactor gates.
      - minor
      - No search trial lifts the tank nodes more than 0.3 V above vdd.
-     - qcode prints the peak tank voltage at q 127 at every corner. The search's limit follows the search.
+     - qcode prints the peak tank voltage at the top q code (vpeak255_v) at every corner. The search's limit follows the search.
    * - DR24
      - With no input, lowering the slicer threshold until pulses appear reaches 0.25 mV, under the slicer's offset.
      - minor

@@ -1,6 +1,6 @@
 # Miktune
 
-Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the low band of UWB-FM, on IHP SG13G2. A Q-enhanced LC tank, about 56 MHz wide at a loaded Q of 80, sits at the centre of the 800 MHz carrier sweep. Each time the carrier crosses the tank it rings up, so the tank turns the FM carrier into two AM pulses per subcarrier period. A self-mixing envelope detector and a second-order RC filter recover those pulses. No wideband delay line is needed. The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core.
+Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the low band of UWB-FM, on IHP SG13G2. A Q-enhanced LC tank, about 56 MHz wide at a loaded Q of 80, sits at the centre of the 800 MHz carrier sweep. Each time the carrier crosses the tank it rings up, so the tank turns the FM carrier into two AM pulses per subcarrier period. A four-stage RF amplifier, a self-mixing envelope detector and a second-order RC filter recover those pulses. No wideband delay line is needed. A switched rppd across the tank (the Q reference) sets the loaded Q once the crossed pair has been brought to its oscillation threshold, so the Q does not rest on the process corner of the pair or the DAC. The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core.
 
 The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
 
@@ -9,45 +9,52 @@ The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier
 The signal path is shown below. Code pins are static CMOS levels.
 
 ```
- 100 ohm diff   +-------------+   +---------------------------------------+   +-----------+   +---------+
- source ------->| input match |-->| mt_inpair   cascoded CS, pseudo-diff  |   | mt_envdet |   | mt_lpf  |--> outp/outn
- inp/inn        | (lumped)    |   |   tank tp/tn: coil (ext) + mt_varbank |-->| squarer   |-->| 2nd RC  |
-                +-------------+   |   + mt_negr crossed pair + mt_qdac    |   +-----------+   +---------+
+ 100 ohm diff   +-------------+   +---------------------------------------+   +-----------+   +-----------+   +---------+
+ source ------->| input match |-->| mt_inpair   cascoded CS, pseudo-diff  |   | mt_rfamp  |   | mt_envdet |   | mt_lpf  |--> outp/outn
+ inp/inn        | (lumped)    |   |   tank tp/tn: coil (ext) + mt_varbank |-->| 4 stages  |-->| squarer   |-->| 2nd RC  |
+                +-------------+   |   + mt_negr crossed pair + mt_qdac    |   +-----------+   +-----------+   +---------+
+                                  |   + mt_qref switched rppd             |
                                   +---------------------------------------+
- tune[7:0] --> mt_varbank    q[6:0] --> mt_qdac    mt_bias (constant gm) --> every block
+ tune[7:0] --> mt_varbank    q[7:0] --> mt_qdac    damp --> mt_qref    mt_bias (constant gm) --> every block
 ```
 
 ## 2 Results
 
-The table gives every row of the Miktune specification with its worst value over the corners tt, ss_hot, ss_cold and ff_cold, and five mismatch samples where the row has them. Every figure comes from the full run `signoff run signoff/miktune.toml` that CI made on a fresh clone on 2026-12-20, on the schematic with estimated wire loads. The specification asks for extracted figures on the tune, Q, decay, S11 and P1dB rows. No layout is drawn yet, so those rows are schematic figures and stay listed in signoff/pending until the four core cells are extracted.
+The table gives every row of signoff/miktune.toml with its worst value over the corners tt, ss_hot, ss_cold and ff_cold, and over five mismatch samples where the row has them. Every figure is from the schematic. Run A is `make test` on a fresh clone of commit c452b66 on 2026-12-20, read from its bench logs while it was still running, so its mismatch figures cover samples 1 to 4 only. Run B is `signoff sim signoff/miktune.toml BENCH --corner CORNER --samples 0` on the same design at the corners named, and run C is the detsnr bench with five mismatch samples at tt (`--samples 5`). A row marked "run A, not read" had not finished in run A when this table was written, and its figure is not given. The specification asks for extracted figures on the tune, Q, decay, S11 and P1dB rows, so those rows stay listed in signoff/pending (section 7).
 
-| Row | Limit | Value | Corner | Source |
+| Row | Limit | Worst value | Corner | Run |
 |---|---|---|---|---|
-| tune_low (GHz) | at most 4.1 | 3.915 | ss_hot | schematic |
-| tune_high (GHz) | at least 4.9 | 5.037 | ss_cold | schematic |
-| tune_step (MHz) | at most 25 | 7.34 | ff_cold | schematic |
-| tune_step_mismatch (MHz) | at most 25 | 15.8 | tt, sample 3 | schematic |
-| q_loaded | 60 to 100 | 78.9 to 81.4 | all | schematic |
-| q_loaded_mismatch | 60 to 100 | 78.0 to 82.3 | tt, 5 samples | schematic |
-| decay (dB) | at least 1 | 40.5 | ss_hot | schematic |
-| decay_next (dB) | at least 1 | 38.7 | ss_hot | schematic |
-| decay_next_mismatch (dB) | at least 1 | 18.7 | tt, sample 3 | schematic |
-| s11 (dB) | at most -10 | -11.8 | ss_hot | schematic |
-| nf (dB) | at most 10 | 5.70 | ss_hot | schematic |
-| p1db (dBm) | at least -50 | -46.6 | ff_cold | schematic |
-| power (mW) | at most 6 | 3.14 | tt | schematic |
-| bias_startup (us) | at most 2 | 0.001 | all | schematic |
-| demod_typical (%) | at most 1 | 0.015 | tt | schematic |
-| demod (%) | at most 1 | 0.040 | ss_hot | schematic |
-| pulse_rate, pulse_snr, pulse_snr_75 | see the specification | not built | | model |
-| model_agreement | at most 1.5 dB | not built | | model |
-| search_bench, search_reset, search_setup, search_hold, search_route | see the specification | not built | | logic |
+| tune_low (GHz) | at most 4.1 | 3.917 | ss_hot | A |
+| tune_high (GHz) | at least 4.9 | 5.016 | ss_cold | A |
+| tune_step (MHz) | at most 25 | 6.87 | ff_cold | A |
+| tune_step_mismatch (MHz) | at most 25 | 7.28 | tt, sample 4 | A |
+| tune_back (MHz) | at most 0 | 0 | all | A |
+| tune_back_mismatch (MHz) | at most 0 | 0 | tt, samples 1 to 4 | A |
+| q_loaded | 60 to 100 | 79.1 to 80.7 | all | A |
+| q_loaded_mismatch | 60 to 100 | 79.4 to 80.8 | tt, samples 1 to 4 | A |
+| decay (dB) | at least 1 | 45.4 | ss_hot | A |
+| decay_next (dB) | at least 1 | 43.6 | ff_cold | A |
+| decay_next_mismatch (dB) | at least 1 | 44.1 | tt, sample 4 | A |
+| q_osc_code | at most 200 | 178 | ss_hot | A |
+| q_thresh | 60 to 100 | 69.0 to 86.3 | ff_cold, ss_hot | A |
+| q_thresh_next | 60 to 100 | 71.6 to 88.3 | ff_cold, ss_hot | A |
+| q_thresh_mismatch | 60 to 100 | 76.6 to 78.6 | tt, samples 1 to 4 | A |
+| q_thresh_next_mismatch | 60 to 100 | 78.5 to 80.8 | tt, samples 1 to 4 | A |
+| q_dac_step (%) | at most 2 | 0.86 | ff_cold | A |
+| q_dac_settling (ns) | at most 20 | 7.9 | ss_cold | B (ss_cold only) |
+| q_temp_span (K) | at least 40 | | tt | run A, not read |
+| s11 (dB) | at most -10 | -11.08 | ss_hot | A |
+| nf (dB) | at most 10 | 5.71 | ss_hot | A |
+| p1db (dBm) | at least -50 | | | run A, not read |
+| power (mW) | at most 6 | 5.71 | tt | B |
+| bias_startup (us) | at most 2 | 0.001 | all | A |
+| det_snr (dB) | at least 20 | | | run A, not read |
+| det_offset_mismatch (mV) | -20 to 20 | 64.5, not met | tt, sample 2 | C |
+| demod_typical, demod (%) | at most 1 | | | run A, not read |
+| pulse_rate, pulse_snr, pulse_snr_75, model_agreement | see the specification | not built | | |
+| search_bench, search_reset, search_setup, search_hold, search_route | see the specification | not built | | |
 
-The project adds one row of its own, q_osc_code. The tank must oscillate at 4.5 GHz by q code 120 at every corner, so that a search that raises q always finds an end. The same run gave 65 (tt), 110 (ss_hot), 66 (ss_cold) and 37 (ff_cold).
-
-The chain bench recovers five pulses in 1.3 us at -60 dBm at every corner. At tt the mean pulse height is 2.87 mV on v(outp,outn). The plot below is from the chain bench at tt in the same run (schematic).
-
-![Recovered pulses at tt, -60 dBm](doc/chain_tt.png)
+The qcode bench also prints vpeak255_v, the peak tank voltage with damp low at the top q code. It reached 1.75 V at ff_cold in run A, 0.43 V above the supply, so the start-up search must keep its trials well under the top code there (signoff/pending). Each drawn cell's own extracted row is in section 7.
 
 ## 3 Use
 
@@ -55,7 +62,9 @@ Two commands serve a fresh machine of the project's kind, from the project's roo
 
 ```
 make chain      # the chain at tt: prints the pulse rate, writes build/chain_tt.png
-make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+make layout     # the four drawn core cells into build/gds
+make test       # pytest, the layout, signoff run on every configuration in signoff/, then signoff/pending
+make crossings  # each block's shortest bench at the corner crossings, outside CI
 ```
 
 The project needs these tools:
@@ -65,9 +74,9 @@ The project needs these tools:
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. Until every row is met, the verdict is SIGNOFF OPEN, with each open item in signoff/pending. |
 | ngspice 45 | every bench |
 | IHP SG13G2 kit under $PDK_ROOT | device models |
-| Python 3.11 with numpy, matplotlib and pytest | measurement scripts and their tests (installed by `make deps`) |
+| Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. The last full CI run on a fresh clone (2026-12-20) took 600 s of wall time on 8 cores, against the 30 minutes that CI aims at.
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. A fresh-clone run of `bash .ci/run` on commit c452b66 (2026-12-20) had not finished after 45 minutes of wall time on 8 cores that it shared with other simulations, so the 30 minutes that CI aims at is not shown to hold. The qcode bench (up to 300 AC sweeps per run) and the chain are the longest.
 
 ## 4 Pins
 
@@ -81,7 +90,8 @@ The top cell miktune has these pins.
 | tp, tn | analog | tank nodes, to the external centre-tapped coil |
 | outp, outn | analog out | filtered pulses, 50 fF load per side |
 | tune0 to tune7 | digital in | tank centre code, a higher code raises the centre |
-| q0 to q6 | digital in | negative-resistance code, 0 is off |
+| q0 to q7 | digital in | negative-resistance code, 0 is off |
+| damp | digital in | connects the Q reference across the tank, high in normal operation |
 
 ## 5 External parts
 
@@ -97,21 +107,44 @@ The external parts are fixed, so nothing is tuned through them. Every coil has a
 
 ## 6 Blocks
 
-The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads. Each block's current at tt is listed below, from operating points of the schematic read in the block benches at tt (`signoff sim`).
+The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads. The tank estimate in mt_lna holds the wiring that extraction found inside the drawn cells, so the schematic tank matches the drawn one. Each block's current at tt is listed below, from an operating point of the power bench at tt at its trimmed codes (schematic, `signoff sim signoff/miktune.toml power --corner tt`, 2026-12-20).
 
 | Cell | Function | Current at tt |
 |---|---|---|
-| mt_inpair | cascoded common-source pair, MOS gate-source capacitors for a low input Q | 2 x 0.90 mA |
-| mt_varbank | 8-bit binary NMOS varactor bank, L 0.2 um, with a fixed cap_cmim | 0 |
+| mt_inpair | cascoded common-source pair, gate-source capacitors of MOS and MIM | 2 x 0.92 mA |
+| mt_varbank | NMOS varactor bank, L 0.2 um, 4 binary bits and 15 thermometer segments with their decoder, fixed cap_cmim | 0 |
 | mt_negr | NMOS crossed pair, 40/0.13 um, 165 Ohm rppd between split tails | in the DAC |
-| mt_qdac | 7-bit binary tail DAC, drain-switched mirrors, 1.0 mA full scale | 0.4 mA at the Q-80 code |
-| mt_envdet | Gilbert squarer, both ports AC coupled from the tank, rppd loads | 0.31 mA |
-| mt_lpf | two RC sections per side | 0 |
-| mt_bias | beta-multiplier reference with a start-up leg | 0.12 mA |
+| mt_qdac | 8-bit binary tail DAC, every mirror steered to its tail or to vdd, 1.28 mA full scale | 1.28 mA, of which 0.56 mA in the tails at the trimmed code |
+| mt_qref | 4.2 kOhm rppd across the tank, a PMOS switch at each end | 0 |
+| mt_rfamp | four cascoded pseudo-differential gain stages, AC coupled | 1.25 mA |
+| mt_envdet | Gilbert squarer, both ports AC coupled from mt_rfamp, rppd loads | 0.15 mA |
+| mt_lpf | two RC sections per side, matched to the 22 ns pulse | 0 |
+| mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
 
-The plan's Q DAC of 2.4 mA full scale could not make the tank oscillate by code 120 at ss_hot with a degenerated pair, so the DAC is 1.0 mA full scale (doc/failures.md, F5). The ff_cold Q-80 code is 24, one code under the plan's budget of 25. The step there is still 1.9 % of the tank loss. The bias block has no vbp port, because no block needs a PMOS gate voltage. In the s11 and startup benches at ss_cold (schematic), the constant-gm reference runs about 35 % low, so the input pair draws about 0.52 mA per side and its devices keep only 0.21 V of drain-source voltage. Every built row still holds there.
+The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within about 9 ns. The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
 
-## 7 Documents
+## 7 Drawn core
+
+tools/layout.py draws mt_inpair, mt_negr, mt_varbank and mt_qdac with gdstk from the kit's KLayout PCells, placed one at a time and read from each cell's schematic. `make layout` writes build/gds (never committed). The input pair and the crossed pair are common-centroid with dummies, the varactor bank and the DAC are unit arrays with their bits interleaved, and tp and tn are wired as mirror images. Each cell has a configuration of kind analog (signoff/mt_inpair.toml and the like) with DRC, LVS, C-only extraction and one row on the extracted cell. The planted layout fault drops one contact of the crossed pair's resistor and must fail LVS.
+
+The extracted wiring on the tank nodes is about 106 fF per side over the four cells, and the drawn bank's finger-by-finger devices add about 45 fF more at the top code. The fixed tank capacitor was cut to 0.19 pF per side for it, and the schematic's tank estimate in mt_lna holds the same amount. signoff/miktune.toml still simulates the schematics of the four cells, because the extracted cells carry about eight times as many devices and the trim searches of the tank and qcode benches did not fit CI on them. That item stands in signoff/pending.
+
+The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` on 2026-12-20 (extracted, C only). All four configurations reached SIGNOFF PASS.
+
+| Cell | Row | Limit | Worst value | Area (um2) |
+|---|---|---|---|---|
+| mt_inpair | inpair_tank_loss (uS) | at most 150 | 12.5 | 2398 |
+| mt_negr | negr_conductance (mS) | at least 1.6 | 1.626 | 246 |
+| mt_varbank | varbank_swing (fF) | at least 452 | 545.7 | 7937 |
+| mt_qdac | qdac_full_scale (mA) | at least 0.48 | 0.588 | 9194 |
+
+The drawn cells are shown below (from `python3 tools/layout.py CELL --png doc`).
+
+| mt_inpair | mt_negr | mt_varbank | mt_qdac |
+|---|---|---|---|
+| ![mt_inpair](doc/layout_mt_inpair.png) | ![mt_negr](doc/layout_mt_negr.png) | ![mt_varbank](doc/layout_mt_varbank.png) | ![mt_qdac](doc/layout_mt_qdac.png) |
+
+## 8 Documents
 
 | Document | Contents |
 |---|---|

@@ -49,7 +49,7 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 | power (mW) | at most 6 | 5.71 | tt | B |
 | bias_startup (us) | at most 2 | 0.001 | all | A |
 | det_snr (dB) | at least 20 | | | run A, not read |
-| det_offset_mismatch (mV) | -20 to 20 | 64.5, not met | tt, sample 2 | C |
+| det_offset_mismatch (mV) | -20 to 20 | 29.6 and -25.8, not met | tt, two of five samples | C |
 | demod_typical, demod (%) | at most 1 | | | run A, not read |
 | pulse_rate, pulse_snr, pulse_snr_75, model_agreement | see the specification | not built | | |
 | search_bench, search_reset, search_setup, search_hold, search_route | see the specification | not built | | |

@@ -28,3 +28,7 @@ The failures below were met while the first review's repairs were made and the f
 | F13 | whole chip, power.sp | With the RF amplifier, the steering DAC and wider input devices together, the power at tt was 6.40 mW, over the specification's 6 mW. | The steering DAC draws its full scale (1.57 mA) at every code, and the input devices had been widened to 54 um for S11. | Input devices back to 46 um (S11 held by the wider cascodes and the MOS and MIM capacitor), and the DAC reference diode widened from 28 to 35 fingers, for 1.28 mA full scale. Power is 5.71 mW, and the ss_hot threshold code rose from 152 to 178 of 255. |
 | F14 | tools/layout.py, mt_varbank | With the four drawn cells in the tank, the top centre at tune 255 fell from 5.0 to 4.63 GHz at ss_cold. | About 65 fF of wiring per side in the drawn bank (119 fF in its first drawing, with single-finger units), 41 fF in the other cells, and about 45 fF more from the bank's fingers extracted one by one. | Multi-finger units in mirrored halves, the fixed capacitor cut from 0.34 to 0.19 pF per side, and the same wiring held as an estimate in mt_lna. |
 | F15 | mt_rfamp, mt_envdet, detsnr.sp | Under five mismatch samples at tt the detector's output offset reached 29.6 mV and -25.8 mV, over the 20 mV bound of the row det_offset_mismatch. | The squarer quad, unbalanced by mismatch, passes the RF amplifier's own offsets and baseband noise to the output. | Open, listed in signoff/pending. |
+| F16 | mt_envdet | Upper gates DC coupled from the RF amplifier left the lower drains at 0.15 V at tt. | The amplifier's load drop is referred to vdd. | AC coupling and a replica bias for the upper gates. |
+| F17 | mt_rfamp | Three stages gave det_snr 17.4 dB at ss_cold. | ibias runs about 40 % low there, and the stages, limited by the next gate, follow gm. | A fourth stage, 40 um gate-bias rppd and 122 fF couplings. |
+| F18 | mt_envdet | A PMOS bleed that cut the quad current to a quarter raised the output noise up to seven times under mismatch. | The unbalanced quad passes the amplifier's baseband noise. | Bleed removed, at about 1.5 dB of nominal SNR. |
+| F19 | detsnr.sp | .noise aborted. | The noise input source had no AC value. | vsup takes acmag 1 during .noise. |

@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps chain gmid layout pytest signoff test p1db-step crossings clean
+.PHONY: all deps chain gmid layout extracted pytest signoff test p1db-step crossings clean
 
 all: chain
 
@@ -17,7 +17,7 @@ deps:
 # ------------------------------------------------------------------------------
 # Main job: the chain demodulating UWB-FM
 # ------------------------------------------------------------------------------
-chain: deps
+chain: extracted
 	@mkdir -p build
 	signoff sim signoff/miktune.toml chain --corner $(CORNER)
 	cp build/signoff/miktune.sim.chain/spec/chain/$(CORNER)/chain.png build/chain_$(CORNER).png
@@ -32,8 +32,15 @@ gmid:
 # ------------------------------------------------------------------------------
 # Drawn core cells from the kit's PCells (GDS not committed)
 # ------------------------------------------------------------------------------
+DRAWN := mt_inpair mt_varbank mt_negr mt_qdac
+
 layout: deps
 	$(PYTHON) tools/layout.py --out build/gds
+
+# Magic's extraction of each drawn cell, parallel fingers merged
+extracted: layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) tools/merge_fingers.py $(DRAWN:%=build/extracted/%.spice) --out build/extracted/merged
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -41,7 +48,7 @@ layout: deps
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: extracted
 	@status=0; \
 	for config in $(SIGNED); do \
 	  signoff run $$config || status=1; \
@@ -55,7 +62,7 @@ test: pytest signoff
 # Longer runs, outside CI
 # ------------------------------------------------------------------------------
 # p1db at a 2 ps step against the 4 ps of the sign-off deck
-p1db-step: deps
+p1db-step: extracted
 	@mkdir -p build/step
 	sed 's/tran 4p 680.1n 0 4p/tran 2p 680.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
 	sed 's|benches/p1db.sp|build/step/p1db_2ps.sp|' signoff/miktune.toml > build/step/step.toml
@@ -64,7 +71,7 @@ p1db-step: deps
 # each block's shortest bench at the crossings of the supply, temperature
 # and passive ranges, schematic, no mismatch
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
-crossings: deps
+crossings: extracted
 	@mkdir -p build
 	@status=0; \
 	signoff sim signoff/crossings/crossings.toml s11 tank qcode dacstep detsnr startup power \

@@ -9,10 +9,11 @@ dacstep: Q DAC settling after code steps
 .param tune=160 thr=96 rshunt=1g
 
 * ------------------------------------------------------------------------------
-* Supply, tank and the blocks of mt_lna
+* Supply, tank and the blocks of miktune
 * ------------------------------------------------------------------------------
-* The blocks are placed one by one, as in mt_lna with its wire loads, so a
-* zero-volt probe can sit in each tail between the DAC and the crossed pair.
+* The blocks are placed one by one, as in miktune and mt_lna with their
+* wire loads, so a zero-volt probe can sit in each tail between the DAC
+* and the crossed pair.
 vsup   vdd 0 {vdd}
 xtank  tp tn vdd mt_coil_tank
 xmatch inp inn gp gn sp sn mt_match
@@ -25,7 +26,8 @@ xbank  tp tn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vdd 0 mt_varbank
 xnegr  tp tn tailp tailn 0 mt_negr
 xdac   dacp dacn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 mt_qdac
 xqref  tp tn damp vdd 0 mt_qref
-xdet   tp tn dp dn ibias vdd 0 mt_envdet
+xamp   tp tn ap an ibias vdd 0 mt_rfamp
+xdet   ap an dp dn ibias vdd 0 mt_envdet
 xlpf   dp dn outp outn 0 mt_lpf
 vprbp  tailp dacp 0
 vprbn  tailn dacn 0
@@ -34,6 +36,8 @@ cwtp   tp    0 10f
 cwtn   tn    0 10f
 cwtlp  tailp 0 5f
 cwtln  tailn 0 5f
+cwap   ap    0 5f
+cwan   an    0 5f
 cwdp   dp    0 5f
 cwdn   dn    0 5f
 cwvbn  vbn   0 5f

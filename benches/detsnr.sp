@@ -1,6 +1,6 @@
 detsnr: detector pulse height at -70 dBm against its own output noise
 * ==============================================================================
-* detsnr.sp   detector pulse height, own noise and offset
+* detsnr.sp   detector pulse height and own noise
 * ==============================================================================
 
 .param tune=128 q=0
@@ -20,15 +20,6 @@ set width=200
 if (trim_qload le 0) or (trim_f0_ghz le 0)
   echo trim found no stable Q code, so no figure is printed
 else
-
-* ------------------------------------------------------------------------------
-* Output offset
-* ------------------------------------------------------------------------------
-* The codes hold their level from the operating point on, and the source
-* is at zero there, so this is the quiet output.
-  op
-  let offset_mv = (v(outp) - v(outn))*1e3
-  print offset_mv
 
 * ------------------------------------------------------------------------------
 * Own output noise

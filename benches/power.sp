@@ -26,14 +26,14 @@ else
 * Transient at the trimmed codes
 * ------------------------------------------------------------------------------
 * The codes load at 1 ns and the tank rings down within about 50 ns, so the
-* average is taken from 100 to 300 ns.
+* average is taken from 60 to 120 ns.
   alterparam code_dc = 0
   reset
   save v(vdd) i(vsup) v(xdut.xbias.ndeg)
-  tran 4p 300n 0 4p
+  tran 4p 120n 0 4p
   let pw_supply = -v(vdd)*i(vsup)
-  meas tran pw_avg avg pw_supply from=100n to=300n
-  meas tran pw_ref avg v(xdut.xbias.ndeg) from=100n to=300n
+  meas tran pw_avg avg pw_supply from=60n to=120n
+  meas tran pw_ref avg v(xdut.xbias.ndeg) from=60n to=120n
 
 * ------------------------------------------------------------------------------
 * Figure

@@ -23,7 +23,8 @@ xbias  vbn vcas iref ibias vdd 0 mt_bias
 xpair  gp gn sp sn tp tn vbn vcas vdd 0 mt_inpair
 xdac   tailp tailn iref 0 0 0 0 0 0 0 0 vdd 0 mt_qdac
 xnegr  tp tn tailp tailn 0 mt_negr
-xdet   tp tn dp dn ibias vdd 0 mt_envdet
+xamp   tp tn ap an ibias vdd 0 mt_rfamp
+xdet   ap an dp dn ibias vdd 0 mt_envdet
 xlpf   dp dn outp outn 0 mt_lpf
 
 * ------------------------------------------------------------------------------
@@ -33,6 +34,8 @@ xtank  tp tn vdd mt_coil_tank
 xmatch inp inn gp gn sp sn mt_match
 rsrcp  inp 0 50
 rsrcn  inn 0 50
+cwap   ap   0 5f
+cwan   an   0 5f
 cwvbn  vbn  0 5f
 cwvcas vcas 0 5f
 cloadp outp 0 50f

@@ -10,13 +10,10 @@ xnegr tp tn tailp tailn vss mt_negr
 xdac tailp tailn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd vss mt_qdac
 xqref tp tn damp vdd vss mt_qref
 
-* wire loads, estimated
-* The tank estimate holds the wiring that extraction found inside the drawn
-* varactor bank (65 fF), input pair (24 fF) and crossed pair (18 fF), and
-* the finger-by-finger device capacitance of the drawn bank, plus 10 fF
-* between the cells. The tail estimate holds the drawn pair's and DAC's 82 fF.
-cwtp   tp    vss 150f
-cwtn   tn    vss 150f
-cwtlp  tailp vss 85f
-cwtln  tailn vss 85f
+* wire loads between the cells, estimated
+* The drawn cells bring their own wiring from extraction.
+cwtp   tp    vss 10f
+cwtn   tn    vss 10f
+cwtlp  tailp vss 5f
+cwtln  tailn vss 5f
 .ends mt_lna

@@ -105,7 +105,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At -70 dBm the detector's own output noise (435 uV rms) is larger than the 0.28 mV pulse, a pulse SNR near -4 dB.
      - serious
      - RF gain ahead of the squarer (mt_rfamp), a new squarer and a filter matched to the 22 ns pulse.
-     - detsnr bench, project rows det_snr (at least 20 dB at every corner, an estimate from .noise) and det_offset_mismatch. The model's pulse_snr rows follow the model.
+     - detsnr bench with project row det_snr (at least 20 dB at every corner, an estimate from .noise), and detoff bench with det_offset_mismatch (five samples). The model's pulse_snr rows follow the model.
    * - DR15
      - Codes trimmed at 85 C oscillate at -20 C, and Q leaves 60 to 100 after 14 to 17 K.
      - serious
@@ -115,7 +115,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - S11 was read with the tank at 4.5 GHz only. With the tank at 4.9 GHz it fell to -10.29 dB at ff_cold.
      - serious
      - Worst S11 over tank trims at 4.1, 4.5 and 4.9 GHz. Wider input devices and cascodes, and gate-source capacitors split between MOS and MIM so the match centre holds over the corners.
-     - s11 bench, which trims the tank three times.
+     - s11 bench, which trims the tank three times, on the extracted core.
    * - DR17
      - A 0.2 ns kick rang the tank to under 2 mV, and under mismatch the 40 ns window read the tank's DC offset.
      - serious

@@ -27,8 +27,18 @@ The failures below were met while the first review's repairs were made and the f
 | F12 | tools/layout.py, mt_inpair | The first drawn input pair had 13 fF between sn and tp, and 40 uS of output conductance extracted against 28 uS on the schematic. | Full-width parallel buses of the gates, sources and tank nodes. | Buses reordered (gates, then sources, then tank nodes) and trimmed. |
 | F13 | whole chip, power.sp | With the RF amplifier, the steering DAC and wider input devices together, the power at tt was 6.40 mW, over the specification's 6 mW. | The steering DAC draws its full scale (1.57 mA) at every code, and the input devices had been widened to 54 um for S11. | Input devices back to 46 um (S11 held by the wider cascodes and the MOS and MIM capacitor), and the DAC reference diode widened from 28 to 35 fingers, for 1.28 mA full scale. Power is 5.71 mW, and the ss_hot threshold code rose from 152 to 178 of 255. |
 | F14 | tools/layout.py, mt_varbank | With the four drawn cells in the tank, the top centre at tune 255 fell from 5.0 to 4.63 GHz at ss_cold. | About 65 fF of wiring per side in the drawn bank (119 fF in its first drawing, with single-finger units), 41 fF in the other cells, and about 45 fF more from the bank's fingers extracted one by one. | Multi-finger units in mirrored halves, the fixed capacitor cut from 0.34 to 0.19 pF per side, and the same wiring held as an estimate in mt_lna. |
-| F15 | mt_rfamp, mt_envdet, detsnr.sp | Under five mismatch samples at tt the detector's output offset reached 29.6 mV and -25.8 mV, over the 20 mV bound of the row det_offset_mismatch. | The squarer quad, unbalanced by mismatch, passes the RF amplifier's own offsets and baseband noise to the output. | Open, listed in signoff/pending. |
+| F15 | mt_rfamp, mt_envdet, detsnr.sp | Under five mismatch samples at tt the detector's output offset reached 29.6 mV and -25.8 mV, over the 20 mV bound of the row det_offset_mismatch. | The upper quad's threshold mismatch, times its gm, across the 5.2 kOhm loads: the offset follows the quad's gm/ID and 1/sqrt(WL), and so does the pulse, so only gate area lowers the offset against the pulse, and that area loads the RF amplifier at 4.5 GHz. | Three attempts, extracted core, recorded as out_of_reach on the row: the design as built reads -34.3 to 37.6 mV; the upper quad at four times the area reads up to 24.7 mV; at nine times the area with 200 fF couplings and a scaled replica it reads -12.5 to 18.1 mV, but det_snr falls from 21.8 to 11.9 dB at ss_cold. The design keeps the first, and the row stays in signoff/pending for the slicer's stored level to absorb. |
 | F16 | mt_envdet | Upper gates DC coupled from the RF amplifier left the lower drains at 0.15 V at tt. | The amplifier's load drop is referred to vdd. | AC coupling and a replica bias for the upper gates. |
 | F17 | mt_rfamp | Three stages gave det_snr 17.4 dB at ss_cold. | ibias runs about 40 % low there, and the stages, limited by the next gate, follow gm. | A fourth stage, 40 um gate-bias rppd and 122 fF couplings. |
 | F18 | mt_envdet | A PMOS bleed that cut the quad current to a quarter raised the output noise up to seven times under mismatch. | The unbalanced quad passes the amplifier's baseband noise. | Bleed removed, at about 1.5 dB of nominal SNR. |
 | F19 | detsnr.sp | .noise aborted. | The noise input source had no AC value. | vsup takes acmag 1 during .noise. |
+
+## 3 Failures met in the extracted sign-off
+
+The failures below were met when signoff/miktune.toml took the four drawn cells from their extraction. Figures say whether they are extracted or schematic.
+
+| No. | Block or bench | Failure | Cause | Fix |
+|---|---|---|---|---|
+| F20 | mt_varbank, tools/merge_fingers.py | With the drawn cells merged finger by finger into whole devices and the wire estimates of F14 taken out of mt_lna, the extracted tank spanned 4.30 to 5.59 GHz at ss_cold, so tune_low and tune_step failed. | Magic writes as=0 on a finger whose shared diffusion it gave to a neighbour, and the kit's model then puts in its own area estimate, so the finger-by-finger netlist carried about 170 fF per side of junctions that are not drawn (cmin 755 fF against 586 fF in the bank's bench, extracted, tt). F14 and the 150 fF estimate had followed those junctions. | The project's own extracted netlist merges the parallel fingers and keeps the drawn areas (a merged device with none keeps 1e-24 m2), and the fixed capacitor is back to 0.38 pF per side. Extracted band 3.99 to 5.12 GHz, worst 4.029 GHz (ss_hot) and 4.984 GHz (ss_cold). |
+| F21 | dacstep.sp, startup.sp | Both benches placed the detector on the tank nodes without mt_rfamp, from a copy of the top level made before the RF amplifier was added. | A bench that repeats the top level's instances instead of using it. | mt_rfamp and its wire loads added, as in miktune. |
+| F22 | p1db.sp, CI | p1db timed out at 30 minutes at all four corners on the extracted design (`signoff sim`, six runs sharing 8 cores), and the last landing's CI took 79 minutes. | One 4 ps step of the whole chain costs about 5 ms, nearly all of it in the 259 PSP devices, so a transient costs about 1.4 s per ns at tt: 0.68 us for p1db, 1.3 us for the chain. The detector's mismatch samples also repeated the 450 ns transient of detsnr for an operating-point figure. | p1db gets 60 minutes, as the chain has. The offset has its own bench, detoff (trim and .op), and the power bench averages 60 to 120 ns instead of 100 to 300 ns. CI still exceeds its 30-minute aim (README section 3). |

@@ -20,49 +20,51 @@ The signal path is shown below. Code pins are static CMOS levels.
 
 ## 2 Results
 
-The table gives every row of signoff/miktune.toml with its worst value over the corners tt, ss_hot, ss_cold and ff_cold, and over five mismatch samples where the row has them. Every figure is from the schematic. Run A is `make test` on a fresh clone of commit c452b66 on 2026-12-20, read from its bench logs while it was still running, so its mismatch figures cover samples 1 to 4 only. Run B is `signoff sim signoff/miktune.toml BENCH --corner CORNER --samples 0` on the same design at the corners named, and run C is the detsnr bench with five mismatch samples at tt (`--samples 5`). A row marked "run A, not read" had not finished in run A when this table was written, and its figure is not given. The specification asks for extracted figures on the tune, Q, decay, S11 and P1dB rows, so those rows stay listed in signoff/pending (section 7).
+The table gives every row of signoff/miktune.toml with its worst value over the corners tt, ss_hot, ss_cold and ff_cold, and over five mismatch samples where the row has them. Run D is `bash .ci/run` on a fresh clone of commit 27ded4a with an empty HOME on 2026-12-21, whose `signoff run signoff/miktune.toml` ended SIGNOFF OPEN with every failed item on signoff/pending. In run D the four drawn cells (mt_inpair, mt_varbank, mt_negr, mt_qdac) are simulated from their extraction with merged fingers (section 7), and mt_rfamp, mt_envdet, mt_lpf, mt_qref and mt_bias, which are not drawn, from their schematics. That mix is called "extracted core" below. signoff's own tables call such a row "met on the schematic", since not every cell in it is extracted.
 
-| Row | Limit | Worst value | Corner | Run |
+| Row | Limit | Worst value | Corner | Source, run |
 |---|---|---|---|---|
-| tune_low (GHz) | at most 4.1 | 3.917 | ss_hot | A |
-| tune_high (GHz) | at least 4.9 | 5.016 | ss_cold | A |
-| tune_step (MHz) | at most 25 | 6.87 | ff_cold | A |
-| tune_step_mismatch (MHz) | at most 25 | 7.28 | tt, sample 4 | A |
-| tune_back (MHz) | at most 0 | 0 | all | A |
-| tune_back_mismatch (MHz) | at most 0 | 0 | tt, samples 1 to 4 | A |
-| q_loaded | 60 to 100 | 79.1 to 80.7 | all | A |
-| q_loaded_mismatch | 60 to 100 | 79.4 to 80.8 | tt, samples 1 to 4 | A |
-| decay (dB) | at least 1 | 45.4 | ss_hot | A |
-| decay_next (dB) | at least 1 | 43.6 | ff_cold | A |
-| decay_next_mismatch (dB) | at least 1 | 44.1 | tt, sample 4 | A |
-| q_osc_code | at most 200 | 178 | ss_hot | A |
-| q_thresh | 60 to 100 | 69.0 to 86.3 | ff_cold, ss_hot | A |
-| q_thresh_next | 60 to 100 | 71.6 to 88.3 | ff_cold, ss_hot | A |
-| q_thresh_mismatch | 60 to 100 | 76.6 to 78.6 | tt, samples 1 to 4 | A |
-| q_thresh_next_mismatch | 60 to 100 | 78.5 to 80.8 | tt, samples 1 to 4 | A |
-| q_dac_step (%) | at most 2 | 0.86 | ff_cold | A |
-| q_dac_settling (ns) | at most 20 | 7.9 | ss_cold | B (ss_cold only) |
-| q_temp_span (K) | at least 40 | | tt | run A, not read |
-| s11 (dB) | at most -10 | -11.08 | ss_hot | A |
-| nf (dB) | at most 10 | 5.71 | ss_hot | A |
-| p1db (dBm) | at least -50 | | | run A, not read |
-| power (mW) | at most 6 | 5.71 | tt | B |
-| bias_startup (us) | at most 2 | 0.001 | all | A |
-| det_snr (dB) | at least 20 | | | run A, not read |
-| det_offset_mismatch (mV) | -20 to 20 | 29.6 and -25.8, not met | tt, two of five samples | C |
-| demod_typical, demod (%) | at most 1 | | | run A, not read |
+| tune_low (GHz) | at most 4.1 | 4.029 | ss_hot | extracted core, D |
+| tune_high (GHz) | at least 4.9 | 4.984 | ss_cold | extracted core, D |
+| tune_step (MHz) | at most 25 | 5.77 | ff_cold | extracted core, D |
+| tune_step_mismatch (MHz) | at most 25 | 6.50 | tt, sample 5 | extracted core, D |
+| tune_back (MHz) | at most 0 | 0 | all | extracted core, D |
+| tune_back_mismatch (MHz) | at most 0 | 0 | every sample | extracted core, D |
+| q_loaded | 60 to 100 | 80.5 to 81.0 | ss_hot, ff_cold | extracted core, D |
+| q_loaded_mismatch | 60 to 100 | 79.9 to 81.3 | tt, samples 1 and 4 | extracted core, D |
+| decay (dB) | at least 1 | 45.4 | ff_cold | extracted core, D |
+| decay_next (dB) | at least 1 | 43.4 | ff_cold | extracted core, D |
+| decay_next_mismatch (dB) | at least 1 | 43.5 | tt, sample 4 | extracted core, D |
+| q_osc_code | at most 200 | 166 | ss_hot | extracted core, D |
+| q_thresh | 60 to 100 | 68.8 to 86.6 | ff_cold, ss_hot | extracted core, D |
+| q_thresh_next | 60 to 100 | 71.6 to 88.8 | ff_cold, ss_hot | extracted core, D |
+| q_thresh_mismatch | 60 to 100 | 76.6 to 78.3 | tt, samples 2 and 4 | extracted core, D |
+| q_thresh_next_mismatch | 60 to 100 | 78.8 to 81.3 | tt, samples 2 and 4 | extracted core, D |
+| q_dac_step (%) | at most 2 | 0.97 | ff_cold | extracted core, D |
+| q_dac_settling (ns) | at most 20 | 11.2 | ss_cold | extracted core, D |
+| q_temp_span (K) | at least 40 | 50 | tt | extracted core, D |
+| s11 (dB) | at most -10 | -10.47 | ff_cold | extracted core, D |
+| nf (dB) | at most 10 | 5.62 | ss_hot | extracted core, D |
+| p1db (dBm) | at least -50 | -46.3 | ff_cold | extracted core, D |
+| power (mW) | at most 6 | 5.68 | tt | extracted core, D |
+| bias_startup (us) | at most 2 | 0.001 | all | extracted core, D |
+| det_snr (dB) | at least 20 | 21.8 | ss_cold | extracted core, D |
+| det_offset_mismatch (mV) | -20 to 20 | -34.3 to 37.6, not met, out of reach | tt, samples 1 and 4 | extracted core, D |
+| demod_typical (%) | at most 1 | 0.0002 | tt | extracted core, D |
+| demod (%) | at most 1 | 0.0004 | ss_hot | extracted core, D |
 | pulse_rate, pulse_snr, pulse_snr_75, model_agreement | see the specification | not built | | |
 | search_bench, search_reset, search_setup, search_hold, search_route | see the specification | not built | | |
 
-The qcode bench also prints vpeak255_v, the peak tank voltage with damp low at the top q code. It reached 1.75 V at ff_cold in run A, 0.43 V above the supply, so the start-up search must keep its trials well under the top code there (signoff/pending). Each drawn cell's own extracted row is in section 7.
+det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, doc/failures.md F15), and stays in signoff/pending. The qcode bench also prints vpeak255_v, the peak tank voltage with damp low at the top q code: 1.77 V at ff_cold in run D, 0.45 V above the supply, so the start-up search must keep its trials well under the top code there (signoff/pending). The crossings of the supply, temperature and passive ranges are in doc/records.md section 2: S11 and the bottom of the tuning range miss there, and both stand in signoff/pending. Each drawn cell's own extracted row is in section 7.
 
 ## 3 Use
 
-Two commands serve a fresh machine of the project's kind, from the project's root:
+These commands serve a fresh machine of the project's kind, from the project's root:
 
 ```
 make chain      # the chain at tt: prints the pulse rate, writes build/chain_tt.png
 make layout     # the four drawn core cells into build/gds
+make extracted  # their extraction with parallel fingers merged, into build/extracted/merged
 make test       # pytest, the layout, signoff run on every configuration in signoff/, then signoff/pending
 make crossings  # each block's shortest bench at the corner crossings, outside CI
 ```
@@ -76,7 +78,7 @@ The project needs these tools:
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. A fresh-clone run of `bash .ci/run` on commit c452b66 (2026-12-20) had not finished after 45 minutes of wall time on 8 cores that it shared with other simulations, so the 30 minutes that CI aims at is not shown to hold. The qcode bench (up to 300 AC sweeps per run) and the chain are the longest.
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run D took 4,863 s of wall time on 8 cores with nothing else running, so CI misses the 30 minutes that it aims at by a factor of 2.7. One 4 ps step of the whole chain costs about 5 ms, nearly all in its 259 PSP devices, and with all 8 cores busy a transient costs about 2.8 s per ns of simulated time: the chain (1.3 us) ran about 55 minutes at each corner and p1db (0.68 us) about 28, and the mismatch samples of qcode repeat its three ring-down transients. The benches keep the lengths and the 4 ps step that the plan sets, so the aim stays missed until the plan changes them (doc/failures.md F22).
 
 ## 4 Pins
 
@@ -107,12 +109,12 @@ The external parts are fixed, so nothing is tuned through them. Every coil has a
 
 ## 6 Blocks
 
-The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads. The tank estimate in mt_lna holds the wiring that extraction found inside the drawn cells, so the schematic tank matches the drawn one. Each block's current at tt is listed below, from an operating point of the power bench at tt at its trimmed codes (schematic, `signoff sim signoff/miktune.toml power --corner tt`, 2026-12-20).
+The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads between the cells (10 fF per tank side). The wiring inside the four drawn cells comes from their extraction, so a run with `--schematic` gives a tank centre that differs from the signed-off one. Each block's current at tt is listed below, from an operating point of the power bench at tt at its trimmed codes (schematic, `signoff sim signoff/miktune.toml power --corner tt`, 2026-12-20).
 
 | Cell | Function | Current at tt |
 |---|---|---|
 | mt_inpair | cascoded common-source pair, gate-source capacitors of MOS and MIM | 2 x 0.92 mA |
-| mt_varbank | NMOS varactor bank, L 0.2 um, 4 binary bits and 15 thermometer segments with their decoder, fixed cap_cmim | 0 |
+| mt_varbank | NMOS varactor bank, L 0.2 um, 4 binary bits and 15 thermometer segments with their decoder, fixed cap_cmim of 0.38 pF per side | 0 |
 | mt_negr | NMOS crossed pair, 40/0.13 um, 165 Ohm rppd between split tails | in the DAC |
 | mt_qdac | 8-bit binary tail DAC, every mirror steered to its tail or to vdd, 1.28 mA full scale | 1.28 mA, of which 0.56 mA in the tails at the trimmed code |
 | mt_qref | 4.2 kOhm rppd across the tank, a PMOS switch at each end | 0 |
@@ -127,15 +129,15 @@ The DAC steers every mirror's current to its tail or to vdd, so no mirror drain 
 
 tools/layout.py draws mt_inpair, mt_negr, mt_varbank and mt_qdac with gdstk from the kit's KLayout PCells, placed one at a time and read from each cell's schematic. `make layout` writes build/gds (never committed). The input pair and the crossed pair are common-centroid with dummies, the varactor bank and the DAC are unit arrays with their bits interleaved, and tp and tn are wired as mirror images. Each cell has a configuration of kind analog (signoff/mt_inpair.toml and the like) with DRC, LVS, C-only extraction and one row on the extracted cell. The planted layout fault drops one contact of the crossed pair's resistor and must fail LVS.
 
-The extracted wiring on the tank nodes is about 106 fF per side over the four cells, and the drawn bank's finger-by-finger devices add about 45 fF more at the top code. The fixed tank capacitor was cut to 0.19 pF per side for it, and the schematic's tank estimate in mt_lna holds the same amount. signoff/miktune.toml still simulates the schematics of the four cells, because the extracted cells carry about eight times as many devices and the trim searches of the tank and qcode benches did not fit CI on them. That item stands in signoff/pending.
+signoff/miktune.toml simulates the four drawn cells from their extraction. `make extracted` runs `signoff extract` on each cell's configuration and then tools/merge_fingers.py, which joins the parallel fingers of Magic's netlist into whole devices (256 fingers of a DAC mirror become one device with ng = 256) and keeps every capacitor. The merged netlist runs about as fast as the schematic; the finger-by-finger one has about eight times the devices and did not fit CI. Merging also drops junctions that are not drawn: Magic gives a shared diffusion to one finger and writes as = 0 on the others, and the kit's model replaces a zero by its own estimate, which added about 170 fF per side to the bank (doc/failures.md F20). signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. Each cell's own configuration of kind analog still simulates signoff's own finger-by-finger extraction. The bank's swing, a difference of two codes, read the same within 0.01 fF on both netlists at tt, ss_hot and ff_cold (2026-12-21).
 
-The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` on 2026-12-20 (extracted, C only). All four configurations reached SIGNOFF PASS.
+The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run D (extracted, C only). All four configurations reached SIGNOFF PASS.
 
 | Cell | Row | Limit | Worst value | Area (um2) |
 |---|---|---|---|---|
 | mt_inpair | inpair_tank_loss (uS) | at most 150 | 12.5 | 2398 |
 | mt_negr | negr_conductance (mS) | at least 1.6 | 1.626 | 246 |
-| mt_varbank | varbank_swing (fF) | at least 452 | 545.7 | 7937 |
+| mt_varbank | varbank_swing (fF) | at least 452 | 545.7 | 7974 |
 | mt_qdac | qdac_full_scale (mA) | at least 0.48 | 0.588 | 9194 |
 
 The drawn cells are shown below (from `python3 tools/layout.py CELL --png doc`).

@@ -9,3 +9,40 @@ Runs too long or too narrow for CI are make targets. Each result below is kept, 
 | P1dB step check | `make p1db-step` (p1db at a 2 ps maximum step, tt) | 2026-12-20 | schematic | -44.46 dBm at 2 ps against -44.11 dBm at 4 ps in the full run, so the 4 ps step reads 0.35 dB optimistic |
 | Drawn tank centre | scratch deck with the four drawn cells (C-only extraction), q code 96, tune codes 0 and 255, fixed capacitor of 0.34 pF | 2026-12-20 | extracted | 4.630 GHz (ss_cold) and 4.635 GHz (ss_hot) at code 255 against 4.995 and 5.003 GHz on the schematic, and 3.814 and 3.830 GHz at code 0, so the fixed capacitor was cut to 0.19 pF per side |
 | Extracted tank, qcode, s11 and p1db | `signoff sim` of signoff/miktune.toml with the four layout keys, at ss_cold, ss_hot and ff_cold, one run each | 2026-12-20 | extracted | stopped unfinished: after 8 minutes no run had finished its first trim, since the extracted cells carry 2,436 devices against about 300 |
+| Extracted tank, merged fingers | `signoff sim signoff/miktune.toml tank` at the four corners, fixed capacitor 0.38 pF per side | 2026-12-21 | extracted | 3.990 to 5.122 GHz, worst tune_low 4.029 GHz (ss_hot), worst tune_high 4.984 GHz (ss_cold), step at most 5.77 MHz, no backward step |
+| Extracted p1db | `signoff sim signoff/miktune.toml p1db` at the four corners, six runs sharing 8 cores | 2026-12-21 | extracted | no figure: every run passed the 30-minute limit, so the bench was given 60 minutes (doc/failures.md F22) |
+| Tuning ratio mend | varactor units 1.9 x 0.2 um, then 1.8 x 0.21 um, with the fixed capacitor at 0.365 pF, drawn by tools/layout.py | 2026-12-21 | extracted | not simulated: the first failed DRC (614 M1.b spacings at the varactor straps) and the second stopped the layout script (a varactor slot wider than its pitch), so the bank stays at 1.8 x 0.2 um units |
+| Transient cost | a 10 ns transient of the whole chain at 4 ps, tt, with and without `.options bypass=1`, two runs side by side | 2026-12-21 | extracted | 28.3 s against 23.6 s with bypass, about 2.8 s per ns of simulated time while CI shared the cores; bypass is not adopted, since its effect on the figures was not checked |
+| S11 with 3.5 nH gate coils | `signoff sim signoff/crossings/crossings.toml s11` at ss_hot_bcs, ff_hot_lv, ss_cold and ss_cold_hv, gate coils 3.5 nH | 2026-12-21 | extracted | -10.00, -10.53, -9.85 (at 4.9 GHz) and -11.08 dB, so the design keeps 3.3 nH |
+
+## 2 Corner crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings that the specification's ranges allow, on the extracted core (the four drawn cells extracted, the other cells schematic) with no mismatch. The run of 2026-12-21 was made on commit e48e8a0 with detsnr as a second `signoff sim` of the same configuration and corners. Its corners are in the next table.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.32 | -20 | wcs |
+| ff_hot_lv | ff | 1.08 | 85 | bcs |
+| ss_hot_bcs | ss | 1.08 | 85 | bcs |
+| ff_cold_wcs | ff | 1.32 | -20 | wcs |
+
+The results follow, with each row's limit. A figure that misses its limit is marked "missed".
+
+| Row | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|
+| s11 (dB) | at most -10 | -11.17 | -9.40, missed | -8.90, missed | -12.19 |
+| tune_low (GHz) | at most 4.1 | 3.988 | 4.028 | 4.127, missed | 3.900 |
+| tune_high (GHz) | at least 4.9 | 4.994 | 5.120 | 5.188 | 4.933 |
+| tune_step (MHz) | at most 25 | 5.29 | 5.45 | 26.53, missed | 5.74 |
+| tune_back (MHz) | at most 0 | 0 | 0 | 0 | 0 |
+| q_loaded | 60 to 100 | 79.7 | 80.2 | 79.6 | 79.1 |
+| q_osc_code | at most 200 | 105 | 101 | 121 | 78 |
+| q_thresh | 60 to 100 | 83.5 | 71.8 | 74.9 | 81.7 |
+| q_thresh_next | 60 to 100 | 85.6 | 74.4 | 77.2 | 84.5 |
+| decay (dB) | at least 1 | 46.0 | 45.7 | 46.2 | 46.3 |
+| q_dac_settling (ns) | at most 20 | 9.08 | 6.24 | 7.25 | 7.53 |
+| bias_startup (us) | at most 2 | 0.0001 | 0.001 | 0.001 | 0.001 |
+| power (mW), a tt row | at most 6 at tt | 4.43 | 7.41 | 6.13 | 5.43 |
+| det_snr (dB) | at least 20 | 37.8 | 34.0 | 30.6 | 41.9 |
+
+Three misses stand in signoff/pending. S11 misses at both crossings with best-case passives, where the MIM part of the gate-source capacitor no longer moves against the MOS part (doc/failures.md F10). The tank's tuning ratio of about 1.26 does not cover the 5.8 % spread of its centre over the crossings (3.900 GHz at ff_cold_wcs to 4.127 GHz at ss_hot_bcs at code 0), so ss_hot_bcs misses tune_low by 27 MHz and its step row reads the gap to 4.1 GHz. Power is a row at tt only, so its crossings are recorded and not judged.

@@ -69,7 +69,7 @@ p1db-step: extracted
 	signoff sim build/step/step.toml p1db --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the supply, temperature
-# and passive ranges, schematic, no mismatch
+# and passive ranges, extracted core, no mismatch
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
 crossings: extracted
 	@mkdir -p build

@@ -78,7 +78,7 @@ The project needs these tools:
 | IHP SG13G2 kit under $PDK_ROOT | device models |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run D took 4,863 s of wall time on 8 cores with nothing else running, so CI misses the 30 minutes that it aims at by a factor of 2.7. One 4 ps step of the whole chain costs about 5 ms, nearly all in its 259 PSP devices, and with all 8 cores busy a transient costs about 2.8 s per ns of simulated time: the chain (1.3 us) ran about 55 minutes at each corner and p1db (0.68 us) about 28, and the mismatch samples of qcode repeat its three ring-down transients. The benches keep the lengths and the 4 ps step that the plan sets, so the aim stays missed until the plan changes them (doc/failures.md F22).
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run D took 4,863 s of wall time on 8 cores, which a few short runs shared for some minutes, and run E, the same on commit 21dba83 (2026-12-21) with nothing else running, took 5,162 s and also ended with every failed item on signoff/pending. CI misses the 30 minutes that it aims at by a factor of nearly 3. One 4 ps step of the whole chain costs about 5 ms, nearly all in its 259 PSP devices, and with all 8 cores busy a transient costs about 2.8 s per ns of simulated time: the chain (1.3 us) ran about 55 minutes at each corner and p1db (0.68 us) about 28, and the mismatch samples of qcode repeat its three ring-down transients. The benches keep the lengths and the 4 ps step that the plan sets, so the aim stays missed until the plan changes them (doc/failures.md F22).
 
 ## 4 Pins
 

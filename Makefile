@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps chain gmid layout extracted pytest signoff test p1db-step crossings clean
+.PHONY: all deps chain gmid layout extracted pytest signoff test p1db-step crossings plots clean
 
 all: chain
 
@@ -77,6 +77,11 @@ crossings: extracted
 	signoff sim signoff/crossings/crossings.toml s11 tank qcode dacstep detsnr startup power \
 	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings > build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; exit $$status
+
+# datasheet curves at tt from the benches, PNGs into doc/
+plots: extracted
+	signoff sim signoff/plots/plots.toml tank qsweep band p1db model --corner tt --samples 0 -j 5 --out build/plots
+	$(PYTHON) -m miktune.plots build/plots --out doc
 
 clean:
 	rm -rf build

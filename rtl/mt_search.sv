@@ -1,0 +1,540 @@
+// ==============================================================================
+// mt_search.sv   start-up search of tune, q and damp
+// ==============================================================================
+
+module mt_search #(
+  parameter int AZ_CLOCKS     = 7,    // 100 ns at 64 MHz
+  parameter int SETTLE_CLOCKS = 2,    // DAC settling, 20 ns
+  parameter int WATCH_CLOCKS  = 128,  // 2 us
+  parameter int OSC_CLOCKS    = 32,
+  parameter int THR_CLOCKS    = 64,   // two subcarrier periods
+  parameter int IV_CLOCKS     = 100,
+  parameter int WALK_STEP     = 16,
+  parameter int COARSE_STEP   = 16,
+  parameter int MAX_VISITS    = 10,
+  parameter int SCAN_STEP     = 64,
+  parameter logic [7:0] TUNE_RESET = 8'd142   // 4.5 GHz at tt
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pulse,
+  input  logic       cal,
+  input  logic       manual,
+  input  logic [7:0] tune_start,
+  input  logic [7:0] tune_pin,
+  input  logic [7:0] q_pin,
+  input  logic       damp_pin,
+  output logic [7:0] tune,
+  output logic [7:0] q,
+  output logic       damp,
+  output logic       az,
+  output logic [2:0] thr,
+  output logic       done,
+  output logic       tuned,
+  output logic       fail
+);
+
+  // ----------------------------------------------------------------------------
+  // Constants
+  // ----------------------------------------------------------------------------
+  localparam logic [2:0] THR_TRIAL = 3'd1;   // 2 mV during the q trials
+  localparam logic [2:0] THR_TOP   = 3'd5;   // 32 mV
+  localparam logic [7:0] TUNE_MID  = 8'd128;
+  localparam logic [5:0] NO_ERROR  = 6'd63;
+  localparam logic [5:0] MERGED    = 6'd32;
+
+  typedef enum logic [4:0] {
+    S_IDLE, S_START, S_AZ, S_SETTLE, S_WATCH, S_QSTEP, S_QNEXT, S_NOOSC,
+    S_THR_AZ, S_THR_WATCH, S_IV, S_MOVE, S_RETUNE, S_NOPULSE, S_FINAL, S_FAIL
+  } state_t;
+
+  typedef enum logic [2:0] {
+    P_WALK, P_FIRST, P_UP, P_DOWN, P_BISECT
+  } phase_t;
+
+  // ----------------------------------------------------------------------------
+  // Input synchronisers
+  // ----------------------------------------------------------------------------
+  // The slicer is clocked by clk, so its decision needs one register only.
+  // cal and manual come from elsewhere and get two.
+  logic       pulse_now, pulse_last;
+  logic [1:0] cal_sync, manual_sync;
+  logic       cal_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pulse_now   <= 1'b0;
+      pulse_last  <= 1'b0;
+      cal_sync    <= 2'b00;
+      manual_sync <= 2'b00;
+      cal_last    <= 1'b0;
+    end else begin
+      pulse_now   <= pulse;
+      pulse_last  <= pulse_now;
+      cal_sync    <= {cal_sync[0], cal};
+      manual_sync <= {manual_sync[0], manual};
+      cal_last    <= cal_sync[1];
+    end
+  end
+
+  wire manual_on = manual_sync[1];
+  wire cal_rise  = cal_sync[1] & ~cal_last;
+  wire pulse_up  = pulse_now & ~pulse_last;
+
+  // ----------------------------------------------------------------------------
+  // State
+  // ----------------------------------------------------------------------------
+  state_t     state;
+  phase_t     phase;
+  logic [7:0] timer;
+  logic [5:0] run;
+  logic       osc, confirm;
+  logic       cal_mode;
+  logic [4:0] sweep_phase, az_phase;
+
+  logic [7:0] tune_code, q_drive, probe, q_lo, q_hi, q_thresh;
+  logic [6:0] step;
+  logic       damp_drive, az_drive;
+  logic [2:0] thr_drive;
+  logic       done_r, tuned_r, fail_r;
+
+  logic [1:0] edges;
+  logic [7:0] edge2;
+  logic [7:0] interval_a, interval_b;
+  logic       lost;
+
+  logic [7:0] best_tune;
+  logic [5:0] best_error;
+  logic       dir_up, flipped, last_visit, seen;
+  logic [2:0] shrink;
+  logic [3:0] visits;
+
+  // ----------------------------------------------------------------------------
+  // Interval and tune step arithmetic
+  // ----------------------------------------------------------------------------
+  // One clock of interval asymmetry is 12.5 MHz of tank offset, about 2.5
+  // tune codes, so the step is 5/2 codes per clock of the best asymmetry.
+  logic [8:0] interval_sum;
+  logic [5:0] asym, error_now;
+  logic       in_window, centred;
+  logic [8:0] move_raw;
+  logic [7:0] move_step;
+  logic [9:0] tune_sum;
+  logic [7:0] tune_target;
+  logic [7:0] up_step, up_probe, down_step, down_probe;
+
+  assign interval_sum = {1'b0, interval_a} + {1'b0, interval_b};
+  assign in_window    = (interval_sum >= 9'd29) && (interval_sum <= 9'd35);
+  assign asym         = (interval_a > interval_b) ? 6'(interval_a - interval_b) : 6'(interval_b - interval_a);
+  assign error_now    = in_window ? asym : MERGED;
+  assign centred      = in_window && (interval_a >= 8'd14) && (interval_a <= 8'd18)
+                                  && (interval_b >= 8'd14) && (interval_b <= 8'd18);
+
+  // ----------------------------------------------------------------------------
+  // Sequencer
+  // ----------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= S_START;
+      phase      <= P_WALK;
+      timer      <= '0;
+      run        <= '0;
+      osc        <= 1'b0;
+      confirm    <= 1'b0;
+      cal_mode   <= 1'b0;
+      sweep_phase <= '0;
+      az_phase   <= '0;
+      tune_code  <= TUNE_RESET;
+      q_drive    <= '0;
+      probe      <= '0;
+      q_lo       <= '0;
+      q_hi       <= '0;
+      q_thresh   <= '0;
+      step       <= '0;
+      damp_drive <= 1'b1;
+      az_drive   <= 1'b0;
+      thr_drive  <= THR_TOP;
+      done_r     <= 1'b0;
+      tuned_r    <= 1'b0;
+      fail_r     <= 1'b0;
+      edges      <= '0;
+      edge2      <= '0;
+      interval_a <= '0;
+      interval_b <= '0;
+      lost       <= 1'b0;
+      best_tune  <= '0;
+      best_error <= NO_ERROR;
+      dir_up     <= 1'b1;
+      flipped    <= 1'b0;
+      last_visit <= 1'b0;
+      seen       <= 1'b0;
+      shrink     <= '0;
+      visits     <= '0;
+    end else if (manual_on) begin
+      state      <= S_IDLE;
+      q_drive    <= '0;
+      damp_drive <= 1'b1;
+      az_drive   <= 1'b0;
+      done_r     <= 1'b0;
+      tuned_r    <= 1'b0;
+      fail_r     <= 1'b0;
+    end else begin
+      timer       <= timer + 8'd1;
+      sweep_phase <= sweep_phase + 5'd1;
+
+      case (state)
+
+        // a search restarts when manual is released
+        S_IDLE: state <= S_START;
+
+        S_START: begin
+          tune_code  <= tune_start;
+          q_drive    <= '0;
+          damp_drive <= 1'b1;
+          thr_drive  <= THR_TOP;
+          done_r     <= 1'b0;
+          tuned_r    <= 1'b0;
+          fail_r     <= 1'b0;
+          cal_mode   <= 1'b0;
+          best_error <= NO_ERROR;
+          dir_up     <= 1'b1;
+          flipped    <= 1'b0;
+          last_visit <= 1'b0;
+          seen       <= 1'b0;
+          shrink     <= '0;
+          visits     <= '0;
+          phase      <= P_WALK;
+          q_lo       <= '0;
+          probe      <= 8'(WALK_STEP);
+          timer      <= '0;
+          state      <= S_AZ;
+        end
+
+        // ------------------------------------------------------------------------
+        // One q trial, damp low
+        // ------------------------------------------------------------------------
+        // A call is confirmed by a second watch whose stored level is taken a
+        // quarter period later in the sweep. A strong input that ended the first
+        // auto-zero at its lowest point can hold the slicer high for a whole
+        // period, while an oscillation is high for any stored level.
+        S_AZ: begin
+          q_drive    <= '0;
+          damp_drive <= 1'b0;
+          az_drive   <= 1'b1;
+          thr_drive  <= THR_TRIAL;
+          done_r     <= 1'b0;
+          if (timer >= 8'(AZ_CLOCKS - 1) && (!confirm || sweep_phase == az_phase + 5'd8)) begin
+            if (!confirm) az_phase <= sweep_phase;
+            timer <= '0;
+            state <= S_SETTLE;
+          end
+        end
+
+        S_SETTLE: begin
+          az_drive <= 1'b0;
+          q_drive  <= probe;
+          run      <= '0;
+          if (timer >= 8'(SETTLE_CLOCKS - 1)) begin
+            timer <= '0;
+            state <= S_WATCH;
+          end
+        end
+
+        S_WATCH: begin
+          run <= pulse_now ? run + 6'd1 : 6'd0;
+          if (pulse_now && run >= 6'(OSC_CLOCKS)) begin
+            timer   <= '0;
+            confirm <= ~confirm;
+            osc     <= confirm;
+            if (confirm) state <= S_QSTEP;
+            else         state <= S_AZ;
+          end else if (timer >= 8'(WATCH_CLOCKS - 1)) begin
+            confirm <= 1'b0;
+            osc     <= 1'b0;
+            state   <= S_QSTEP;
+          end
+        end
+
+        // ------------------------------------------------------------------------
+        // Next q trial: walk, bracket, then bisection
+        // ------------------------------------------------------------------------
+        S_QSTEP: begin
+          q_drive <= '0;
+          state   <= S_QNEXT;
+          case (phase)
+            P_WALK: begin
+              if (osc) begin
+                q_hi  <= probe;
+                phase <= P_BISECT;
+              end else if (probe == 8'd255) begin
+                state <= S_NOOSC;
+              end else begin
+                q_lo  <= probe;
+                probe <= (probe > 8'(255 - WALK_STEP)) ? 8'd255 : probe + 8'(WALK_STEP);
+              end
+            end
+            P_FIRST: begin
+              if (osc) begin
+                q_hi  <= probe;
+                step  <= 7'd2;
+                phase <= P_DOWN;
+                probe <= (probe > 8'd2) ? probe - 8'd2 : 8'd0;
+              end else if (probe == 8'd255) begin
+                state <= S_NOOSC;
+              end else begin
+                q_lo  <= probe;
+                step  <= 7'd2;
+                phase <= P_UP;
+                probe <= (probe > 8'd253) ? 8'd255 : probe + 8'd2;
+              end
+            end
+            P_UP: begin
+              if (osc) begin
+                q_hi  <= probe;
+                phase <= P_BISECT;
+              end else if (probe == 8'd255) begin
+                state <= S_NOOSC;
+              end else begin
+                q_lo  <= probe;
+                step  <= 7'(up_step);
+                probe <= up_probe;
+              end
+            end
+            P_DOWN: begin
+              if (!osc || probe == 8'd0) begin
+                q_lo  <= probe;
+                phase <= P_BISECT;
+              end else begin
+                q_hi  <= probe;
+                step  <= 7'(down_step);
+                probe <= down_probe;
+              end
+            end
+            default: begin
+              if (osc) q_hi <= probe;
+              else     q_lo <= probe;
+            end
+          endcase
+        end
+
+        S_QNEXT: begin
+          timer <= '0;
+          if (phase != P_BISECT) begin
+            state <= S_AZ;
+          end else if (q_hi - q_lo <= 8'd1) begin
+            q_thresh   <= q_hi;
+            q_drive    <= q_hi;
+            damp_drive <= 1'b1;
+            if (cal_mode || last_visit) begin
+              state <= S_FINAL;
+            end else begin
+              thr_drive <= THR_TOP;
+              state     <= S_THR_AZ;
+            end
+          end else begin
+            probe <= 8'(({1'b0, q_lo} + {1'b0, q_hi}) >> 1);
+            state <= S_AZ;
+          end
+        end
+
+        // q 255 does not oscillate: tune up by a coarse step, or give up at 255
+        S_NOOSC: begin
+          timer    <= '0;
+          cal_mode <= 1'b0;
+          if (tune_code == 8'd255) begin
+            state <= S_FAIL;
+          end else begin
+            tune_code <= (tune_code > 8'(255 - COARSE_STEP)) ? 8'd255 : tune_code + 8'(COARSE_STEP);
+            phase     <= P_FIRST;
+            probe     <= 8'(255 - COARSE_STEP);
+            state     <= S_AZ;
+          end
+        end
+
+        // ------------------------------------------------------------------------
+        // Slicer threshold, lowered from the top code until pulses appear
+        // ------------------------------------------------------------------------
+        S_THR_AZ: begin
+          az_drive <= 1'b1;
+          edges    <= '0;
+          if (timer >= 8'(AZ_CLOCKS - 1)) begin
+            az_drive <= 1'b0;
+            timer    <= '0;
+            state    <= S_THR_WATCH;
+          end
+        end
+
+        S_THR_WATCH: begin
+          if (pulse_up && edges != 2'd3) edges <= edges + 2'd1;
+          if (timer >= 8'(THR_CLOCKS - 1)) begin
+            timer <= '0;
+            edges <= '0;
+            if (edges >= 2'd2) begin
+              thr_drive <= (thr_drive == 3'd0) ? 3'd0 : thr_drive - 3'd1;
+              state     <= S_IV;
+            end else if (thr_drive == 3'd0) begin
+              state <= S_NOPULSE;
+            end else begin
+              thr_drive <= thr_drive - 3'd1;
+              state     <= S_THR_AZ;
+            end
+          end
+        end
+
+        // ------------------------------------------------------------------------
+        // Two pulse intervals from three rising edges
+        // ------------------------------------------------------------------------
+        S_IV: begin
+          lost <= 1'b0;
+          if (pulse_up) begin
+            edges <= edges + 2'd1;
+            edge2 <= timer;
+            if (edges == 2'd1) interval_a <= timer - edge2;
+            if (edges == 2'd2) begin
+              interval_b <= timer - edge2;
+              state      <= S_MOVE;
+            end
+          end else if (timer >= 8'(IV_CLOCKS - 1)) begin
+            state <= S_NOPULSE;
+          end
+        end
+
+        // ------------------------------------------------------------------------
+        // Tune toward equal intervals of 16 clocks
+        // ------------------------------------------------------------------------
+        S_MOVE: begin
+          visits <= visits + 4'd1;
+          seen   <= 1'b1;
+          state  <= S_RETUNE;
+          if (centred && !lost) begin
+            tuned_r <= 1'b1;
+            state   <= S_FINAL;
+          end else if (!lost && error_now < best_error) begin
+            best_tune  <= tune_code;
+            best_error <= error_now;
+            flipped    <= 1'b0;
+            shrink     <= '0;
+          end else if (!flipped) begin
+            dir_up  <= ~dir_up;
+            flipped <= 1'b1;
+          end else begin
+            flipped <= 1'b0;
+            shrink  <= shrink + 3'd1;
+          end
+        end
+
+        S_RETUNE: begin
+          timer <= '0;
+          phase <= P_FIRST;
+          probe <= q_thresh;
+          state <= S_AZ;
+          if (visits >= 4'(MAX_VISITS)) begin
+            tune_code  <= best_tune;
+            last_visit <= 1'b1;
+          end else begin
+            tune_code <= tune_target;
+          end
+        end
+
+        // No pulses even at 1 mV. Before any pulse was seen, tune is scanned
+        // toward mid band in large steps; near mid band there is no input, and
+        // the codes are held.
+        S_NOPULSE: begin
+          timer <= '0;
+          if (seen) begin
+            lost  <= 1'b1;
+            state <= S_MOVE;
+          end else if (tune_code < TUNE_MID - 8'(SCAN_STEP) && !last_visit) begin
+            tune_code <= tune_code + 8'(SCAN_STEP);
+            visits    <= visits + 4'd1;
+            phase     <= P_FIRST;
+            probe     <= q_thresh;
+            state     <= S_AZ;
+          end else if (tune_code > TUNE_MID + 8'(SCAN_STEP) && !last_visit) begin
+            tune_code <= tune_code - 8'(SCAN_STEP);
+            visits    <= visits + 4'd1;
+            phase     <= P_FIRST;
+            probe     <= q_thresh;
+            state     <= S_AZ;
+          end else begin
+            state <= S_FINAL;
+          end
+        end
+
+        // ------------------------------------------------------------------------
+        // Held codes
+        // ------------------------------------------------------------------------
+        S_FINAL: begin
+          q_drive    <= q_thresh;
+          damp_drive <= 1'b1;
+          az_drive   <= 1'b0;
+          done_r     <= 1'b1;
+          cal_mode   <= 1'b0;
+          if (cal_rise) begin
+            done_r   <= 1'b0;
+            cal_mode <= 1'b1;
+            phase    <= P_FIRST;
+            probe    <= q_thresh;
+            timer    <= '0;
+            state    <= S_AZ;
+          end
+        end
+
+        S_FAIL: begin
+          q_drive    <= '0;
+          damp_drive <= 1'b1;
+          az_drive   <= 1'b0;
+          fail_r     <= 1'b1;
+          done_r     <= 1'b1;
+        end
+
+        default: state <= S_START;
+      endcase
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Tune target from the best code
+  // ----------------------------------------------------------------------------
+  assign move_raw    = ((({3'b0, best_error} << 2) + {3'b0, best_error}) >> 1) >> shrink;
+  assign move_step   = (move_raw == 9'd0) ? 8'd1 : move_raw[7:0];
+  assign tune_sum    = dir_up ? {2'b00, best_tune} + {2'b00, move_step}
+                              : {2'b00, best_tune} - {2'b00, move_step};
+  assign tune_target = tune_sum[9] ? 8'd0 : (tune_sum[8] ? 8'd255 : tune_sum[7:0]);
+
+  // ----------------------------------------------------------------------------
+  // Bracket steps around the last threshold
+  // ----------------------------------------------------------------------------
+  // Upward steps stop growing at the walk step, so no trial lands far above
+  // the last quiet code and the tank swing stays bounded.
+  assign up_step    = (step >= 7'(WALK_STEP / 2)) ? 8'(WALK_STEP) : {step[6:0], 1'b0};
+  assign up_probe   = ({1'b0, probe} + {1'b0, up_step} > 9'd255) ? 8'd255 : probe + up_step;
+  assign down_step  = (step >= 7'd32) ? 8'd64 : {step[6:0], 1'b0};
+  assign down_probe = (probe > down_step) ? probe - down_step : 8'd0;
+
+  // ----------------------------------------------------------------------------
+  // Registered outputs, manual pins passed through
+  // ----------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tune  <= TUNE_RESET;
+      q     <= '0;
+      damp  <= 1'b1;
+      az    <= 1'b0;
+      thr   <= THR_TOP;
+      done  <= 1'b0;
+      tuned <= 1'b0;
+      fail  <= 1'b0;
+    end else begin
+      tune  <= manual_on ? tune_pin : tune_code;
+      q     <= manual_on ? q_pin    : q_drive;
+      damp  <= manual_on ? damp_pin : damp_drive;
+      az    <= az_drive & ~manual_on;
+      thr   <= thr_drive;
+      done  <= done_r & ~manual_on;
+      tuned <= tuned_r & ~manual_on;
+      fail  <= fail_r & ~manual_on;
+    end
+  end
+
+endmodule

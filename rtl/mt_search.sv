@@ -95,7 +95,7 @@ module mt_search #(
   logic [7:0] tune_code, q_drive, probe, q_lo, q_hi, q_thresh;
   logic [6:0] step;
   logic       damp_drive, az_drive;
-  logic [2:0] thr_drive;
+  logic [2:0] thr_drive, thr_hold;
   logic       done_r, tuned_r, fail_r;
 
   logic [1:0] edges;
@@ -154,6 +154,7 @@ module mt_search #(
       damp_drive <= 1'b1;
       az_drive   <= 1'b0;
       thr_drive  <= THR_TOP;
+      thr_hold   <= THR_TOP;
       done_r     <= 1'b0;
       tuned_r    <= 1'b0;
       fail_r     <= 1'b0;
@@ -371,9 +372,11 @@ module mt_search #(
             edges <= '0;
             if (edges >= 2'd2) begin
               thr_drive <= (thr_drive == 3'd0) ? 3'd0 : thr_drive - 3'd1;
+              thr_hold  <= (thr_drive == 3'd0) ? 3'd0 : thr_drive - 3'd1;
               state     <= S_IV;
             end else if (thr_drive == 3'd0) begin
-              state <= S_NOPULSE;
+              thr_hold <= 3'd0;
+              state    <= S_NOPULSE;
             end else begin
               thr_drive <= thr_drive - 3'd1;
               state     <= S_THR_AZ;
@@ -468,6 +471,7 @@ module mt_search #(
           q_drive    <= q_thresh;
           damp_drive <= 1'b1;
           az_drive   <= 1'b0;
+          thr_drive  <= thr_hold;
           done_r     <= 1'b1;
           cal_mode   <= 1'b0;
           if (cal_rise) begin

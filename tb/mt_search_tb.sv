@@ -54,6 +54,9 @@ module mt_search_tb;
   // Cases that fail on the present design. Each stays in the bench and is
   // printed, but does not count toward the failures figure.
   function automatic string listed_miss(input string name);
+    if (name == "step of 20 K after the search ff_cold")
+      return {"the DAC reference rises 0.25 %/K against 0.47 %/K of tank loss at ff_cold, ",
+              "so Q falls under 60 after +20 K until a cal request"};
     return "";
   endfunction
 

@@ -50,15 +50,22 @@ def count_route(text):
     return len(ROUTE_ITEM.findall(text))
 
 
-def parse_drc_count(text, source="DRC count"):
-    """The KLayout deck's violation count, a lone integer."""
-    fields = text.split()
-    if len(fields) != 1 or not fields[0].isdigit():
-        raise MeasureError(f"{source}: expected one count, got {text.strip()[:40]!r}")
-    return int(fields[0])
+def count_lyrdb(text, source="DRC report"):
+    """Items of a KLayout report database, by rule."""
+    if "<report-database>" not in text or "</report-database>" not in text:
+        raise MeasureError(f"{source}: not a complete KLayout report database")
+    items = re.findall(r"<item>.*?</item>", text, re.S)
+    rules = {}
+    for item in items:
+        match = re.search(r"<category>'?([^<']*)'?</category>", item)
+        if not match:
+            raise MeasureError(f"{source}: an item without a rule")
+        count = re.search(r"<multiplicity>(\d+)</multiplicity>", item)
+        rules[match.group(1)] = rules.get(match.group(1), 0) + (int(count.group(1)) if count else 1)
+    return rules
 
 
-def summarise(sta_logs, route_report, drc_report):
+def summarise(sta_logs, route_report, drc_report, density_report=None):
     corners = [parse_sta(_read(path), str(path)) for path in sta_logs]
     names = [corner[0] for corner in corners]
     if sorted(names) != ["fast", "slow"]:
@@ -67,9 +74,12 @@ def summarise(sta_logs, route_report, drc_report):
     hold = min(corner[2] for corner in corners)
     antennas = max(corner[3] for corner in corners)
     route = count_route(_read(route_report))
-    drc = parse_drc_count(_read(drc_report), str(drc_report))
+    drc = sum(count_lyrdb(_read(drc_report), str(drc_report)).values())
+    density = None
+    if density_report is not None:
+        density = count_lyrdb(_read(density_report), str(density_report))
     return {"corners": corners, "setup": setup, "hold": hold,
-            "route": route, "drc": drc, "antennas": antennas,
+            "route": route, "drc": drc, "antennas": antennas, "density": density,
             "violations": route + drc + antennas}
 
 
@@ -78,9 +88,10 @@ def main(argv=None):
     parser.add_argument("--sta", nargs=2, required=True)
     parser.add_argument("--route", required=True)
     parser.add_argument("--drc", required=True)
+    parser.add_argument("--density")
     args = parser.parse_args(argv)
     try:
-        result = summarise(args.sta, args.route, args.drc)
+        result = summarise(args.sta, args.route, args.drc, args.density)
     except MeasureError as error:
         print(f"flowreport: {error}", file=sys.stderr)
         return 1
@@ -88,6 +99,10 @@ def main(argv=None):
         print(f"{name}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
     print(f"route violations {result['route']}, KLayout DRC {result['drc']}, "
           f"antenna {result['antennas']}")
+    if result["density"] is not None:
+        rules = ", ".join(sorted(result["density"])) or "none"
+        print(f"note: density and fill rules not judged on the block, "
+              f"{sum(result['density'].values())} items with them on ({rules})")
     print(f"setup_slack_ns = {result['setup']:.4f}")
     print(f"hold_slack_ns = {result['hold']:.4f}")
     print(f"violations = {result['violations']}")

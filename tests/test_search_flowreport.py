@@ -2,6 +2,8 @@
 # test_search_flowreport.py   slack and violations of the routed search
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from miktune import flowreport
@@ -23,17 +25,29 @@ def sta_log(corner="slow", setup="2.8312", hold="0.0817", antennas=0, extra=""):
     ])
 
 
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def lyrdb(rules=()):
+    items = "".join(f"  <item>\n   <category>'{rule}'</category>\n   <multiplicity>1</multiplicity>\n"
+                    f"   <values><value>polygon: (0,0;0,1;1,1;1,0)</value></values>\n  </item>\n"
+                    for rule in rules)
+    return ("<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <categories>\n"
+            "  <category><name>M1.a</name></category>\n </categories>\n <items>\n"
+            f"{items} </items>\n</report-database>\n")
+
+
 def write(tmp_path, name, text):
     path = tmp_path / name
     path.write_text(text)
     return path
 
 
-def reports(tmp_path, slow=None, fast=None, route="", drc="0\n"):
+def reports(tmp_path, slow=None, fast=None, route="", drc=None):
     return ([write(tmp_path, "sta_slow.log", slow or sta_log()),
              write(tmp_path, "sta_fast.log", fast or sta_log("fast", "6.1", "0.21"))],
             write(tmp_path, "5_route_drc.rpt", route),
-            write(tmp_path, "6_drc_count.rpt", drc))
+            write(tmp_path, "drc.lyrdb", lyrdb() if drc is None else drc))
 
 
 ROUTE_TWO = """violation type: Short
@@ -70,9 +84,17 @@ def test_negative_slack_is_kept(tmp_path):
 
 def test_violations_add_up(tmp_path):
     result = flowreport.summarise(*reports(tmp_path, slow=sta_log(antennas=1),
-                                           route=ROUTE_TWO, drc="5\n"))
-    assert (result["route"], result["drc"], result["antennas"]) == (2, 5, 1)
-    assert result["violations"] == 8
+                                           route=ROUTE_TWO, drc=lyrdb(["M1.b", "V1.a", "M1.b"])))
+    assert (result["route"], result["drc"], result["antennas"]) == (2, 3, 1)
+    assert result["violations"] == 6
+
+
+def test_kit_report_with_density_rules():
+    text = (FIXTURES / "drc_density_on.lyrdb").read_text()
+    rules = flowreport.count_lyrdb(text)
+    assert sum(rules.values()) == 15
+    assert rules["M1.j/k"] == 1
+    assert "Act.a" not in rules
 
 
 def test_clean_route_report_is_empty(tmp_path):
@@ -119,9 +141,9 @@ def test_missing_route_report_fails(tmp_path):
         flowreport.summarise(sta, route, drc)
 
 
-def test_garbled_drc_count_fails(tmp_path):
-    with pytest.raises(MeasureError, match="one count"):
-        flowreport.summarise(*reports(tmp_path, drc="grep: no such file\n"))
+def test_truncated_drc_report_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not a complete"):
+        flowreport.summarise(*reports(tmp_path, drc=lyrdb(["M1.b"])[:120]))
 
 
 def test_failed_flow_exits_non_zero(tmp_path, capsys):
@@ -129,3 +151,8 @@ def test_failed_flow_exits_non_zero(tmp_path, capsys):
     assert flowreport.main(["--sta", str(sta[0]), str(sta[1]), "--route", str(route),
                             "--drc", str(drc)]) == 1
     assert "violations =" not in capsys.readouterr().out
+
+
+def test_openroad_log():
+    text = (FIXTURES / "sta_fast.log").read_text()
+    assert flowreport.parse_sta(text) == ("fast", 11.3441, 0.0511, 0)

@@ -6,7 +6,7 @@ module mt_search #(
   parameter int AZ_CLOCKS     = 7,    // 100 ns at 64 MHz
   parameter int SETTLE_CLOCKS = 2,    // DAC settling, 20 ns
   parameter int WATCH_CLOCKS  = 128,  // 2 us
-  parameter int OSC_CLOCKS    = 32,
+  parameter int OSC_CLOCKS    = 32,   // high for longer is an oscillation
   parameter int THR_CLOCKS    = 64,   // two subcarrier periods
   parameter int IV_CLOCKS     = 100,
   parameter int WALK_STEP     = 16,

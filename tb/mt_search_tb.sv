@@ -57,6 +57,9 @@ module mt_search_tb;
     if (name == "step of 20 K after the search ff_cold")
       return {"the DAC reference rises 0.25 %/K against 0.47 %/K of tank loss at ff_cold, ",
               "so Q falls under 60 after +20 K until a cal request"};
+    if (name == "step of -20 K after the search ss_hot")
+      return {"the DAC reference rises 0.18 %/K against 0.32 %/K of tank loss at ss_hot, ",
+              "so Q rises over 100 after -20 K until a cal request"};
     return "";
   endfunction
 
@@ -301,15 +304,18 @@ module mt_search_tb;
     book("back-to-back oscillating trials", corner, bad, why);
   endtask
 
-  // q 255 does not oscillate at the start code, so tune must step up
-  task automatic top_code_quiet(input string corner, input int start);
+  // q 255 does not oscillate at the start code, so tune must step up. The
+  // extracted DAC reaches the loss at tune 0 at ss_hot, so the coils are
+  // taken 10 % under their stated Q here.
+  task automatic top_code_quiet(input string corner, input int start, input real loss_scale);
     real   took, t0;
     bit    finished;
     int    bad, steps;
     string why;
     use_corner(corner);
-    fe.p_dbm    = -60.0;
-    fe.input_on = 1'b1;
+    fe.loss_scale = loss_scale;
+    fe.p_dbm      = -60.0;
+    fe.input_on   = 1'b1;
     bad = 0;
     why = "";
     if (fe.excess(255, start, 1'b0) >= 0.0) begin
@@ -336,7 +342,7 @@ module mt_search_tb;
     end
     check_codes("", 1'b1, took, finished, bad, why);
     $display("      %0d coarse tune steps from tune %0d", steps, start);
-    book("q 255 without oscillation", corner, bad, why);
+    book("q 255 without oscillation, coil loss +10 %", corner, bad, why);
   endtask
 
   // The DAC too weak at every tune code: fail flag at tune 255
@@ -435,7 +441,7 @@ module mt_search_tb;
       back_to_back(c);
     end
     if (only == "" || only == "ss_hot") begin
-      top_code_quiet("ss_hot", 0);
+      top_code_quiet("ss_hot", 0, 1.1);
       dead_pair("ss_hot");
     end
     if (only == "" || only == "tt") manual_pins("tt");

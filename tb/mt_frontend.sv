@@ -24,7 +24,7 @@ module mt_frontend (
   localparam real FC_HZ      = 4.5e9;
   localparam real DF_HZ      = 400e6;
   localparam real TSUB_NS    = 500.0;
-  localparam real A60_V      = 19e-3;      // tank swing at -60 dBm, Q 80, on resonance
+  localparam real A60_V      = 19e-3;      // tank swing at -60 dBm and Q 80, first-cut estimate
   localparam real A_NOISE_V  = 80e-6;      // kT/C of the tank
   localparam real H_LOG_V    = 0.3;        // scale of the chain's compression
   localparam real TAU_OUT_NS = 5.0;        // output filter
@@ -203,8 +203,9 @@ module mt_frontend (
   // ----------------------------------------------------------------------------
   // Envelope step
   // ----------------------------------------------------------------------------
-  // Quasi-static in the detuning: the sweep crosses the tank's width in
-  // several tank time constants even at the lowest loss.
+  // The detuning is taken as quasi-static. At Q 80 the sweep crosses the
+  // tank's width in about three time constants, so this holds there, and near
+  // threshold it overstates how closely the tank follows the carrier.
   function automatic real step_amp(input real a_now, input real g_net, input real f0,
                                    input real drive, input real a_lim, input real dt_ns);
     real c_diff, bw, detune_b, g_eff, drive_eff, a_ss, rate;

@@ -127,8 +127,10 @@ module mt_search #(
   assign in_window    = (interval_sum >= 9'd29) && (interval_sum <= 9'd35);
   assign asym         = (interval_a > interval_b) ? 6'(interval_a - interval_b) : 6'(interval_b - interval_a);
   assign error_now    = in_window ? asym : MERGED;
-  assign centred      = in_window && (interval_a >= 8'd14) && (interval_a <= 8'd18)
-                                  && (interval_b >= 8'd14) && (interval_b <= 8'd18);
+  // Each interval is read to within one clock, so the search accepts 15 to
+  // 17 clocks to keep the true intervals inside 16 plus or minus 2.
+  assign centred      = in_window && (interval_a >= 8'd15) && (interval_a <= 8'd17)
+                                  && (interval_b >= 8'd15) && (interval_b <= 8'd17);
 
   // ----------------------------------------------------------------------------
   // Sequencer

@@ -414,6 +414,15 @@ module mt_search #(
           if (centred && !lost) begin
             tuned_r <= 1'b1;
             state   <= S_FINAL;
+          end else if (!lost && error_now == MERGED && best_error >= MERGED) begin
+            // One pulse a period says the tank sits at a sweep edge but not
+            // which one. The carrier centre is near the reset code at every
+            // corner, so tune moves toward it.
+            best_tune  <= tune_code;
+            best_error <= MERGED;
+            dir_up     <= (tune_code < TUNE_RESET);
+            flipped    <= 1'b0;
+            shrink     <= '0;
           end else if (!lost && error_now < best_error) begin
             best_tune  <= tune_code;
             best_error <= error_now;

@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps chain gmid layout extracted pytest signoff test p1db-step crossings plots clean
+.PHONY: all deps chain gmid layout extracted pytest signoff test p1db-step crossings plots frontend logic flow clean
 
 all: chain
 
@@ -41,6 +41,19 @@ layout: deps
 extracted: layout
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) tools/merge_fingers.py $(DRAWN:%=build/extracted/%.spice) --out build/extracted/merged
+
+# ------------------------------------------------------------------------------
+# Start-up search: front-end tables, Icarus bench and OpenROAD flow
+# ------------------------------------------------------------------------------
+# the four corners' curves for the search bench, about 45 minutes on one core
+frontend: extracted
+	$(PYTHON) tools/frontend_tables.py --runs build/frontend
+
+logic:
+	bash tb/run_logic.sh
+
+flow:
+	bash flow/run_flow.sh
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

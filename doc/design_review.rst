@@ -49,8 +49,8 @@ The plan was reviewed against the requirements before design work. Each finding 
    * - DR7
      - Near a sweep edge the two crossings merge into one pulse every 500 ns, and equal intervals fool a symmetry search.
      - serious
-     - The search requires intervals of 16 plus or minus 2 clocks at 64 MHz.
-     - Search bench, not built yet (signoff/pending).
+     - The search requires intervals of 16 plus or minus 2 clocks at 64 MHz, and moves tune toward its reset code while the pulses stay merged.
+     - Search bench (tb/mt_search_tb.sv), cases with the tank 20 MHz inside and outside 4.1 and 4.9 GHz at every corner, row search_bench.
    * - DR8
      - A source resistor at the corner temperature reads a 10.8 dB noise figure as 9.97 dB at ss_hot.
      - serious
@@ -65,7 +65,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - Model compression fitted to -50 dBm was extrapolated to -30 dBm.
      - serious
      - Describing function over every amplitude, cross-checked by the p1db row.
-     - Model, not built yet (signoff/pending).
+     - MODEL_DR10
    * - DR11
      - 7 tuning bits give 13.4 MHz steps at 5 GHz, over the step budget.
      - minor
@@ -85,12 +85,12 @@ The plan was reviewed against the requirements before design work. Each finding 
      - With a strong input and the search's low Q, an ordinary pulse keeps the slicer high for about 190 ns, longer than the 125 ns taken as oscillation, so the search stops with Q under 22.
      - serious
      - Oscillation is reported only when the slicer stays high for more than a whole subcarrier period (over 32 clocks). Bench cases with strong inputs and realistic low-Q pulse widths.
-     - Search bench, not built yet (signoff/pending).
+     - Search bench, case "strong input, -30 dBm" at every corner, and the planted fault tests/faults/short_oscillation.patch (8 clocks), which must fail search_bench. The case misses Q 60 to 100 at ss_hot and ff_cold, listed in the bench and in signoff/pending (search_strong_input).
    * - R2
      - One code back-off cannot give Q 60 to 100 at every corner, because a DAC code is worth 29 uS at ff_cold and 12 uS at ss_hot.
      - serious
      - Back-off as a programmable fraction of the code where oscillation starts. Search bench run with each corner's loss and DAC curve.
-     - Search bench, not built yet (signoff/pending).
+     - Replaced by DR18: the search finds the threshold with damp low and then raises damp. Search bench, every case at every corner with front-end tables generated from that corner's extracted curves (tools/frontend_tables.py), checks the final Q.
    * - R3
      - The slicer the search reads is no planned cell, and its 1 mV pulses at the search's Q lie below ordinary comparator offset.
      - serious
@@ -100,7 +100,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At ss_hot a DAC sized only to reach the Q-80 code by 100 may not make the tank oscillate by code 127, so the search has no end.
      - serious
      - DAC sized so that the tank oscillates at 4.5 GHz by code 120 at every corner. Code 127 with no oscillation is to be a flagged search failure with a safe q code.
-     - qcode prints osc_code, held by the project's own row q_osc_code. The flagged failure belongs to the search, not built yet.
+     - qcode prints osc_code, held by the project's own row q_osc_code (8-bit DAC, at most 200). Search bench cases "dead pair" (fail flag at tune 255 with q 0 and damp high) and "q 255 quiet" at ss_hot.
    * - DR14
      - At -70 dBm the detector's own output noise (435 uV rms) is larger than the 0.28 mV pulse, a pulse SNR near -4 dB.
      - serious
@@ -130,17 +130,17 @@ The plan was reviewed against the requirements before design work. Each finding 
      - A mid-resistor switch leaves 36 uS of off-state loss that the threshold absorbs, and slow growth near threshold lands the search two steps high, so Q reaches 106 to 118 at ss_hot.
      - serious
      - PMOS switches at the tank ends (mt_qref), sized on the on-state conductance less the off-state loss, with two DAC steps of landing error.
-     - qcode rows of DR18. The search-bench cases follow the search.
+     - qcode rows of DR18, and the search bench, whose every case checks the final loaded Q with damp high.
    * - DR20
      - An AC-coupled slicer carries one trial into the next and lands the search up to 5 codes high.
      - serious
      - The slicer stores the quiet detector level during az at the start of every trial.
-     - Slicer and search benches, not built yet (signoff/pending).
+     - SLICER_DR20 Search bench, case "back-to-back oscillating trials" at every corner.
    * - DR21
      - At ss_hot the DAC cannot cancel the coil loss below about 4.3 GHz, so a search that visits tune 0 fails before tune moves.
      - serious
-     - The search starts at the tt 4.5 GHz code and moves tune up on code 127 without oscillation.
-     - Search bench, not built yet (signoff/pending).
+     - The search starts at the tt 4.5 GHz code and moves tune up by a coarse step when q 255 does not oscillate.
+     - Search bench, cases "tune from 0" at every corner and "q 255 quiet" at ss_hot with coils 10 % under their stated Q, since the extracted DAC oscillates at tune 0 at ss_hot with the stated coils.
    * - DR22
      - Under mismatch the tuning bank's major carry steps backward, and the sorted centres hide it.
      - minor
@@ -150,9 +150,9 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At ff_cold q 127 lifts the tank nodes to 1.71 V, 0.39 V over the supply, onto thin-oxide varactor gates.
      - minor
      - No search trial lifts the tank nodes more than 0.3 V above vdd.
-     - qcode prints the peak tank voltage at the top q code (vpeak255_v) at every corner. The search's limit follows the search.
+     - qcode prints the peak tank voltage at the top q code (vpeak255_v) at every corner, and every search-bench case checks the tank lift of every trial (at most 0.172 V in the bench).
    * - DR24
      - With no input, lowering the slicer threshold until pulses appear reaches 0.25 mV, under the slicer's offset.
      - minor
      - The threshold never goes below 1 mV.
-     - Search bench, not built yet (signoff/pending).
+     - Search bench, case "no input" at every corner.

@@ -1,13 +1,15 @@
 * ==============================================================================
-* codes.inc   tune, q and damp drivers
+* codes.inc   tune, q, damp and slicer drivers
 * ==============================================================================
 * The deck sets .param tune and q. Each pin is a CMOS level through 1 kOhm.
 * Before a transient the deck sets code_dc=0 (alterparam, reset): the bits
 * then start low and load at 1 ns with 100 ps edges, as after power-on.
 * With code_dc=1 they hold their level from the operating point on. damp
 * holds its level throughout and is high unless the deck sets damp=0.
+* The slicer runs on a 64 MHz clock with az low and thr at code 1 (2 mV)
+* unless the deck sets az=1 or another thr.
 
-.param code_dc=1 damp=1
+.param code_dc=1 damp=1 az=0 thr=1
 
 .func code_bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
@@ -50,3 +52,15 @@ rq7 q7_drv q7 1k
 * damp
 vdamp damp_drv 0 dc {vdd*damp}
 rdamp damp_drv damp 1k
+
+* slicer clock, auto-zero and threshold
+vclk  clk_drv  0 dc 0 pulse(0 {vdd} 5n 100p 100p 7.7125n 15.625n)
+vaz   az_drv   0 dc {vdd*az}
+vthr0 thr0_drv 0 dc {vdd*code_bit(thr, 0)}
+vthr1 thr1_drv 0 dc {vdd*code_bit(thr, 1)}
+vthr2 thr2_drv 0 dc {vdd*code_bit(thr, 2)}
+rclk  clk_drv  clk  1k
+raz   az_drv   az   1k
+rthr0 thr0_drv thr0 1k
+rthr1 thr1_drv thr1 1k
+rthr2 thr2_drv thr2 1k

@@ -205,7 +205,7 @@ reset
 alter vthr0 dc = $&sl_vdd
 alter vthr1 dc = 0
 alter vthr2 dc = 0
-save v(outp) v(outn) v(pulse) v(az) v(xslc.gp) v(xslc.gn) v(xslc.o3p) v(xslc.o3n)
+save v(outp) v(outn) v(pulse) v(az) v(xslc.gp) v(xslc.gn) v(xslc.o4p) v(xslc.o4n)
 tran 0.2n 1.9u 0 1n
 let vin = v(outp) - v(outn)
 meas tran sl_base find vin at=380n
@@ -239,7 +239,7 @@ let false_windows = (sl_f0 gt sl_half) + (sl_f1 gt sl_half) + (sl_f2 gt sl_half)
 let false_windows = false_windows + (sl_f4 gt sl_half) + (sl_f5 gt sl_half) + (sl_f6 gt sl_half)
 print missed false_windows
 let vg = v(xslc.gp) - v(xslc.gn)
-let vl = v(xslc.o3p) - v(xslc.o3n)
+let vl = v(xslc.o4p) - v(xslc.o4n)
 wrdata slicer.dat vin v(pulse) v(az) vg vl
 .endc
 .end

@@ -58,11 +58,13 @@ xr2p  vdd   o2p   vss        rppd          w=0.5u  l=153u  b=0
 xr2n  vdd   o2n   vss        rppd          w=0.5u  l=153u  b=0
 
 * ------------------------------------------------------------------------------
-* Third stage
+* Third and fourth stages
 * ------------------------------------------------------------------------------
 * The latch is driven from resistive nodes. On floating gates its kickback
 * left a decision-dependent charge behind, and the slicer held a high
-* decision with the input 0.3 mV below threshold.
+* decision with the input 0.3 mV below threshold. With three stages the
+* last stage's and the latch's offsets reached 0.3 mV (sigma) at the input,
+* so a fourth stage stores the third's.
 xc3p  o2p   c3p              cap_cmim      w=7.8u  l=7.8u          $ 95 fF
 xc3n  o2n   c3n              cap_cmim      w=7.8u  l=7.8u
 xs3p  c3p   az2b  vb    vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
@@ -73,12 +75,22 @@ xr3p  vdd   o3p   vss        rppd          w=0.5u  l=153u  b=0
 xr3n  vdd   o3n   vss        rppd          w=0.5u  l=153u  b=0
 xmt3  s3    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
 
+xc4p  o3p   c4p              cap_cmim      w=7.8u  l=7.8u          $ 95 fF
+xc4n  o3n   c4n              cap_cmim      w=7.8u  l=7.8u
+xs4p  c4p   az2b  vb    vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
+xs4n  c4n   az2b  vb    vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
+xm4p  o4n   c4p   s4    vss  sg13_lv_nmos  w=12u   l=0.5u  ng=2    $ as the first stage
+xm4n  o4p   c4n   s4    vss  sg13_lv_nmos  w=12u   l=0.5u  ng=2
+xr4p  vdd   o4p   vss        rppd          w=0.5u  l=153u  b=0
+xr4n  vdd   o4n   vss        rppd          w=0.5u  l=153u  b=0
+xmt4  s4    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
+
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
 xl0   st    ck    vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1
-xl1   dip   o3p   st    vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
-xl2   din   o3n   st    vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
+xl1   dip   o4p   st    vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
+xl2   din   o4n   st    vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
 xl3   outa  outb  dip   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 xl4   outb  outa  din   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 xl5   outa  outb  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u ng=1

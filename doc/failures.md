@@ -43,3 +43,22 @@ The failures below were met when signoff/miktune.toml took the four drawn cells 
 | F21 | dacstep.sp, startup.sp | Both benches placed the detector on the tank nodes without mt_rfamp, from a copy of the top level made before the RF amplifier was added. | A bench that repeats the top level's instances instead of using it. | mt_rfamp and its wire loads added, as in miktune. |
 | F22 | p1db.sp, CI | p1db timed out at 30 minutes at all four corners on the extracted design (`signoff sim`, six runs sharing 8 cores), and the last landing's CI took 79 minutes. | One 4 ps step of the whole chain costs about 5 ms, nearly all of it in the 259 PSP devices, so a transient costs about 1.4 s per ns at tt: 0.68 us for p1db, 1.3 us for the chain. The detector's mismatch samples also repeated the 450 ns transient of detsnr for an operating-point figure. | p1db gets 60 minutes, and the chain, which then ran 55 minutes of its 60 in CI, gets 90. The offset has its own bench, detoff (trim and .op), and the power bench averages 60 to 120 ns instead of 100 to 300 ns. CI still exceeds its 30-minute aim (README section 3). |
 | F23 | mt_varbank, tools/layout.py | At the crossing ss_hot_bcs the extracted tank reached only 4.127 GHz at code 0, and S11 read -8.90 dB there and -9.40 dB at ff_hot_lv (make crossings). | The tuning ratio of about 1.26 leaves no room for the centre's 5.8 % spread when ss transistors meet best-case passives. S11: the MIM and MOS parts of the gate-source capacitor move the same way at those crossings. | One attempt on each. Tank: varactor units of 1.9 x 0.2 um failed DRC (M1.b at the varactor straps), and 1.8 x 0.21 um stopped the layout script (a slot wider than its pitch). S11, whose worst edge is 4.1 GHz everywhere: gate coils of 3.5 nH against 3.3 nH gave -10.00 dB at ss_hot_bcs and -10.53 dB at ff_hot_lv, but -9.85 dB at 4.9 GHz at ss_cold, so the centre's spread is wider than the match's -10 dB band and a lower-Q match is needed. Both misses are open in signoff/pending, and the design keeps 3.3 nH. |
+
+## 4 Failures met in the slicer and the start-up search
+
+The failures below were met while the slicer (schematic, on the squarer and filter) and the start-up search (RTL around the behavioural front end) were brought up.
+
+| No. | Block or bench | Failure | Cause | Fix |
+|---|---|---|---|---|
+| F24 | mt_slicer | With the latch on the coupling-capacitor nodes, the slicer held a high decision for 500 ns after a 17.6 mV pulse. | The latch's kickback left a charge on the floating nodes that depended on its last decision. | A further preamplifier stage drives the latch from resistive nodes. |
+| F25 | mt_slicer | A NAND hold stage on the latch outputs gave about 0.19 mV of hysteresis. | It loaded each latch output according to its own state. | Equal inverters between the latch and a NOR hold stage. The nominal offset fell to 0.0006 mV. |
+| F26 | mt_slicer | Threshold plates of 2.27 um read every threshold 17 % low at tt. | Their ratio to the 150 fF input capacitor is 1/18 in the kit's model, not the drawn area ratio. | Plates of 2.46 um, 3.6 % worst threshold error at tt. |
+| F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Open after two attempts (three stages, then four). Next: release those inputs one at a time on clock edges inside the latch's reset phase, and shield the fourth stage's input from the latch. Listed in signoff/pending. |
+| F28 | slicer.sp | The slicer bench stopped with "timestep too small" at node ibias at ss_cold, in the ramp after the 20 us hold, and took 24 to 27 minutes a corner, so five mismatch samples would have cost over two hours of CI. | One deck held the thresholds, the hold and the offset. | The bench is split: slicer (thresholds and pulses), slicerhold (the hold) and slicoff (codes 0 and 1, for the mismatch samples), sharing benches/include/slicer.inc. |
+| F29 | mt_search | A -30 dBm input stored at its lowest point held the slicer high for a whole period and was called an oscillation at q 16. | The slicer stores the quiet level during az, which a strong input moves. | An oscillation call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep. |
+| F30 | mt_search | At -30 dBm the search lands Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | Open. Two listed misses of the search bench, in signoff/pending (search_strong_input). |
+| F31 | mt_search | After a 20 K step Q reads 55.8 (ff_cold, +20 K) and 100.9 (ss_hot, -20 K) until a cal request. | The DAC reference rises 0.18 %/K (ss_hot) and 0.25 %/K (ff_cold) against a tank loss of 0.32 and 0.47 %/K there. q_temp_span is a row at tt only. | Open. Two listed misses of the search bench, in signoff/pending (search_temperature_step). A cal request restores Q. |
+| F32 | mt_search | Intervals of 14 to 18 clocks, each read to the nearest clock, stopped the search where the true interval was 13.96 clocks (ss_cold, tank outside 4.9 GHz). | Rounding of each interval to a clock. | The search accepts 15 to 17 clocks. |
+| F33 | mt_search | At a sweep edge one merged pulse a period gives no direction, and the search turned out of the band (tune 0 at ff_cold ended at 0). | Equal intervals of a merged pulse. | While the pulses stay merged, tune moves toward the reset code. |
+| F34 | benches/curves/frontend.sp | The threshold code read from an index vector gave osc_code 24 at tt, where the q loop shows 103. | ngspice's `let` most likely overwrote the stored index vector during the AC runs. | The code is taken inside the q loop, and the generator checks it against the q curve. |
+| F35 | flow/config.mk | The power rings did not fit with a 4 um core margin (PDN-0351). | Ring width and spacing. | An 18 um core margin. |

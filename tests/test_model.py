@@ -1,0 +1,348 @@
+# ==============================================================================
+# test_model.py   baseband model, its parameters and figures
+# ==============================================================================
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from miktune import agree, model, params
+from miktune.model import ModelError, Parameters
+from miktune.waveform import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def linear_params(**change):
+    """A tank with no compression, a square-law detector and flat noise."""
+    voltage = np.linspace(-1.6, 1.6, 33)
+    amplitude = 1e-3 * 2.0 ** np.arange(8)
+    values = dict(f0_hz=4.5e9, q_loaded=80.0, gain=25.0, r_tank=4600.0, nf_db=4.0,
+                  pair_v=voltage, pair_i=-1e-3 * voltage,
+                  det_amp=amplitude, det_out=400.0 * amplitude ** 2,
+                  filter_a=7.85e-9, filter_b=3.19e-18,
+                  noise_hz=np.array([1e5, 1e9]), noise_density=np.array([3e-8, 3e-8]))
+    values.update(change)
+    return Parameters(**values)
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def test_carrier_sweeps_up_then_down():
+    period = model.SUBCARRIER_S
+    times = np.array([0.0, 0.25, 0.5, 0.75, 1.0]) * period
+    frequency = model.carrier_frequency(times)
+    assert frequency == pytest.approx([4.1e9, 4.5e9, 4.9e9, 4.5e9, 4.1e9], rel=1e-9)
+    assert model.carrier_frequency(np.array([0.1 * period]))[0] < 4.5e9
+
+
+def test_emf_of_minus_60_dbm():
+    assert model.emf_peak(-60.0) == pytest.approx(np.sqrt(8 * 100 * 1e-9), rel=1e-12)
+
+
+def test_trapezoidal_centre_falls_by_the_warp():
+    shift = 4.5e9 - model.trapezoidal_centre(4.5e9, 4e-12)
+    warp = 4.5e9 * (2 * np.pi * 4.5e9 * 4e-12) ** 2 / 12
+    assert shift == pytest.approx(warp, rel=0.01)
+    assert 4.5e6 < shift < 5.0e6
+
+
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+def test_tank_rings_up_as_one_pole():
+    p = linear_params()
+    tank = model.Tank(p)
+    step = 50e-12
+    time = np.arange(4000) * step
+    drive = np.full((time.size, 1), 0.02 + 0j)
+    envelope = model.tank_envelope(tank, time, drive, 4.5e9, 80.0, np.full(time.size, 4.5e9))
+    rate = 2 * np.pi * 4.5e9 / (2 * 80.0)
+    expected = 0.02 * (1 - np.exp(-rate * (time + step)))
+    assert np.abs(envelope[:, 0]) == pytest.approx(expected, rel=1e-6)
+    tau = int(round(1 / rate / step))
+    assert abs(envelope[tau - 1, 0]) == pytest.approx(0.02 * (1 - np.exp(-1)), rel=0.01)
+
+
+def test_detuned_tank_settles_on_its_lorentzian():
+    tank = model.Tank(linear_params())
+    step = 100e-12
+    time = np.arange(4000) * step
+    drive = np.full((time.size, 1), 1.0 + 0j)
+    offset = 28.125e6
+    envelope = model.tank_envelope(tank, time, drive, 4.5e9, 80.0,
+                                   np.full(time.size, 4.5e9 + offset))
+    ratio = 2 * 80.0 * offset / 4.5e9
+    assert abs(envelope[-1, 0]) == pytest.approx(1 / np.sqrt(1 + ratio ** 2), rel=1e-4)
+
+
+def test_linear_pair_has_its_slope_at_every_amplitude():
+    voltage = np.linspace(-1.6, 1.6, 321)
+    conductance = model.describing_conductance(voltage, -2e-3 * voltage, [0.01, 0.3, 1.5])
+    assert conductance == pytest.approx([-2e-3] * 3, rel=1e-6)
+
+
+def test_switched_pair_falls_as_four_over_pi():
+    voltage = np.linspace(-1.6, 1.6, 32001)
+    current = -3e-4 * np.clip(voltage / 1e-4, -1, 1)
+    conductance = model.describing_conductance(voltage, current, [0.2, 0.8], points=4096)
+    assert conductance == pytest.approx(-4 * 3e-4 / (np.pi * np.array([0.2, 0.8])), rel=2e-3)
+
+
+def test_cubic_pair_compresses_at_the_closed_form_point():
+    # i = -g v + k v^3 gives g(A) = 1 + (3/4) k R A^2
+    voltage = np.linspace(-1.6, 1.6, 3201)
+    k, r_tank = 0.05, 4600.0
+    p = linear_params(pair_v=voltage, pair_i=-1e-3 * voltage + k * voltage ** 3, r_tank=r_tank)
+    c = 0.75 * k * r_tank
+    amplitude = np.sqrt((10 ** (1 / 20) - 1) / c)
+    emf = amplitude * 10 ** (1 / 20) / p.gain
+    expected = 10 * np.log10(emf ** 2 / (8 * 100) / 1e-3)
+    assert model.p1db_dbm(p, step_db=0.01) == pytest.approx(expected, abs=0.02)
+
+
+def wide_linear_params():
+    voltage = np.linspace(-100.0, 100.0, 3)
+    return linear_params(pair_v=voltage, pair_i=-1e-3 * voltage)
+
+
+def test_linear_tank_never_compresses():
+    assert model.p1db_dbm(wide_linear_params(), last_dbm=-30.0) is None
+
+
+def test_drive_past_the_table_fails():
+    with pytest.raises(ModelError):
+        model.p1db_dbm(wide_linear_params(), last_dbm=-10.0)
+
+
+def test_negative_net_conductance_is_refused():
+    voltage = np.linspace(-1.6, 1.6, 33)
+    with pytest.raises(ModelError):
+        model.Tank(linear_params(pair_v=voltage, pair_i=-1e-3 * voltage + 5e-3 * np.tanh(voltage)))
+
+
+# ------------------------------------------------------------------------------
+# Detector, filter and noise
+# ------------------------------------------------------------------------------
+
+def test_square_law_holds_between_and_below_levels():
+    p = linear_params()
+    amplitude = np.array([0.3e-3, 1.5e-3, 5e-3, 0.1])
+    assert model.detector_output(p, amplitude) == pytest.approx(400.0 * amplitude ** 2, rel=1e-9)
+    assert model.detector_output(p, 1.0) == pytest.approx(400.0 * 0.128 ** 2)
+
+
+def test_filter_step_follows_two_real_poles():
+    tau1, tau2 = 6e-9, 1.5e-9
+    step = 50e-12
+    time = np.arange(8000) * step
+    response = model.apply_filter(np.ones(time.size), step, tau1 + tau2, tau1 * tau2)
+    expected = 1 - (tau1 * np.exp(-time / tau1) - tau2 * np.exp(-time / tau2)) / (tau1 - tau2)
+    assert response[20:] == pytest.approx(expected[20:], abs=5e-3)
+    assert response[int(tau1 / step)] < 0.6
+
+
+def test_square_law_pulse_through_filter_settles():
+    p = linear_params()
+    step = 100e-12
+    settled = model.apply_filter(model.detector_output(p, np.full(4000, 0.01)), step,
+                                 p.filter_a, p.filter_b)
+    assert settled[-1] == pytest.approx(400.0 * 1e-4, rel=1e-3)
+
+
+def test_shaped_noise_has_its_density():
+    rng = np.random.default_rng(3)
+    step = 1e-9
+    noise = model.shaped_noise(rng, 200000, step, np.array([1e3, 1e8]), np.array([2e-8, 2e-8]))
+    assert np.std(noise) == pytest.approx(2e-8 * np.sqrt(1e8), rel=0.03)
+
+
+def test_tank_noise_follows_the_noise_figure():
+    p = linear_params(nf_db=10 * np.log10(2))
+    source = 4 * 1.380649e-23 * 290 * 100 * 25.0 ** 2
+    assert p.tank_noise == pytest.approx(2 * source, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Pulse recovery and figures
+# ------------------------------------------------------------------------------
+
+def pulse_train(centres, height=1.0, width=5e-9, stop=2.5e-6, step=0.5e-9):
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    for centre in centres:
+        value += height * np.exp(-0.5 * ((time - centre) / width) ** 2)
+    return time, value
+
+
+def test_recovery_finds_half_height_on_rising_edges():
+    centres = 125e-9 + 250e-9 * np.arange(10)
+    time, value = pulse_train(centres)
+    crossings = model.recover_pulses(time, value)
+    expected = centres - 5e-9 * np.sqrt(2 * np.log(2))
+    assert crossings.size == 10
+    # the running peak has relaxed by about 12 % over one interval
+    assert crossings == pytest.approx(expected - 0.4e-9, abs=0.4e-9)
+
+
+def test_recovery_of_dips_fires_on_their_trailing_edge():
+    centres = 125e-9 + 250e-9 * np.arange(10)
+    time, value = pulse_train(centres, height=-1.0)
+    crossings = model.recover_pulses(time, value)
+    assert np.all(crossings[1:] - centres[1:crossings.size] > 0)
+
+
+def test_snr_of_known_spread():
+    peaks = np.array([1.1, 0.9, 1.1, 0.9])
+    baselines = np.array([0.1, -0.1, 0.1, -0.1])
+    assert model.pulse_snr_db(peaks, baselines) == pytest.approx(20.0, abs=1e-9)
+    assert model.pulse_snr_db(peaks, baselines * 3) == pytest.approx(
+        20 * np.log10(1 / np.sqrt(0.5 * (0.01 + 0.09))), abs=1e-9)
+
+
+def test_snr_refuses_pulses_below_baseline():
+    with pytest.raises(MeasureError):
+        model.pulse_snr_db(np.array([0.0, 0.1]), np.array([1.0, 1.1]))
+
+
+def test_rate_error_counts_missed_pulses():
+    assert model.rate_error_pct(198, 200) == pytest.approx(1.0)
+    assert model.rate_error_pct(203, 200) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        model.rate_error_pct(0, 0)
+
+
+def test_worst_level_in_either_order():
+    low, high = (0.5, 25.0), (2.0, 12.0)
+    assert model.worst([low, high]) == (2.0, 12.0)
+    assert model.worst([high, low]) == (2.0, 12.0)
+    assert model.worst([(0.5, 12.0), (2.0, 25.0)]) == (2.0, 12.0)
+    with pytest.raises(MeasureError):
+        model.worst([])
+
+
+def test_too_few_pulses_fail():
+    time, value = pulse_train([125e-9])
+    with pytest.raises(MeasureError):
+        model.pulse_samples(time, value, np.array([120e-9]))
+
+
+def test_noiseless_model_counts_every_pulse():
+    p = linear_params()
+    periods = 6
+    time, output, _ = model.simulate(p, -60.0, periods * model.SUBCARRIER_S, noise=False)
+    error, snr, amplitude, counted = model.level_figures(time, output[:, 0],
+                                                         2 * model.SUBCARRIER_S, 3)
+    assert error == 0.0
+    assert counted.size == 6
+    assert amplitude > 0
+
+
+def test_agree_reads_pulse_amplitude():
+    centres = 125e-9 + 250e-9 * np.arange(3)
+    time, value = pulse_train(centres, height=0.15, stop=0.7e-6, step=20e-12)
+    amplitude, crossings, _ = agree.mean_pulse(time, value - 0.02)
+    assert amplitude == pytest.approx(0.15, rel=1e-3)
+    assert crossings.size == 3
+
+
+# ------------------------------------------------------------------------------
+# Parameter files and decks
+# ------------------------------------------------------------------------------
+
+def test_parameter_file_loads():
+    p = params.load_parameters(CASES / "model_params.json")
+    assert p.q_loaded == 80.0
+    assert p.det_amp.size == p.det_out.size == 7
+
+
+def test_parameters_survive_a_round_trip(tmp_path):
+    p = params.load_parameters(CASES / "model_params.json")
+    path = tmp_path / "again.json"
+    params.save_parameters(vars(p), path)
+    again = params.load_parameters(path)
+    assert again.r_tank == p.r_tank
+    assert again.pair_i == pytest.approx(p.pair_i)
+
+
+@pytest.mark.parametrize("name", ["model_params_missing.json", "model_params_garbled.json",
+                                  "model_params_unsorted.json", "model_params_text.json",
+                                  "model_params_absent.json"])
+def test_bad_parameter_file_fails(name):
+    with pytest.raises(ModelError):
+        params.load_parameters(CASES / name)
+
+
+def test_negative_gain_fails(tmp_path):
+    record = json.loads((CASES / "model_params.json").read_text())
+    record["gain"] = -25.0
+    path = tmp_path / "negative.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError):
+        params.load_parameters(path)
+
+
+def test_resonance_of_a_known_tank():
+    frequency = np.linspace(4.3e9, 4.7e9, 401)
+    response = 4600.0 / (1 + 2j * 80.0 * (frequency - 4.501e9) / 4.501e9)
+    centre, peak, q_loaded = params.resonance(frequency, response)
+    assert centre == pytest.approx(4.501e9, abs=0.2e6)
+    assert peak == pytest.approx(4600.0, rel=2e-3)
+    assert q_loaded == pytest.approx(80.0, rel=5e-3)
+
+
+def test_resonance_at_the_sweep_edge_fails():
+    frequency = np.linspace(4.3e9, 4.7e9, 401)
+    with pytest.raises(ModelError):
+        params.resonance(frequency, 1 / (1 + 2j * 80 * (frequency - 4.8e9) / 4.8e9))
+
+
+def test_filter_fit_recovers_both_poles():
+    frequency = np.geomspace(1e5, 3e9, 300)
+    s = 2j * np.pi * frequency
+    a, b = 7.9e-9, 3.2e-18
+    fitted = params.fit_filter(frequency, 8150.0 / (1 + a * s + b * s * s))
+    assert fitted == pytest.approx((a, b), rel=1e-3)
+
+
+def test_tone_levels_read_amplitude_and_output():
+    step = 8e-12
+    dwell, levels = 40e-9, 4
+    time = np.arange(0, levels * dwell + step, step)
+    level = np.minimum(np.floor(time / dwell), levels - 1)
+    amplitude = np.where(level < 1, 0.0, 1e-3 * 2.0 ** (level - 1))
+    tank = amplitude * np.sin(2 * np.pi * 4.5e9 * time)
+    output = 0.2 + 400.0 * amplitude ** 2
+    found, above = params.tone_levels(time, tank, output, dwell=dwell, levels=levels)
+    assert found == pytest.approx([1e-3, 2e-3, 4e-3], rel=1e-3)
+    assert above == pytest.approx([4e-4, 1.6e-3, 6.4e-3], rel=1e-6)
+
+
+def test_short_tone_run_fails():
+    time = np.arange(0, 100e-9, 8e-12)
+    with pytest.raises(ModelError):
+        params.tone_levels(time, np.zeros_like(time), np.zeros_like(time))
+
+
+def test_missing_wrdata_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        params.read_columns(tmp_path / "front_gain.dat", 2)
+
+
+def test_decks_need_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ModelError):
+        params.run_parameter_decks()
+
+
+def test_failing_deck_fails(tmp_path):
+    root = CASES / "model_bad_deck"
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cells\n")
+    with pytest.raises(ModelError):
+        params.run_deck("broken", tmp_path, empty, empty, root)

@@ -392,6 +392,16 @@ def bench(params, seed=1, plot=None):
     return worst_error, worst_snr
 
 
+def describe(params):
+    poles = params.filter_poles_hz()
+    print(f"tank {params.f0_hz / 1e9:.5f} GHz, Q {params.q_loaded:.2f}, "
+          f"{params.r_tank:.0f} ohm, gain {20 * np.log10(params.gain):.2f} dB from the EMF, "
+          f"NF {params.nf_db:.3f} dB")
+    print("filter poles MHz " + " ".join(f"{abs(pole) / 1e6:.1f}" for pole in poles))
+    print("detector mV at tank mV " + " ".join(
+        f"{1e3 * out:.3g}@{1e3 * amp:.3g}" for amp, out in zip(params.det_amp, params.det_out)))
+
+
 def plot_output(time, output, levels, path, span=2e-6):
     import matplotlib
     matplotlib.use("Agg")
@@ -421,6 +431,7 @@ def main(argv=None):
     try:
         path = args.params or run_parameter_decks()
         params = load_parameters(path)
+        describe(params)
         bench(params, seed=args.seed, plot=args.plot)
     except MeasureError as error:
         sys.exit(f"model: {error}")

@@ -175,14 +175,15 @@ def tank_envelope(tank, time, drive, centre_hz, q_loaded, frequency):
 def detector_output(params, amplitude):
     """Settled output above the quiet level for a tank amplitude.
 
-    Interpolated in amplitude squared, so a square law between levels is
-    exact. Below the first level the square law is extended, and above the
-    last the output holds."""
+    The conversion gain (output over amplitude squared) is interpolated in
+    log amplitude, so a square law is exact and the bend into compression
+    is not cut by chords. Below the first level the first gain holds, and
+    above the last the output holds."""
     amplitude = np.asarray(amplitude, dtype=float)
-    square = amplitude ** 2
-    first = params.det_amp[0] ** 2
-    inside = np.interp(square, params.det_amp ** 2, params.det_out)
-    return np.where(square < first, params.det_out[0] * square / first, inside)
+    conversion = params.det_out / params.det_amp ** 2
+    gain = np.interp(np.log(np.maximum(amplitude, params.det_amp[0])),
+                     np.log(params.det_amp), conversion)
+    return np.where(amplitude > params.det_amp[-1], params.det_out[-1], gain * amplitude ** 2)
 
 
 def apply_filter(signal, step, a, b, pad=None):

@@ -25,7 +25,7 @@ FIGURE = re.compile(r"^(model_\w+) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 TONE_DWELL_S = 40e-9
-TONE_LEVELS = 11
+TONE_LEVELS = 16
 TONE_WINDOW_S = 10e-9
 TONE_HZ = 4.5e9
 

@@ -137,6 +137,15 @@ def test_square_law_holds_between_and_below_levels():
     assert model.detector_output(p, 1.0) == pytest.approx(400.0 * 0.128 ** 2)
 
 
+def test_compressing_gain_is_interpolated_in_log_amplitude():
+    amplitude = 1e-3 * 2.0 ** np.arange(8)
+    conversion = 400.0 - 50.0 * np.log(amplitude / 1e-3)
+    p = linear_params(det_amp=amplitude, det_out=conversion * amplitude ** 2)
+    between = 1e-3 * 2.0 ** 4.5
+    expected = (400.0 - 50.0 * np.log(between / 1e-3)) * between ** 2
+    assert model.detector_output(p, between) == pytest.approx(expected, rel=1e-9)
+
+
 def test_filter_step_follows_two_real_poles():
     tau1, tau2 = 6e-9, 1.5e-9
     step = 50e-12

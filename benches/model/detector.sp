@@ -3,10 +3,10 @@
 * ==============================================================================
 * Included after the run's header and netlist. The RF amplifier, squarer and
 * filter are placed as in the top cell, with their wire loads and the next
-* stage, and the tank nodes are driven by a tone whose amplitude doubles
+* stage, and the tank nodes are driven by a tone whose amplitude steps up
 * every dwell.
 
-.param ftone=4.5e9 dwell=40e-9 levels=11 first_amp=1e-3
+.param ftone=4.5e9
 
 vsup vdd 0 dc {vdd} ac 0
 
@@ -31,10 +31,17 @@ cloadn outn 0 50f
 * ------------------------------------------------------------------------------
 * Stepped tone on the tank nodes
 * ------------------------------------------------------------------------------
-* The first dwell has no tone and gives the quiet output level.
-.func tone_amp(t) {t < dwell ? 0 : first_amp*pow(2, min(floor(t/dwell), levels - 1) - 1)}
-btonep tsp 0 v = {vdd} + tone_amp(time)/2*sin(2*3.141592653589793*ftone*time)
-btonen tsn 0 v = {vdd} - tone_amp(time)/2*sin(2*3.141592653589793*ftone*time)
+* Every dwell is 40 ns. The first has no tone and gives the quiet output
+* level. Steps are a factor of root 2 from 2 to 64 mV, where the squarer
+* leaves its square law, and a factor of 2 elsewhere.
+vamp amp 0 pwl(
++ 0 0m 40n 0m  40.01n 1m 80n 1m  80.01n 2m 120n 2m  120.01n 2.83m 160n 2.83m
++ 160.01n 4m 200n 4m  200.01n 5.66m 240n 5.66m  240.01n 8m 280n 8m
++ 280.01n 11.3m 320n 11.3m  320.01n 16m 360n 16m  360.01n 22.6m 400n 22.6m
++ 400.01n 32m 440n 32m  440.01n 45.3m 480n 45.3m  480.01n 64m 520n 64m
++ 520.01n 128m 560n 128m  560.01n 256m 600n 256m  600.01n 512m 640n 512m)
+btonep tsp 0 v = {vdd} + v(amp)/2*sin(2*3.141592653589793*ftone*time)
+btonen tsn 0 v = {vdd} - v(amp)/2*sin(2*3.141592653589793*ftone*time)
 rtonep tsp tp 50
 rtonen tsn tn 50
 
@@ -76,7 +83,7 @@ alter vsup acmag = 0
 * Eight picoseconds give 28 points per carrier period. No resonator is in
 * this run, so the tank's step limit does not apply.
 save v(tp) v(tn) v(outp) v(outn)
-tran 8p 440n 0 8p
+tran 8p 640n 0 8p
 let tank = v(tp) - v(tn)
 let vout = v(outp) - v(outn)
 wrdata detector_tone.dat tank vout

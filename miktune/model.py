@@ -175,15 +175,15 @@ def tank_envelope(tank, time, drive, centre_hz, q_loaded, frequency):
 def detector_output(params, amplitude):
     """Settled output above the quiet level for a tank amplitude.
 
-    The conversion gain (output over amplitude squared) is interpolated in
-    log amplitude, so a square law is exact and the bend into compression
-    is not cut by chords. Below the first level the first gain holds, and
-    above the last the output holds."""
+    The output is interpolated as a power law between levels, so a square
+    law is exact and a saturated stretch holds flat. Below the first level
+    the square law is extended, and above the last the output holds."""
     amplitude = np.asarray(amplitude, dtype=float)
-    conversion = params.det_out / params.det_amp ** 2
-    gain = np.interp(np.log(np.maximum(amplitude, params.det_amp[0])),
-                     np.log(params.det_amp), conversion)
-    return np.where(amplitude > params.det_amp[-1], params.det_out[-1], gain * amplitude ** 2)
+    floor = params.det_amp[0]
+    inside = np.exp(np.interp(np.log(np.maximum(amplitude, floor)), np.log(params.det_amp),
+                              np.log(params.det_out)))
+    below = params.det_out[0] * (amplitude / floor) ** 2
+    return np.where(amplitude < floor, below, inside)
 
 
 def apply_filter(signal, step, a, b, pad=None):

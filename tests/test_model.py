@@ -137,13 +137,27 @@ def test_square_law_holds_between_and_below_levels():
     assert model.detector_output(p, 1.0) == pytest.approx(400.0 * 0.128 ** 2)
 
 
-def test_compressing_gain_is_interpolated_in_log_amplitude():
+def test_compression_is_a_power_law_between_levels():
     amplitude = 1e-3 * 2.0 ** np.arange(8)
-    conversion = 400.0 - 50.0 * np.log(amplitude / 1e-3)
-    p = linear_params(det_amp=amplitude, det_out=conversion * amplitude ** 2)
+    p = linear_params(det_amp=amplitude, det_out=30.0 * amplitude ** 1.5)
     between = 1e-3 * 2.0 ** 4.5
-    expected = (400.0 - 50.0 * np.log(between / 1e-3)) * between ** 2
-    assert model.detector_output(p, between) == pytest.approx(expected, rel=1e-9)
+    assert model.detector_output(p, between) == pytest.approx(30.0 * between ** 1.5, rel=1e-9)
+
+
+def test_saturated_detector_never_overshoots():
+    p = linear_params(det_amp=np.array([1e-3, 64e-3, 127e-3]), det_out=np.array([4e-4, 0.553, 0.586]))
+    output = model.detector_output(p, np.linspace(64e-3, 127e-3, 50))
+    assert np.all(np.diff(output) > 0)
+    assert output.max() == pytest.approx(0.586)
+
+
+def test_dead_detector_level_fails(tmp_path):
+    record = json.loads((CASES / "model_params.json").read_text())
+    record["det_out"][0] = 0.0
+    path = tmp_path / "dead.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError):
+        params.load_parameters(path)
 
 
 def test_filter_step_follows_two_real_poles():

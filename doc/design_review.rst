@@ -65,7 +65,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - Model compression fitted to -50 dBm was extrapolated to -30 dBm.
      - serious
      - Describing function over every amplitude, cross-checked by the p1db row.
-     - MODEL_DR10
+     - The model bench prints its own P1dB (p1db_model_dbm, from the describing function) beside the transistor p1db row at every corner. It read 0.8 to 2.1 dB below the transistors in the runs that built it.
    * - DR11
      - 7 tuning bits give 13.4 MHz steps at 5 GHz, over the step budget.
      - minor
@@ -95,7 +95,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - The slicer the search reads is no planned cell, and its 1 mV pulses at the search's Q lie below ordinary comparator offset.
      - serious
      - Slicer as a transistor leaf cell with offset cancellation and a stated threshold range, tested with mismatch at the search's q code and lowest input.
-     - Slicer cell and its bench, not built yet (signoff/pending).
+     - mt_slicer, a transistor leaf cell auto-zeroed on the quiet detector level, with the slicer benches of DR20. Its offset under mismatch misses 0.3 mV at 3 sigma and stands in signoff/pending.
    * - R4
      - At ss_hot a DAC sized only to reach the Q-80 code by 100 may not make the tank oscillate by code 127, so the search has no end.
      - serious
@@ -105,12 +105,12 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At -70 dBm the detector's own output noise (435 uV rms) is larger than the 0.28 mV pulse, a pulse SNR near -4 dB.
      - serious
      - RF gain ahead of the squarer (mt_rfamp), a new squarer and a filter matched to the 22 ns pulse.
-     - detsnr bench with project row det_snr (at least 20 dB at every corner, an estimate from .noise), and detoff bench with det_offset_mismatch (five samples). The model's pulse_snr rows follow the model.
+     - detsnr bench with project row det_snr (at least 20 dB at every corner, an estimate from .noise), and detoff bench with det_offset_mismatch (five samples). The model bench's pulse_snr and pulse_rate rows at every corner, and the planted fault tests/faults/starved_detector.patch, which must fail pulse_snr.
    * - DR15
      - Codes trimmed at 85 C oscillate at -20 C, and Q leaves 60 to 100 after 14 to 17 K.
      - serious
      - A DAC reference whose temperature coefficient tracks the coil loss, and a cal pin in the search.
-     - tempspan bench, project row q_temp_span (at least 40 K at tt). The 20 K step case of the search bench follows the search.
+     - tempspan bench, project row q_temp_span (at least 40 K at tt), and the search bench's 20 K step and cal cases at every corner. The step misses at ss_hot and ff_cold until a cal request (signoff/pending, search_temperature_step).
    * - DR16
      - S11 was read with the tank at 4.5 GHz only. With the tank at 4.9 GHz it fell to -10.29 dB at ff_cold.
      - serious
@@ -135,7 +135,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - An AC-coupled slicer carries one trial into the next and lands the search up to 5 codes high.
      - serious
      - The slicer stores the quiet detector level during az at the start of every trial.
-     - SLICER_DR20 Search bench, case "back-to-back oscillating trials" at every corner.
+     - Slicer benches: slicoff (offset after auto-zero, five mismatch samples, row slicer_offset_mismatch), slicerhold (held level over 20 us, row slicer_drift) and slicer (threshold codes and -60 dBm pulses, rows slicer_threshold, slicer_missed and slicer_false), on the real squarer and filter. Search bench, case "back-to-back oscillating trials" at every corner.
    * - DR21
      - At ss_hot the DAC cannot cancel the coil loss below about 4.3 GHz, so a search that visits tune 0 fails before tune moves.
      - serious

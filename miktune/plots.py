@@ -6,6 +6,7 @@ benches left in a `signoff sim` or `signoff run` folder (spec/BENCH/CORNER)."""
 
 import argparse
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 TANK_LINE = re.compile(rf"^code {NUMBER} centre {NUMBER} GHz q {NUMBER} loaded Q {NUMBER}")
 QSWEEP_LINE = re.compile(rf"^qsweep code {NUMBER} damp {NUMBER} conductance {NUMBER} mS loaded Q {NUMBER}")
 BAND_LINE = re.compile(rf"^band tank {NUMBER} GHz nf {NUMBER} dB")
+LEVEL_LINE = re.compile(rf"^level +{NUMBER} dBm +pulses +{NUMBER} of +{NUMBER} +rate error +{NUMBER} % +"
+                        rf"pulse +{NUMBER} mV +SNR +{NUMBER} dB")
 
 P1DB_FIRST_DBM = -62.0
 P1DB_STEP_DB = 2.0
@@ -77,6 +80,13 @@ def band_curves(dat, log):
         curves[float(centre)] = (part[:, 0] / 1e9, part[:, 2])
     noise = matching_lines(log, BAND_LINE, len(curves))
     return curves, noise[:, 0], noise[:, 1]
+
+
+def snr_curve(log):
+    """Input level (dBm), pulse amplitude (mV) and pulse SNR (dB) of the model bench."""
+    rows = matching_lines(log, LEVEL_LINE, 3)
+    order = np.argsort(rows[:, 0])
+    return rows[order, 0], rows[order, 4], rows[order, 5]
 
 
 def compression_curve(dat):
@@ -158,6 +168,18 @@ def draw(run, corner, out):
     axes.plot(input_dbm, change_db, "o-", ms=3, lw=1.2)
     axes.axhline(-1, color="k", lw=0.6)
     save(figure, out / "curve_compression.png")
+
+    # pulse SNR against input, and the recovered pulses
+    level, _, snr = snr_curve(spec / "model" / corner / "command.log")
+    figure, axes = new_axes(plt, "input (dBm)", "pulse SNR (dB)")
+    axes.plot(level, snr, "o-", ms=3, lw=1.2)
+    axes.axhline(10, color="k", lw=0.6)
+    save(figure, out / "curve_snr.png")
+    pulses = spec / "model" / corner / "model.png"
+    if not pulses.is_file():
+        raise MeasureError(f"{pulses}: the model bench wrote no pulse plot")
+    shutil.copyfile(pulses, out / "curve_pulses.png")
+    print(f"wrote {out / 'curve_pulses.png'}")
     plt.close("all")
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from miktune.plots import band_curves, q_sweep, tuning_curve
+from miktune.plots import band_curves, q_sweep, snr_curve, tuning_curve
 from miktune.waveform import MeasureError
 
 
@@ -49,3 +49,14 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "band.dat").write_text("4.1e9 not numbers\n")
     with pytest.raises(MeasureError):
         band_curves(tmp_path / "band.dat", tmp_path / "absent.log")
+
+
+def test_snr_curve_reads_model_levels_in_order(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("level  -30.0 dBm   pulses  202 of 202   rate error  0.000 %   pulse   550.000 mV   SNR  40.00 dB\n"
+                   "level  -70.0 dBm   pulses  202 of 202   rate error  0.000 %   pulse    17.800 mV   SNR  21.55 dB\n"
+                   "level  -60.0 dBm   pulses  201 of 202   rate error  0.495 %   pulse   150.000 mV   SNR  30.10 dB\n")
+    level, amplitude, snr = snr_curve(log)
+    assert list(level) == [-70.0, -60.0, -30.0]
+    assert list(snr) == [21.55, 30.10, 40.00]
+    assert amplitude[0] == pytest.approx(17.8)

@@ -1,0 +1,173 @@
+# Miktune datasheet
+
+## 1 Design
+
+Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the low band of UWB-FM, on IHP SG13G2. A Q-enhanced LC tank, about 56 MHz wide at a loaded Q of 80, sits at the centre of the 800 MHz carrier sweep. Each time the carrier crosses the tank it rings up, so the tank turns the FM carrier into two AM pulses per subcarrier period. A four-stage RF amplifier, a self-mixing envelope detector and a second-order RC filter recover those pulses, and no wideband delay line is needed. A switched rppd across the tank (the Q reference) sets the loaded Q once the crossed pair has been brought to its oscillation threshold, so the Q does not rest on the process corner of the pair or the DAC. An auto-zeroed slicer turns the pulses into a clocked bit, and a start-up search in synthesisable logic sets the tank centre and the Q from that bit.
+
+The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core. The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
+
+The signal path is shown below.
+
+```
+ 100 ohm diff   +-------------+   +---------------------------------------+   +-----------+   +-----------+   +---------+
+ source ------->| input match |-->| mt_inpair   cascoded CS, pseudo-diff  |   | mt_rfamp  |   | mt_envdet |   | mt_lpf  |--> outp/outn
+ inp/inn        | (lumped)    |   |   tank tp/tn: coil (ext) + mt_varbank |-->| 4 stages  |-->| squarer   |-->| 2nd RC  |      |
+                +-------------+   |   + mt_negr crossed pair + mt_qdac    |   +-----------+   +-----------+   +---------+      |
+                                  |   + mt_qref switched rppd             |                                                    v
+                                  +---------------------------------------+                                              +-----------+
+ tune[7:0] --> mt_varbank    q[7:0] --> mt_qdac    damp --> mt_qref    mt_bias --> every block                          | mt_slicer |--> pulse
+ pulse --> mt_search (SystemVerilog, 64 MHz) --> tune, q, damp, az, thr                                                  +-----------+
+```
+
+## 2 Pins
+
+The analog top cell miktune has the pins in the next table. Code pins are static CMOS levels.
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| gp, gn | analog | gates of the input pair, to the external gate coils |
+| sp, sn | analog | sources of the input pair, to the external degeneration coils |
+| tp, tn | analog | tank nodes, to the external centre-tapped coil |
+| outp, outn | analog out | filtered pulses, loaded by the slicer and 50 fF per side |
+| tune0 to tune7 | digital in | tank centre code, a higher code raises the centre |
+| q0 to q7 | digital in | negative-resistance code, 0 is off |
+| damp | digital in | connects the Q reference across the tank, high in normal operation |
+| clk | digital in | slicer clock, 64 MHz |
+| az | digital in | slicer auto-zero, stores the quiet detector level while high |
+| thr0 to thr2 | digital in | slicer threshold, codes 0 to 5 give 1, 2, 4, 8, 16 and 32 mV at its input, 6 and 7 give 32 mV |
+| pulse | digital out | slicer decision, one bit per clock |
+
+The start-up search mt_search (rtl/mt_search.sv) has the pins in the next table.
+
+| Pin | Direction | Use |
+|---|---|---|
+| clk | in | 64 MHz, the slicer's clock |
+| rst_n | in | asynchronous reset, active low |
+| pulse | in | slicer decision |
+| cal | in | a rising edge re-runs the Q steps at the held tune code |
+| manual | in | hands tune, q and damp back to tune_pin, q_pin and damp_pin |
+| tune_start[7:0] | in | first tune code, tied to 142 (4.5 GHz at tt) |
+| tune_pin[7:0], q_pin[7:0], damp_pin | in | codes used while manual is high |
+| tune[7:0], q[7:0], damp | out | to the analog code pins |
+| az, thr[2:0] | out | to the slicer |
+| done | out | the search has ended and the codes are held |
+| tuned | out | both pulse intervals were found at 16 clocks |
+| fail | out | no oscillation up to tune 255, with q at 0 and damp high |
+
+## 3 External parts
+
+The external parts are fixed, so nothing is tuned through them. Every coil has a stated Q of 15 at 4.5 GHz and 27 C, modelled as a series resistance with +0.4 %/K, and 25 fF from each end to ground (lumped/coils.spice). The benches use the values in the next table.
+
+| Part | Value |
+|---|---|
+| Tank coil | 2.0 nH centre-tapped, 1.0 nH per side, centre tap at vdd |
+| Gate coils | 3.3 nH per side |
+| Degeneration coils | 1.5 nH per side, to ground |
+| DC block | 10 pF per side |
+| Source | 100 Ohm differential |
+
+## 4 Operating conditions
+
+Every row is judged at the corners in the next table, and the mismatch rows at tt with five fixed seeds. The passive corners (rppd, cap_cmim) move with the process.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | typical |
+| ss_hot | ss | 1.08 | 85 | wcs |
+| ss_cold | ss | 1.08 | -20 | wcs |
+| ff_cold | ff | 1.32 | -20 | bcs |
+
+The input is the low band of UWB-FM: a 4.5 GHz carrier with 800 MHz peak-to-peak deviation under a 2 MHz triangular subcarrier, from -70 to -30 dBm of available power from 100 Ohm differential. The start-up search is specified from -60 to -30 dBm. Below -60 dBm the codes are held from the last search or from the pins. The crossings of the supply, temperature and passive ranges were run outside CI (doc/records.md section 2).
+
+## 5 Performance
+
+RESULTS
+
+## 6 Curves
+
+The curves below come from `make plots` at tt on the extracted core (run P in section 5), except the pulses and the pulse SNR, which come from the model bench of the same run.
+
+| Curve | Figure |
+|---|---|
+| Tank centre against tune code, q tracked near Q 80 (tank bench) | ![tuning](curve_tuning.png) |
+| Tank conductance against q code with damp high and low, and the loaded Q on stable codes (qsweep bench) | ![Q](curve_q.png) |
+| S11 over the band with the tank trimmed to 4.1, 4.3, 4.5, 4.7 and 4.9 GHz, and the noise figure at each centre (band bench) | ![S11 and NF](curve_s11_nf.png) |
+| Gain change of the stepped tone at the tank centre (p1db bench) | ![compression](curve_compression.png) |
+| Pulse SNR against input, model | ![SNR](curve_snr.png) |
+| Recovered pulses from -70 to -30 dBm and at -75 dBm, model | ![pulses](curve_pulses.png) |
+
+## 7 Blocks
+
+The leaf cells are in spice/, one per file. The parents mt_lna and miktune add estimated wire loads between the cells (10 fF per tank side). The wiring inside the four drawn cells comes from their extraction, so a run with `--schematic` gives a tank centre that differs from the signed-off one. Each block's current at tt is listed below, from an operating point of the power bench at tt at its trimmed codes (schematic, `signoff sim signoff/miktune.toml power --corner tt`, 2026-12-20). The slicer's current is the rise of the power bench from 5.68 to 5.73 mW when it was added (extracted core, `signoff sim` at tt, 2026-12-21).
+
+| Cell | Function | Current at tt |
+|---|---|---|
+| mt_inpair | cascoded common-source pair, gate-source capacitors of MOS and MIM | 2 x 0.92 mA |
+| mt_varbank | NMOS varactor bank, L 0.2 um, 4 binary bits and 15 thermometer segments with their decoder, fixed cap_cmim of 0.38 pF per side | 0 |
+| mt_negr | NMOS crossed pair, 40/0.13 um, 165 Ohm rppd between split tails | in the DAC |
+| mt_qdac | 8-bit binary tail DAC, every mirror steered to its tail or to vdd, 1.28 mA full scale | 1.28 mA, of which 0.56 mA in the tails at the trimmed code |
+| mt_qref | 4.2 kOhm rppd across the tank, a PMOS switch at each end | 0 |
+| mt_rfamp | four cascoded pseudo-differential gain stages, AC coupled | 1.25 mA |
+| mt_envdet | Gilbert squarer, both ports AC coupled from mt_rfamp, rppd loads | 0.15 mA |
+| mt_lpf | two RC sections per side, matched to the 22 ns pulse | 0 |
+| mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
+| mt_slicer | four auto-zeroed resistor-loaded stages, a clocked latch and a hold stage, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
+
+The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 11.2 ns at worst (q_dac_settling, ss_cold, extracted core, run D). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
+
+## 8 Drawn core
+
+tools/layout.py draws mt_inpair, mt_negr, mt_varbank and mt_qdac with gdstk from the kit's KLayout PCells, placed one at a time and read from each cell's schematic. `make layout` writes build/gds (never committed). The input pair and the crossed pair are common-centroid with dummies, the varactor bank and the DAC are unit arrays with their bits interleaved, and tp and tn are wired as mirror images. Each cell has a configuration of kind analog (signoff/mt_inpair.toml and the like) with DRC, LVS, C-only extraction and one row on the extracted cell. The planted layout fault drops one contact of the crossed pair's resistor and must fail LVS.
+
+signoff/miktune.toml simulates the four drawn cells from their extraction. `make extracted` runs `signoff extract` on each cell's configuration and then tools/merge_fingers.py, which joins the parallel fingers of Magic's netlist into whole devices (256 fingers of a DAC mirror become one device with ng = 256) and keeps every capacitor. The merged netlist runs about as fast as the schematic; the finger-by-finger one has about eight times the devices and did not fit CI. Merging also drops junctions that are not drawn: Magic gives a shared diffusion to one finger and writes as = 0 on the others, and the kit's model replaces a zero by its own estimate, which added about 170 fF per side to the bank (failures.md F20). signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. Each cell's own configuration of kind analog still simulates signoff's own finger-by-finger extraction. The bank's swing, a difference of two codes, read the same within 0.01 fF on both netlists at tt, ss_hot and ff_cold (2026-12-21).
+
+The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run D (extracted, C only). All four configurations reached SIGNOFF PASS.
+
+| Cell | Row | Limit | Worst value | Area (um2) |
+|---|---|---|---|---|
+| mt_inpair | inpair_tank_loss (uS) | at most 150 | 12.5 | 2398 |
+| mt_negr | negr_conductance (mS) | at least 1.6 | 1.626 | 246 |
+| mt_varbank | varbank_swing (fF) | at least 452 | 545.7 | 7974 |
+| mt_qdac | qdac_full_scale (mA) | at least 0.48 | 0.588 | 9194 |
+
+The drawn cells are shown below (from `python3 tools/layout.py CELL --png doc`).
+
+| mt_inpair | mt_negr | mt_varbank | mt_qdac |
+|---|---|---|---|
+| ![mt_inpair](layout_mt_inpair.png) | ![mt_negr](layout_mt_negr.png) | ![mt_varbank](layout_mt_varbank.png) | ![mt_qdac](layout_mt_qdac.png) |
+
+## 9 Start-up search
+
+mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it holds q at 0 and damp high and starts at tune_start. At each tune code it finds the threshold code of q with damp low. Every trial first holds q at 0 for 100 ns with az high, so any oscillation dies and the slicer stores the quiet level, then sets the trial code, waits 20 ns for the DAC and watches the slicer for 2 us at the 2 mV code. A trial counts as oscillating only when the slicer stays high for more than 32 clocks (a whole subcarrier period), and the call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep, because a strong input stored at its lowest point can hold the slicer high for a period. No trial lifts the tank nodes more than 0.3 V above vdd. If q 255 does not oscillate, tune moves up by 16 codes, and only at tune 255 does the search end with fail.
+
+With q at the threshold code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
+
+The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run F (section 5), RTL around the behavioural front end.
+
+| Figure | Value |
+|---|---|
+| Cases | 51, of which 4 are listed misses |
+| Failures (search_bench) | 0 |
+| Longest search | 121.7 us |
+| Final loaded Q of the passing cases | 62.0 to 89.1 |
+| Largest tank lift over vdd | 0.172 V |
+| Unknown outputs after reset (search_reset) | 0 |
+
+The four listed misses are the -30 dBm input at ss_hot (Q 104.3) and ff_cold (Q 117.1), where the input holds the tank above the oscillation's own limit near threshold, and the 20 K step at ff_cold (Q 55.8) and ss_hot (Q 100.9), where the DAC reference does not follow the coil loss closely enough away from tt. A cal request restores Q in both step cases. All four stand in signoff/pending.
+
+The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run F) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
+
+| Figure | Value |
+|---|---|
+| Cells | 2119, 195 flip-flops |
+| Cell area | 30,311 um2, on a die of 85,197 um2 |
+| Setup slack (search_setup) | 9.477 ns, slow corner |
+| Hold slack (search_hold) | 0.044 ns, fast corner |
+| Routing and DRC violations (search_route) | 0 |
+
+The kit deck's density and fill rules are counted apart and not judged on the bare block, since they always fail without the chip's fill (signoff/pending, search_density).
+
+## 10 Open items
+
+OPEN

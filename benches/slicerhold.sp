@@ -21,8 +21,11 @@ reset
 alter vthr0 dc = 0
 alter vthr1 dc = 0
 alter vthr2 dc = 0
+* The run stops 1.35 us into the ramp, after the trip of a drift up to
+* about 0.35 mV, because at ss_cold ngspice stopped with a timestep too
+* small at ibias some 1.5 us into it, with the slicer deciding high.
 save v(outp) v(outn) v(pulse)
-tran 0.5n 22.25u 0 2n
+tran 0.5n 21.6u 0 2n
 let vin = v(outp) - v(outn)
 meas tran sl_start find vin at=240n
 meas tran sl_low max v(pulse) from=200n to=20.25u

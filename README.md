@@ -4,7 +4,7 @@ Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the 
 
 The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core. The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
 
-The datasheet is doc/datasheet.md. RESULTS_SUMMARY
+The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. On the extracted core the tuning range, Q, ring-down, S11, noise figure, compression, power and the chain's pulse rate meet their limits at every corner (run E), and the model recovers pulses from -70 to -30 dBm with a worst pulse SNR of 19.3 dB at ss_cold (run M). The open items are in signoff/pending and in section 10 of the datasheet.
 
 ## 2 Use
 
@@ -33,7 +33,7 @@ The project needs these tools:
 | OpenROAD flow scripts under $FLOW_HOME, with yosys, openroad and klayout | the search's flow |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI_PARAGRAPH
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run E, the last fresh-clone run that finished, took 5,162 s of wall time on 8 cores (commit 21dba83, 2026-12-21). Run F, on commit f0f346b with the slicer, the model and agree benches and the search's bench and flow, had passed 60 minutes with the four chain transients still running when this README was written. CI misses the 30 minutes that it aims at. One 4 ps step of the whole chain costs 8.8 ms of one idle core, almost all in loading its 259 PSP devices, so the chain's 1.3 us takes about 48 minutes a corner on its own, and the agree bench's 0.7 us about 26 more. The benches keep the lengths and the 4 ps step that the plan sets, so the aim stays missed until the plan changes them (doc/failures.md F22).
 
 ## 3 Documents
 

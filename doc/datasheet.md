@@ -82,11 +82,69 @@ The input is the low band of UWB-FM: a 4.5 GHz carrier with 800 MHz peak-to-peak
 
 ## 5 Performance
 
-RESULTS
+The table gives every row of signoff/miktune.toml with its worst value over the corners of section 4, and over the five mismatch samples where the row has them. Its runs are listed below. "Extracted core" means the four drawn cells (mt_inpair, mt_varbank, mt_negr, mt_qdac) from their extraction with merged fingers and the other cells from their schematics, which signoff's own tables call "met on the schematic", since not every cell in it is extracted.
+
+| Run | What was run | Date |
+|---|---|---|
+| E | `bash .ci/run` on a fresh clone of commit 21dba83 with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending. The core then had no slicer on outp/outn. | 2026-12-21 |
+| M | `signoff sim` of the model bench at the four corners and of the agree bench at tt and ff_cold, as the model was built on the core of run E, and of the model bench at tt with the slicer's load in its detector deck (the same figures within 0.02 dB) | 2026-12-21 |
+| S | `signoff sim` of the logic and flow benches as the search was built | 2026-12-21 |
+| L | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, the single slicer deck before its split at ff_cold, five mismatch samples of the offset on a deck of codes 0 and 1 with signoff's mismatch headers, and the power bench at tt with the slicer in | 2026-12-21 |
+| P | the benches of `make plots` at tt for the curves of section 6 | 2026-12-21 |
+| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet, started 2026-12-21 and still running when this table was written, so none of its figures is used | 2026-12-21 |
+
+The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run, and the others are typed in from the runs named.
+
+| Row | Limit | Worst value | Where | Source, run |
+|---|---|---|---|---|
+| tune_low | at most 4.1 GHz | 4.029 | ss_hot | extracted core, E |
+| tune_high | at least 4.9 GHz | 4.984 | ss_cold | extracted core, E |
+| tune_step | at most 25 MHz | 5.773 | ff_cold | extracted core, E |
+| tune_step_mismatch | at most 25 MHz | 6.503 | tt sample 5 | extracted core, E |
+| q_loaded | 60 to 100 | 80.49 to 80.98 | ss_hot and ff_cold | extracted core, E |
+| decay | at least 1 dB | 45.4 | ff_cold | extracted core, E |
+| decay_next | at least 1 dB | 43.41 | ff_cold | extracted core, E |
+| q_loaded_mismatch | 60 to 100 | 79.9 to 81.34 | tt sample 1 and tt sample 4 | extracted core, E |
+| decay_next_mismatch | at least 1 dB | 43.55 | tt sample 4 | extracted core, E |
+| s11 | at most -10 dB | -10.47 | ff_cold | extracted core, E |
+| nf | at most 10 dB | 5.617 | ss_hot | extracted core, E |
+| p1db | at least -50 dBm | -46.27 | ff_cold | extracted core, E |
+| power | at most 6 mW | 5.729 | tt | extracted core, L |
+| bias_startup | at most 2 us | 0.001 | tt | extracted core, E |
+| demod_typical | at most 1 % | 0.000153 | tt | extracted core, E |
+| demod | at most 1 % | 0.0004427 | ss_hot | extracted core, E |
+| pulse_rate | at most 1 % | 0 | every corner | model, M |
+| pulse_snr | at least 10 dB | 19.28 | ss_cold | model, M |
+| pulse_snr_75 | at least 10 dB | 2.12, not met (stretch) | ss_cold | model, M |
+| model_agreement | at most 1.5 dB | 0.087 at tt, 0.047 at ff_cold, not run at ss_hot and ss_cold | tt and ff_cold | extracted core and model, M |
+| search_bench | at most 0 | 0 (51 cases, 4 listed misses) | tt | RTL in Icarus, S |
+| search_reset | at most 0 | 0 | tt | RTL in Icarus, S |
+| search_setup | at least 0 ns | 9.477 | slow Liberty corner | routed search block, S |
+| search_hold | at least 0 ns | 0.044 | fast Liberty corner | routed search block, S |
+| search_route | at most 0 | 0 | tt | routed search block, S |
+| q_osc_code | at most 200 | 166 | ss_hot | extracted core, E |
+| q_thresh | 60 to 100 | 68.82 to 86.55 | ff_cold and ss_hot | extracted core, E |
+| q_thresh_next | 60 to 100 | 71.55 to 88.77 | ff_cold and ss_hot | extracted core, E |
+| q_thresh_mismatch | 60 to 100 | 76.61 to 78.27 | tt sample 2 and tt sample 4 | extracted core, E |
+| q_thresh_next_mismatch | 60 to 100 | 78.8 to 81.34 | tt sample 2 and tt sample 4 | extracted core, E |
+| q_dac_step | at most 2 % | 0.9689 | ff_cold | extracted core, E |
+| q_dac_settling | at most 20 ns | 11.15 | ss_cold | extracted core, E |
+| q_temp_span | at least 40 K | 50 | tt | extracted core, E |
+| tune_back | at most 0 MHz | 0 | tt | extracted core, E |
+| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, E |
+| det_snr | at least 20 dB | 21.84 | ss_cold | extracted core, estimate from .noise, E |
+| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, E |
+| slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, L |
+| slicer_missed | at most 0 | 0 | every corner | schematic slicer, squarer and filter, L |
+| slicer_false | at most 0 | 0 | every corner | schematic slicer, squarer and filter, L |
+| slicer_drift | at most 0.3 mV | 0.047 | ff_cold | schematic slicer, squarer and filter, L |
+| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.66 to 0.47 (3 sigma), not met | tt, five samples | schematic slicer, squarer and filter, L |
+
+det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The qcode bench also prints vpeak255_v, the peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9). Each drawn cell's own extracted row is in section 8.
 
 ## 6 Curves
 
-The curves below come from `make plots` at tt on the extracted core (run P in section 5), except the pulses and the pulse SNR, which come from the model bench of the same run.
+The curves below come from run P, the benches of `make plots` at tt on the extracted core: tank, qsweep, band and p1db through `signoff sim signoff/plots/plots.toml` on commit 7be2c8d with mt_slicer listed as a cell, and the model bench through `signoff sim signoff/miktune.toml model` on the circuits of commit 8b18834 (2026-12-21). The circuits are those of run F. `python3 -m miktune.plots` draws them from the run folder.
 
 | Curve | Figure |
 |---|---|
@@ -96,6 +154,8 @@ The curves below come from `make plots` at tt on the extracted core (run P in se
 | Gain change of the stepped tone at the tank centre (p1db bench) | ![compression](curve_compression.png) |
 | Pulse SNR against input, model | ![SNR](curve_snr.png) |
 | Recovered pulses from -70 to -30 dBm and at -75 dBm, model | ![pulses](curve_pulses.png) |
+
+Note that the RF amplifier and the squarer limit near 550 mV of output (about 64 mV of tank swing at tt). From about -40 dBm the pulses widen toward that ceiling, and at -30 dBm they are dips of about 69 mV from it at twice the subcarrier rate. The model counts every one of them, since its recovery tracks the running floor as well as the peak, but a detector that reads pulses as rises from a level stored with no input would lose them there. The start-up search is checked at -30 dBm only on its behavioural front end (section 9).
 
 ## 7 Blocks
 
@@ -114,7 +174,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
 | mt_slicer | four auto-zeroed resistor-loaded stages, a clocked latch and a hold stage, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
 
-The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 11.2 ns at worst (q_dac_settling, ss_cold, extracted core, run D). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
+The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 11.2 ns at worst (q_dac_settling, ss_cold, extracted core, run E). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
 
 ## 8 Drawn core
 
@@ -122,7 +182,7 @@ tools/layout.py draws mt_inpair, mt_negr, mt_varbank and mt_qdac with gdstk from
 
 signoff/miktune.toml simulates the four drawn cells from their extraction. `make extracted` runs `signoff extract` on each cell's configuration and then tools/merge_fingers.py, which joins the parallel fingers of Magic's netlist into whole devices (256 fingers of a DAC mirror become one device with ng = 256) and keeps every capacitor. The merged netlist runs about as fast as the schematic; the finger-by-finger one has about eight times the devices and did not fit CI. Merging also drops junctions that are not drawn: Magic gives a shared diffusion to one finger and writes as = 0 on the others, and the kit's model replaces a zero by its own estimate, which added about 170 fF per side to the bank (failures.md F20). signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. Each cell's own configuration of kind analog still simulates signoff's own finger-by-finger extraction. The bank's swing, a difference of two codes, read the same within 0.01 fF on both netlists at tt, ss_hot and ff_cold (2026-12-21).
 
-The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run D (extracted, C only). All four configurations reached SIGNOFF PASS.
+The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run E (extracted, C only). All four configurations reached SIGNOFF PASS.
 
 | Cell | Row | Limit | Worst value | Area (um2) |
 |---|---|---|---|---|
@@ -143,7 +203,7 @@ mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it ho
 
 With q at the threshold code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
 
-The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run F (section 5), RTL around the behavioural front end.
+The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run S (section 5), RTL around the behavioural front end.
 
 | Figure | Value |
 |---|---|
@@ -156,7 +216,7 @@ The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places t
 
 The four listed misses are the -30 dBm input at ss_hot (Q 104.3) and ff_cold (Q 117.1), where the input holds the tank above the oscillation's own limit near threshold, and the 20 K step at ff_cold (Q 55.8) and ss_hot (Q 100.9), where the DAC reference does not follow the coil loss closely enough away from tt. A cal request restores Q in both step cases. All four stand in signoff/pending.
 
-The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run F) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
+The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run S) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 
 | Figure | Value |
 |---|---|
@@ -170,4 +230,16 @@ The kit deck's density and fill rules are counted apart and not judged on the ba
 
 ## 10 Open items
 
-OPEN
+The items in the next table are not met or not built. Each stands in signoff/pending with its reason, and CI prints that list after the sign-off.
+
+| Item | State | Best figure |
+|---|---|---|
+| det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
+| slicer_offset_mismatch | not met after two attempts (failures.md F27) | 3 sigma band -0.66 to 0.47 mV against 0.3 mV, tt |
+| S11 at the crossings | not met after one attempt (failures.md F23) | -9.40 dB at ff_hot_lv, -8.90 dB at ss_hot_bcs |
+| Tuning range at the crossings | not met after one attempt (failures.md F23) | 4.127 GHz at code 0 at ss_hot_bcs |
+| Search at -30 dBm | two listed misses of the search bench (failures.md F30) | Q 104.3 at ss_hot, 117.1 at ff_cold |
+| Search after a 20 K step | two listed misses of the search bench until a cal request (failures.md F31) | Q 55.8 at ff_cold, 100.9 at ss_hot |
+| Density rules of the search block | not judged on the bare block | 14 density and fill items, left to the chip's fill |
+
+CI aims at 30 minutes and takes far longer (README section 2). The plan's chain transient of 1.3 us at a 4 ps step costs about 48 minutes of one core at each corner, so CI cannot meet its aim without a change to the plan.

@@ -14,6 +14,11 @@ Runs too long or too narrow for CI are make targets. Each result below is kept, 
 | Tuning ratio mend | varactor units 1.9 x 0.2 um, then 1.8 x 0.21 um, with the fixed capacitor at 0.365 pF, drawn by tools/layout.py | 2026-12-21 | extracted | not simulated: the first failed DRC (614 M1.b spacings at the varactor straps) and the second stopped the layout script (a varactor slot wider than its pitch), so the bank stays at 1.8 x 0.2 um units |
 | Transient cost | a 10 ns transient of the whole chain at 4 ps, tt, with and without `.options bypass=1`, two runs side by side | 2026-12-21 | extracted | 28.3 s against 23.6 s with bypass, about 2.8 s per ns of simulated time while CI shared the cores; bypass is not adopted, since its effect on the figures was not checked |
 | S11 with 3.5 nH gate coils | `signoff sim signoff/crossings/crossings.toml s11` at ss_hot_bcs, ff_hot_lv, ss_cold and ss_cold_hv, gate coils 3.5 nH | 2026-12-21 | extracted | -10.00, -10.53, -9.85 (at 4.9 GHz) and -11.08 dB, so the design keeps 3.3 nH |
+| Transient cost, profiled | a 10 ns transient of benches/chain.sp at 4 ps, tt, `rusage all`, alone and beside a copy with `.options bypass=1` | 2026-12-21 | extracted | 22.1 s of analysis for 2,514 time points and 7,321 iterations (2.9 a point), 18.0 s of it loading the 259 PSP devices, so about 8.8 ms a step; bypass saved 5 %, since the OSDI devices are not bypassed |
+| Front-end curves | `python3 tools/frontend_tables.py` (benches/curves/frontend.sp, the recipe of `make frontend`) at the four corners | 2026-12-21 | extracted | tests/cases/frontend_*.txt; threshold codes with damp low at the 4.5 GHz code 103 (tt), 167 (ss_hot), 144 (ss_cold), 60 (ff_cold), tank peak at the top code 1.539 V (tt) and 1.763 V (ff_cold) |
+| Model and agree while built | `signoff sim` of the model bench at the four corners, and of agree at tt and ff_cold | 2026-12-21 | model, extracted | snr_db 21.55 (tt), 20.12 (ss_hot), 19.28 (ss_cold), 23.00 (ff_cold), rate error 0 % everywhere, snr75_db 2.12 dB at ss_cold (stretch), delta_db 0.087 (tt) and 0.047 dB (ff_cold, on the code before the last interpolation fix), and snr_db -1.73 (tt) and -2.07 dB (ff_cold) with the starved-detector patch |
+| Slicer at the corners | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, and of the single slicer deck before its split at ff_cold | 2026-12-21 | schematic slicer, squarer and filter | threshold error at most 3.6 % (tt), 11.9 % (ss_hot), 12.0 % (ss_cold), 14.7 % (ff_cold), no pulse missed or false, drift 0.0156 mV (one clock of the ramp) at ss_hot and ss_cold. The hold run first stopped with a timestep too small at ss_cold, about 1.5 us into the ramp after the hold, with gear (21.8 us), with trap (20.5 us) and, with a 1 ns step limit, already at 25 ns, so the run now stops at 21.6 us (doc/failures.md F28) |
+| Datasheet curves (run P) | the benches of `make plots` at tt (tank, qsweep, band, p1db, then model) | 2026-12-21 | extracted, model | doc/curve_*.png; noise figure 4.22 to 4.44 dB with the tank at 4.1 to 4.9 GHz, ip1db -44.17 dBm |
 
 ## 2 Corner crossings
 

@@ -91,47 +91,47 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 | S | `signoff sim` of the logic and flow benches as the search was built | 2026-12-21 |
 | L | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, the single slicer deck before its split at ff_cold, five mismatch samples of the offset on a deck of codes 0 and 1 with signoff's mismatch headers, and the power bench at tt with the slicer in | 2026-12-21 |
 | P | the benches of `make plots` at tt for the curves of section 6 | 2026-12-21 |
-| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet, started 2026-12-21 and still running when this table was written, so none of its figures is used | 2026-12-21 |
+| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, model) are used | 2026-12-21 |
 
-The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run, and the others are typed in from the runs named.
+The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, model) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
 
 | Row | Limit | Worst value | Where | Source, run |
 |---|---|---|---|---|
-| tune_low | at most 4.1 GHz | 4.029 | ss_hot | extracted core, E |
-| tune_high | at least 4.9 GHz | 4.984 | ss_cold | extracted core, E |
-| tune_step | at most 25 MHz | 5.773 | ff_cold | extracted core, E |
-| tune_step_mismatch | at most 25 MHz | 6.503 | tt sample 5 | extracted core, E |
-| q_loaded | 60 to 100 | 80.49 to 80.98 | ss_hot and ff_cold | extracted core, E |
-| decay | at least 1 dB | 45.4 | ff_cold | extracted core, E |
-| decay_next | at least 1 dB | 43.41 | ff_cold | extracted core, E |
-| q_loaded_mismatch | 60 to 100 | 79.9 to 81.34 | tt sample 1 and tt sample 4 | extracted core, E |
-| decay_next_mismatch | at least 1 dB | 43.55 | tt sample 4 | extracted core, E |
-| s11 | at most -10 dB | -10.47 | ff_cold | extracted core, E |
-| nf | at most 10 dB | 5.617 | ss_hot | extracted core, E |
-| p1db | at least -50 dBm | -46.27 | ff_cold | extracted core, E |
-| power | at most 6 mW | 5.729 | tt | extracted core, L |
-| bias_startup | at most 2 us | 0.001 | tt | extracted core, E |
+| tune_low | at most 4.1 GHz | 4.029 | ss_hot | extracted core, F |
+| tune_high | at least 4.9 GHz | 4.984 | ss_cold | extracted core, F |
+| tune_step | at most 25 MHz | 5.773 | ff_cold | extracted core, F |
+| tune_step_mismatch | at most 25 MHz | 6.503 | tt sample 5 | extracted core, F |
+| q_loaded | 60 to 100 | 80.49 to 80.98 | ss_hot and ff_cold | extracted core, F |
+| decay | at least 1 dB | 45.4 | ff_cold | extracted core, F |
+| decay_next | at least 1 dB | 43.42 | ff_cold | extracted core, F |
+| q_loaded_mismatch | 60 to 100 | 79.9 to 81.34 | tt sample 1 and tt sample 4 | extracted core, F |
+| decay_next_mismatch | at least 1 dB | 43.55 | tt sample 4 | extracted core, F |
+| s11 | at most -10 dB | -10.47 | ff_cold | extracted core, F |
+| nf | at most 10 dB | 5.617 | ss_hot | extracted core, F |
+| p1db | at least -50 dBm | -46.27 | ff_cold | extracted core, F |
+| power | at most 6 mW | 5.729 | tt | extracted core, F |
+| bias_startup | at most 2 us | 0.001 | tt | extracted core, F |
 | demod_typical | at most 1 % | 0.000153 | tt | extracted core, E |
 | demod | at most 1 % | 0.0004427 | ss_hot | extracted core, E |
-| pulse_rate | at most 1 % | 0 | every corner | model, M |
-| pulse_snr | at least 10 dB | 19.28 | ss_cold | model, M |
-| pulse_snr_75 | at least 10 dB | 2.12, not met (stretch) | ss_cold | model, M |
+| pulse_rate | at most 1 % | 0 | every corner | model, F |
+| pulse_snr | at least 10 dB | 19.29 | ss_cold | model, F |
+| pulse_snr_75 | at least 10 dB | 2.12, not met (stretch) | ss_cold | model, F |
 | model_agreement | at most 1.5 dB | 0.087 at tt, 0.047 at ff_cold, not run at ss_hot and ss_cold | tt and ff_cold | extracted core and model, M |
 | search_bench | at most 0 | 0 (51 cases, 4 listed misses) | tt | RTL in Icarus, S |
 | search_reset | at most 0 | 0 | tt | RTL in Icarus, S |
 | search_setup | at least 0 ns | 9.477 | slow Liberty corner | routed search block, S |
 | search_hold | at least 0 ns | 0.044 | fast Liberty corner | routed search block, S |
 | search_route | at most 0 | 0 | tt | routed search block, S |
-| q_osc_code | at most 200 | 166 | ss_hot | extracted core, E |
-| q_thresh | 60 to 100 | 68.82 to 86.55 | ff_cold and ss_hot | extracted core, E |
-| q_thresh_next | 60 to 100 | 71.55 to 88.77 | ff_cold and ss_hot | extracted core, E |
-| q_thresh_mismatch | 60 to 100 | 76.61 to 78.27 | tt sample 2 and tt sample 4 | extracted core, E |
-| q_thresh_next_mismatch | 60 to 100 | 78.8 to 81.34 | tt sample 2 and tt sample 4 | extracted core, E |
-| q_dac_step | at most 2 % | 0.9689 | ff_cold | extracted core, E |
+| q_osc_code | at most 200 | 166 | ss_hot | extracted core, F |
+| q_thresh | 60 to 100 | 68.82 to 86.55 | ff_cold and ss_hot | extracted core, F |
+| q_thresh_next | 60 to 100 | 71.55 to 88.77 | ff_cold and ss_hot | extracted core, F |
+| q_thresh_mismatch | 60 to 100 | 76.61 to 78.27 | tt sample 2 and tt sample 4 | extracted core, F |
+| q_thresh_next_mismatch | 60 to 100 | 78.8 to 81.34 | tt sample 2 and tt sample 4 | extracted core, F |
+| q_dac_step | at most 2 % | 0.9689 | ff_cold | extracted core, F |
 | q_dac_settling | at most 20 ns | 11.15 | ss_cold | extracted core, E |
 | q_temp_span | at least 40 K | 50 | tt | extracted core, E |
-| tune_back | at most 0 MHz | 0 | tt | extracted core, E |
-| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, E |
+| tune_back | at most 0 MHz | 0 | tt | extracted core, F |
+| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, F |
 | det_snr | at least 20 dB | 21.84 | ss_cold | extracted core, estimate from .noise, E |
 | det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, E |
 | slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, L |

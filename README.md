@@ -4,7 +4,7 @@ Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the 
 
 The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core. The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
 
-The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. On the extracted core the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate meet their limits at every corner (run E), the power is 5.73 mW at tt with the slicer, and the model recovers pulses from -70 to -30 dBm with a worst pulse SNR of 19.3 dB at ss_cold (run F, from its finished benches). The open items are in signoff/pending and in section 10 of the datasheet.
+The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. On the extracted core the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate meet their limits at every corner (runs E and F), the power is 5.73 mW at tt with the slicer, and the model recovers pulses from -70 to -30 dBm with a worst pulse SNR of 19.3 dB at ss_cold (run F, from its finished benches). The open items are in signoff/pending and in section 10 of the datasheet.
 
 ## 2 Use
 

@@ -62,3 +62,4 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F33 | mt_search | At a sweep edge one merged pulse a period gives no direction, and the search turned out of the band (tune 0 at ff_cold ended at 0). | Equal intervals of a merged pulse. | While the pulses stay merged, tune moves toward the reset code. |
 | F34 | benches/curves/frontend.sp | The threshold code read from an index vector gave osc_code 24 at tt, where the q loop shows 103. | ngspice's `let` most likely overwrote the stored index vector during the AC runs. | The code is taken inside the q loop, and the generator checks it against the q curve. |
 | F35 | flow/config.mk | The power rings did not fit with a 4 um core margin (PDN-0351). | Ring width and spacing. | An 18 um core margin. |
+| F36 | chain.sp, CI | In run F the chain took about 80 of its 90 minutes at tt, with the slicer in the top cell and the four agree transients beside it. | The slicer adds some 45 PSP devices to every step, and eight long transients shared the 8 cores. | The chain gets 150 minutes and agree 120. CI's wall time is in README section 2. |

@@ -91,9 +91,9 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 | S | `signoff sim` of the logic and flow benches as the search was built | 2026-12-21 |
 | L | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, the single slicer deck before its split at ff_cold, five mismatch samples of the offset on a deck of codes 0 and 1 with signoff's mismatch headers, and the power bench at tt with the slicer in | 2026-12-21 |
 | P | the benches of `make plots` at tt for the curves of section 6 | 2026-12-21 |
-| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, model) are used | 2026-12-21 |
+| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, model, logic) are used | 2026-12-21 |
 
-The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, model) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
+The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, model, logic) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
 
 | Row | Limit | Worst value | Where | Source, run |
 |---|---|---|---|---|
@@ -117,8 +117,8 @@ The rows of run E are written by `python3 -m miktune.results build/signoff/miktu
 | pulse_snr | at least 10 dB | 19.29 | ss_cold | model, F |
 | pulse_snr_75 | at least 10 dB | 2.12, not met (stretch) | ss_cold | model, F |
 | model_agreement | at most 1.5 dB | 0.087 at tt, 0.047 at ff_cold, not run at ss_hot and ss_cold | tt and ff_cold | extracted core and model, M |
-| search_bench | at most 0 | 0 (51 cases, 4 listed misses) | tt | RTL in Icarus, S |
-| search_reset | at most 0 | 0 | tt | RTL in Icarus, S |
+| search_bench | at most 0 | 0 (51 cases, 4 listed misses) | tt | RTL in Icarus, F |
+| search_reset | at most 0 | 0 | tt | RTL in Icarus, F |
 | search_setup | at least 0 ns | 9.477 | slow Liberty corner | routed search block, S |
 | search_hold | at least 0 ns | 0.044 | fast Liberty corner | routed search block, S |
 | search_route | at most 0 | 0 | tt | routed search block, S |
@@ -203,7 +203,7 @@ mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it ho
 
 With q at the threshold code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
 
-The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run S (section 5), RTL around the behavioural front end.
+The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of runs S and F (section 5), RTL around the behavioural front end.
 
 | Figure | Value |
 |---|---|

@@ -91,9 +91,9 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 | S | `signoff sim` of the logic and flow benches as the search was built | 2026-12-21 |
 | L | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, the single slicer deck before its split at ff_cold, five mismatch samples of the offset on a deck of codes 0 and 1 with signoff's mismatch headers, and the power bench at tt with the slicer in | 2026-12-21 |
 | P | the benches of `make plots` at tt for the curves of section 6 | 2026-12-21 |
-| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, model, logic) are used | 2026-12-21 |
+| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, chain, model, logic, flow, dacstep) are used | 2026-12-21 |
 
-The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, model, logic) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
+The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, chain, model, logic, flow, dacstep) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
 
 | Row | Limit | Worst value | Where | Source, run |
 |---|---|---|---|---|
@@ -111,24 +111,24 @@ The rows of run E are written by `python3 -m miktune.results build/signoff/miktu
 | p1db | at least -50 dBm | -46.27 | ff_cold | extracted core, F |
 | power | at most 6 mW | 5.729 | tt | extracted core, F |
 | bias_startup | at most 2 us | 0.001 | tt | extracted core, F |
-| demod_typical | at most 1 % | 0.000153 | tt | extracted core, E |
-| demod | at most 1 % | 0.0004427 | ss_hot | extracted core, E |
+| demod_typical | at most 1 % | 0.000145 | tt | extracted core, F |
+| demod | at most 1 % | 0.000506 | ss_hot | extracted core, F |
 | pulse_rate | at most 1 % | 0 | every corner | model, F |
 | pulse_snr | at least 10 dB | 19.29 | ss_cold | model, F |
 | pulse_snr_75 | at least 10 dB | 2.12, not met (stretch) | ss_cold | model, F |
 | model_agreement | at most 1.5 dB | 0.087 at tt, 0.047 at ff_cold, not run at ss_hot and ss_cold | tt and ff_cold | extracted core and model, M |
 | search_bench | at most 0 | 0 (51 cases, 4 listed misses) | tt | RTL in Icarus, F |
 | search_reset | at most 0 | 0 | tt | RTL in Icarus, F |
-| search_setup | at least 0 ns | 9.477 | slow Liberty corner | routed search block, S |
-| search_hold | at least 0 ns | 0.044 | fast Liberty corner | routed search block, S |
-| search_route | at most 0 | 0 | tt | routed search block, S |
+| search_setup | at least 0 ns | 9.477 | slow Liberty corner | routed search block, F |
+| search_hold | at least 0 ns | 0.044 | fast Liberty corner | routed search block, F |
+| search_route | at most 0 | 0 | tt | routed search block, F |
 | q_osc_code | at most 200 | 166 | ss_hot | extracted core, F |
 | q_thresh | 60 to 100 | 68.82 to 86.55 | ff_cold and ss_hot | extracted core, F |
 | q_thresh_next | 60 to 100 | 71.55 to 88.77 | ff_cold and ss_hot | extracted core, F |
 | q_thresh_mismatch | 60 to 100 | 76.61 to 78.27 | tt sample 2 and tt sample 4 | extracted core, F |
 | q_thresh_next_mismatch | 60 to 100 | 78.8 to 81.34 | tt sample 2 and tt sample 4 | extracted core, F |
 | q_dac_step | at most 2 % | 0.9689 | ff_cold | extracted core, F |
-| q_dac_settling | at most 20 ns | 11.15 | ss_cold | extracted core, E |
+| q_dac_settling | at most 20 ns | 11.16 | ss_cold | extracted core, F |
 | q_temp_span | at least 40 K | 50 | tt | extracted core, E |
 | tune_back | at most 0 MHz | 0 | tt | extracted core, F |
 | tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, F |
@@ -216,7 +216,7 @@ The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places t
 
 The four listed misses are the -30 dBm input at ss_hot (Q 104.3) and ff_cold (Q 117.1), where the input holds the tank above the oscillation's own limit near threshold, and the 20 K step at ff_cold (Q 55.8) and ss_hot (Q 100.9), where the DAC reference does not follow the coil loss closely enough away from tt. A cal request restores Q in both step cases. All four stand in signoff/pending.
 
-The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run S) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
+The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of runs S and F) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 
 | Figure | Value |
 |---|---|

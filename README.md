@@ -33,7 +33,7 @@ The project needs these tools:
 | OpenROAD flow scripts under $FLOW_HOME, with yosys, openroad and klayout | the search's flow |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run E, the last fresh-clone run that finished, took 5,162 s of wall time on 8 cores (commit 21dba83, 2026-12-21). Run F, on commit f0f346b with the slicer, the model and agree benches and the search's bench and flow, had passed 60 minutes with the four chain transients still running when this README was written. CI misses the 30 minutes that it aims at. One 4 ps step of the whole chain costs 8.8 ms of one idle core, almost all in loading its 259 PSP devices, so the chain's 1.3 us takes about 48 minutes a corner on its own, and the agree bench's 0.7 us about 26 more. The benches keep the lengths and the 4 ps step that the plan sets, so the aim stays missed until the plan changes them (doc/failures.md F22).
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run E, the last fresh-clone run that finished, took 5,162 s of wall time on 8 cores (commit 21dba83, 2026-12-21). Run F, on commit f0f346b with the slicer, the model and agree benches and the search's bench and flow, was still running after 2 hours 8 minutes when this README was written: its chain took 78 to 85 minutes a corner, and agree, the slicer benches, the faults and the four analog configurations had still to finish. CI misses the 30 minutes that it aims at. One 4 ps step of the whole chain costs 8.8 ms of one idle core, almost all in loading its 259 PSP devices, so the chain's 1.3 us takes about 48 minutes a corner on its own, and the agree bench's 0.7 us about 26 more. The benches keep the lengths and the 4 ps step that the plan sets, so the aim stays missed until the plan changes them (doc/failures.md F22).
 
 ## 3 Documents
 

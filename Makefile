@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all deps chain gmid layout extracted pytest signoff test p1db-step crossings plots frontend logic flow clean
+.PHONY: all deps chain chain-long gmid layout extracted pytest signoff test p1db-step crossings plots frontend logic flow clean
 
 all: chain
 
@@ -77,9 +77,18 @@ test: pytest signoff
 # p1db at a 2 ps step against the 4 ps of the sign-off deck
 p1db-step: extracted
 	@mkdir -p build/step
-	sed 's/tran 4p 680.1n 0 4p/tran 2p 680.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
+	sed 's/tran 4p 390.1n 0 4p/tran 2p 390.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
 	sed 's|benches/p1db.sp|build/step/p1db_2ps.sp|' signoff/miktune.toml > build/step/step.toml
 	signoff sim build/step/step.toml p1db --corner $(CORNER)
+
+# the chain over 1.3 us, rate from four intervals (two whole periods)
+chain-long: extracted
+	@mkdir -p build/long
+	sed 's/tran 4p 580n 0 4p/tran 4p 1.3u 0 4p/' benches/chain.sp > build/long/chain_long.sp
+	sed -e 's|benches/chain.sp|build/long/chain_long.sp|' \
+	    -e 's|pulses $$SIGNOFF_DIR/chain.dat|pulses $$SIGNOFF_DIR/chain.dat --pulses 5|' \
+	    signoff/miktune.toml > build/long/long.toml
+	signoff sim build/long/long.toml chain --corner $(CORNER) --samples 0 --out build/long/run
 
 # each block's shortest bench at the crossings of the supply, temperature
 # and passive ranges, extracted core, no mismatch

@@ -7,7 +7,9 @@
 .include benches/include/board.inc
 .include benches/include/uwbfm.inc
 
-xsrc inp inn mt_uwbfm p_dbm=-60
+* The subcarrier starts 0.15 of a period in, so the tank is crossed at 50,
+* 300 and 550 ns and one whole period fits in 0.58 us.
+xsrc inp inn mt_uwbfm p_dbm=-60 x0=0.15
 
 .options method=trap
 .include benches/include/trim.inc
@@ -16,11 +18,11 @@ xsrc inp inn mt_uwbfm p_dbm=-60
 echo tune_code = $&trim_tune
 echo q_code = $&trim_q
 
-* power-on codes, then 1.3 us of carrier
+* power-on codes, then the carrier
 alterparam code_dc = 0
 reset
 save v(outp) v(outn)
-tran 4p 1.3u 0 4p
+tran 4p 580n 0 4p
 let vout = v(outp) - v(outn)
 wrdata chain.dat vout
 .endc

@@ -1,14 +1,14 @@
 * Miktune input 1 dB compression, stepped tone at the tank centre
 * ==============================================================================
-* p1db.sp   stepped tone, -62 to -30 dBm
+* p1db.sp   stepped tone, -62 to -29 dBm
 * ==============================================================================
 
 .param tune=128 q=0
-.param ftone=4.5e9 first_dbm=-62 step_db=2 levels=17 dwell=40e-9
-.include benches/include/board.inc
+.param ftone=4.5e9 first_dbm=-62 step_db=3 levels=12 dwell=30e-9 lead=30e-9
+.include benches/include/front.inc
 
-* stepped tone
-.func tone_dbm(t) {first_dbm + step_db*min(floor(t/dwell), levels - 1)}
+* stepped tone, the first level held for one more dwell while the tank rings up
+.func tone_dbm(t) {first_dbm + step_db*min(max(floor((t - lead)/dwell), 0), levels - 1)}
 .func tone_emf(t) {sqrt(8*100*1e-3*pow(10, tone_dbm(t)/10))}
 btonep emfp 0 v = tone_emf(time)/2*sin(2*3.141592653589793*ftone*time)
 btonen emfn 0 v = -v(emfp)
@@ -28,7 +28,7 @@ reset
 * Codes hold from the operating point, so the sweep starts settled. A code
 * edge here leaves the DAC settling for about 100 ns, into the first levels.
 save v(tp) v(tn)
-tran 4p 680.1n 0 4p
+tran 4p 390.1n 0 4p
 let vtank = v(tp) - v(tn)
 let ftank = 0*vtank + tone_hz
 wrdata p1db.dat vtank ftank

@@ -3,9 +3,9 @@ qcode: loaded Q, threshold code and ring-down at 4.5 GHz
 * qcode.sp   loaded Q, threshold code and ring-down
 * ==============================================================================
 
-.include benches/include/board.inc
+.include benches/include/front.inc
 
-.param tune=128 q=40 tkick=60n
+.param tune=128 q=40 tkick=25n
 
 * source resistance, no input
 rsrcp inp 0 50
@@ -196,7 +196,7 @@ alter vdamp dc = $&qc_vdd
 * Ring-down at the Q-80 code and one above, then the top code with damp low
 * ------------------------------------------------------------------------------
 * The code bits load at 1 ns, as after power-on, and the kick waits until
-* 60 ns, well after the DAC has settled. Each window holds over four
+* 25 ns, twice the DAC's settling time to 1 %. Each window holds over four
 * periods, and half its peak-to-peak is taken, so a DC offset of the tank
 * under mismatch is not read as ring. The top code needs no settled DAC, so
 * its kick comes at 20 ns and the peak is read once the swing has limited.
@@ -212,8 +212,8 @@ save v(tp) v(tn) v(ctrla)
 repeat 3
   let qc_code = q80_code + qc_run
   let qc_dmp  = 1
-  let qc_tk   = 60e-9
-  let qc_stop = 101e-9
+  let qc_tk   = 25e-9
+  let qc_stop = 66e-9
   if qc_run eq 2
     let qc_code = 255
     let qc_dmp  = 0
@@ -229,8 +229,8 @@ repeat 3
     tran 4p $&qc_stop 0 4p
     let vdiff = v(tp) - v(tn)
     let vctrl = v(ctrla)
-    let win10 = (time ge 69.5n) and (time le 70.5n)
-    let win40 = (time ge 99.5n) and (time le 100.5n)
+    let win10 = (time ge qc_tk + 9.5n) and (time le qc_tk + 10.5n)
+    let win40 = (time ge qc_tk + 39.5n) and (time le qc_tk + 40.5n)
     let a10 = (vecmax(vdiff*win10 - 10*(1 - win10)) - vecmin(vdiff*win10 + 10*(1 - win10)))/2
     let a40 = (vecmax(vdiff*win40 - 10*(1 - win40)) - vecmin(vdiff*win40 + 10*(1 - win40)))/2
     let c10 = (vecmax(vctrl*win10 - 10*(1 - win10)) - vecmin(vctrl*win10 + 10*(1 - win10)))/2

@@ -15,8 +15,9 @@ from miktune.pulses import find_pulses, pulse_amplitudes
 from miktune.waveform import MeasureError, read_wrdata, uniform
 
 LEVEL_DBM = -60.0
-DURATION_S = 700e-9
-START_S = 60e-9
+DURATION_S = 340e-9
+START_S = 20e-9
+PHASE = 0.15
 GRID_S = 20e-12
 CHAIN_STEP_S = 4e-12
 
@@ -34,7 +35,8 @@ def mean_pulse(time, value, start=START_S):
 def model_wave(params, duration=DURATION_S):
     """Noiseless model output, with the tank moved as a 4 ps trapezoidal run shows it."""
     centre = trapezoidal_centre(params.f0_hz, CHAIN_STEP_S)
-    time, output, _ = simulate(params, LEVEL_DBM, duration, noise=False, centre_hz=centre)
+    time, output, _ = simulate(params, LEVEL_DBM, duration, noise=False, centre_hz=centre,
+                               phase=PHASE)
     return time, output[:, 0]
 
 

@@ -12,6 +12,14 @@ import numpy as np
 
 from miktune.waveform import MeasureError, read_wrdata
 
+# stepped tone of benches/p1db.sp
+FIRST_DBM = -62.0
+STEP_DB = 3.0
+LEVELS = 12
+DWELL_S = 30e-9
+WINDOW_S = 15e-9
+LEAD_S = 30e-9
+
 
 def tone_amplitude(time, value, frequency):
     """Amplitude of the tone at `frequency`, by least squares with an offset."""
@@ -21,11 +29,12 @@ def tone_amplitude(time, value, frequency):
     return float(np.hypot(solution[0], solution[1]))
 
 
-def level_amplitudes(time, value, frequency, levels, dwell, window):
-    """Fundamental amplitude in the last `window` of each of `levels` dwells."""
+def level_amplitudes(time, value, frequency, levels, dwell, window, lead=0.0):
+    """Fundamental amplitude in the last `window` of each of `levels` dwells
+    that follow a lead-in of `lead` seconds."""
     amplitudes = []
     for k in range(levels):
-        end = (k + 1) * dwell
+        end = lead + (k + 1) * dwell
         inside = (time >= end - window) & (time <= end)
         if np.count_nonzero(inside) < 16:
             raise MeasureError(f"level {k} has {np.count_nonzero(inside)} samples in its window")
@@ -50,11 +59,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wave", help="wrdata file of time, v(tp,tn) and, unless --frequency, the tone frequency")
     parser.add_argument("--frequency", type=float, help="tone frequency (Hz)")
-    parser.add_argument("--first-dbm", type=float, default=-62.0)
-    parser.add_argument("--step-db", type=float, default=2.0)
-    parser.add_argument("--levels", type=int, default=17)
-    parser.add_argument("--dwell", type=float, default=40e-9)
-    parser.add_argument("--window", type=float, default=20e-9)
+    parser.add_argument("--first-dbm", type=float, default=FIRST_DBM)
+    parser.add_argument("--step-db", type=float, default=STEP_DB)
+    parser.add_argument("--levels", type=int, default=LEVELS)
+    parser.add_argument("--dwell", type=float, default=DWELL_S)
+    parser.add_argument("--window", type=float, default=WINDOW_S)
+    parser.add_argument("--lead", type=float, default=LEAD_S, help="time at the first level before its dwell (s)")
     args = parser.parse_args(argv)
 
     try:
@@ -65,9 +75,10 @@ def main(argv=None):
             args.frequency = float(frequency[0])
         else:
             time, (value,) = read_wrdata(args.wave)
-        if time[-1] < args.levels * args.dwell * (1 - 1e-6):
+        if time[-1] < (args.lead + args.levels * args.dwell) * (1 - 1e-6):
             raise MeasureError(f"the run ends at {1e9 * time[-1]:.1f} ns, before its last level")
-        amplitude = level_amplitudes(time, value, args.frequency, args.levels, args.dwell, args.window)
+        amplitude = level_amplitudes(time, value, args.frequency, args.levels, args.dwell,
+                                     args.window, args.lead)
     except MeasureError as error:
         sys.exit(f"compression: {error}")
 

@@ -84,12 +84,12 @@ def emf_peak(p_dbm):
     return np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (p_dbm / 10))
 
 
-def carrier_frequency(time, fc=CARRIER_HZ, df=DEVIATION_HZ, period=SUBCARRIER_S):
+def carrier_frequency(time, fc=CARRIER_HZ, df=DEVIATION_HZ, period=SUBCARRIER_S, phase=0.0):
     """Instantaneous frequency of the UWB-FM carrier.
 
-    The phase is 2 pi (fc t + df T g(x)), x = frac(t/T), g the integral of the
-    unit triangle, so the frequency is fc + df g'(x)."""
-    x = np.mod(time / period, 1.0)
+    The phase is 2 pi (fc t + df T g(x)), x = frac(t/T + phase), g the
+    integral of the unit triangle, so the frequency is fc + df g'(x)."""
+    x = np.mod(time / period + phase, 1.0)
     slope = np.where(x < 0.5, 4 * x - 1, 3 - 4 * x)
     return fc + df * slope
 
@@ -220,7 +220,7 @@ def shaped_noise(rng, count, step, frequency, density, columns=1):
 # Chain
 # ------------------------------------------------------------------------------
 
-def simulate(params, p_dbm, duration, step=STEP_S, seed=1, noise=True, centre_hz=None):
+def simulate(params, p_dbm, duration, step=STEP_S, seed=1, noise=True, centre_hz=None, phase=0.0):
     """Output v(outp,outn) above its quiet level, one column per input level."""
     levels = np.atleast_1d(np.asarray(p_dbm, dtype=float))
     centre = params.f0_hz if centre_hz is None else centre_hz
@@ -235,7 +235,8 @@ def simulate(params, p_dbm, duration, step=STEP_S, seed=1, noise=True, centre_hz
                                  + 1j * rng.standard_normal(drive.shape))
 
     tank = Tank(params)
-    envelope = tank_envelope(tank, time, drive, centre, params.q_loaded, carrier_frequency(time))
+    envelope = tank_envelope(tank, time, drive, centre, params.q_loaded,
+                             carrier_frequency(time, phase=phase))
     output = apply_filter(detector_output(params, np.abs(envelope)), step,
                           params.filter_a, params.filter_b)
     if noise:

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from miktune import compression
 from miktune.compression import level_amplitudes
 from miktune.waveform import MeasureError, read_wrdata
 
@@ -21,12 +22,6 @@ QSWEEP_LINE = re.compile(rf"^qsweep code {NUMBER} damp {NUMBER} conductance {NUM
 BAND_LINE = re.compile(rf"^band tank {NUMBER} GHz nf {NUMBER} dB")
 LEVEL_LINE = re.compile(rf"^level +{NUMBER} dBm +pulses +{NUMBER} of +{NUMBER} +rate error +{NUMBER} % +"
                         rf"pulse +{NUMBER} mV +SNR +{NUMBER} dB")
-
-P1DB_FIRST_DBM = -62.0
-P1DB_STEP_DB = 2.0
-P1DB_LEVELS = 17
-P1DB_DWELL_S = 40e-9
-P1DB_WINDOW_S = 20e-9
 
 
 # ------------------------------------------------------------------------------
@@ -92,9 +87,9 @@ def snr_curve(log):
 def compression_curve(dat):
     """Input level (dBm) and gain change (dB) of the stepped tone."""
     time, (value, frequency) = read_wrdata(dat, columns=2)
-    amplitude = level_amplitudes(time, value, float(frequency[0]), P1DB_LEVELS,
-                                 P1DB_DWELL_S, P1DB_WINDOW_S)
-    input_dbm = P1DB_FIRST_DBM + P1DB_STEP_DB * np.arange(P1DB_LEVELS)
+    amplitude = level_amplitudes(time, value, float(frequency[0]), compression.LEVELS,
+                                 compression.DWELL_S, compression.WINDOW_S, compression.LEAD_S)
+    input_dbm = compression.FIRST_DBM + compression.STEP_DB * np.arange(compression.LEVELS)
     gain_db = 20 * np.log10(amplitude) - input_dbm
     return input_dbm, gain_db - gain_db[0]
 

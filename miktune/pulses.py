@@ -5,8 +5,9 @@
 
 A pulse is a rising crossing of half its height above the baseline, where the
 baseline is the median of the output and the height is the largest excursion
-above it. The rate comes from the first four intervals, two whole subcarrier
-periods, against two pulses per period."""
+above it. The rate comes from the first two intervals, one whole subcarrier
+period, against two pulses per period, or from as many pulses as --pulses
+asks for."""
 
 import argparse
 import sys
@@ -16,7 +17,7 @@ import numpy as np
 from miktune.waveform import MeasureError, read_wrdata, uniform
 
 SUBCARRIER_S = 500e-9
-PULSES_NEEDED = 5
+PULSES_NEEDED = 3
 REARM_FRACTION = 0.25
 
 
@@ -74,7 +75,8 @@ def rate_error_pct(crossings, period=SUBCARRIER_S, count=PULSES_NEEDED):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wave", help="wrdata file of time and v(outp,outn)")
-    parser.add_argument("--start", type=float, default=60e-9, help="ignore output before this time (s)")
+    parser.add_argument("--start", type=float, default=20e-9, help="ignore output before this time (s)")
+    parser.add_argument("--pulses", type=int, default=PULSES_NEEDED, help="pulses that the rate is taken from")
     parser.add_argument("--plot", help="write a PNG of the pulses here")
     args = parser.parse_args(argv)
 
@@ -82,11 +84,11 @@ def main(argv=None):
         time, (value,) = read_wrdata(args.wave)
         time, value = uniform(time, value, 20e-12)
         crossings, baseline, height = find_pulses(time, value, start=args.start)
-        error, intervals = rate_error_pct(crossings)
+        error, intervals = rate_error_pct(crossings, count=args.pulses)
     except MeasureError as error:
         sys.exit(f"pulses: {error}")
 
-    peaks = pulse_amplitudes(time, value, crossings[:PULSES_NEEDED], baseline, SUBCARRIER_S / 4)
+    peaks = pulse_amplitudes(time, value, crossings[:args.pulses], baseline, SUBCARRIER_S / 4)
     print("pulse times ns " + " ".join(f"{1e9 * t:.2f}" for t in crossings))
     print("intervals ns " + " ".join(f"{1e9 * t:.2f}" for t in intervals))
     print(f"pulse_count = {crossings.size}")

@@ -9,14 +9,15 @@ from miktune import compression
 from miktune.waveform import MeasureError
 
 FREQUENCY = 4.47e9
-DWELL = 40e-9
-LEVELS = 17
+DWELL = 30e-9
+LEAD = 30e-9
+LEVELS = 12
 
 
-def stepped_tone(output_of, first_dbm=-62.0, step_db=2.0, sample=4e-12):
+def stepped_tone(output_of, first_dbm=-62.0, step_db=3.0, sample=4e-12):
     """v(tp,tn) of a stepped tone whose output amplitude is output_of(dBm)."""
-    time = np.arange(0, LEVELS * DWELL + 2 * sample, sample)
-    level = np.minimum((time // DWELL).astype(int), LEVELS - 1)
+    time = np.arange(0, LEAD + LEVELS * DWELL + 2 * sample, sample)
+    level = np.clip(((time - LEAD) // DWELL).astype(int), 0, LEVELS - 1)
     dbm = first_dbm + step_db * level
     return time, output_of(dbm) * np.sin(2 * np.pi * FREQUENCY * time + 0.3) + 0.02
 
@@ -65,13 +66,13 @@ def test_expansion_is_not_compression(tmp_path, capsys):
     def expanding(dbm):
         return 1e-3 * 10 ** (dbm / 20) * 10 ** ((dbm + 62) / 20 / 16)
     point, printed = measured(tmp_path, expanding, capsys)
-    assert point == -30
+    assert point == -29
     assert "lower bound" in printed
 
 
 def test_linear_output_is_a_lower_bound(tmp_path, capsys):
     point, printed = measured(tmp_path, limiter(50.0, 100.0), capsys)
-    assert point == -30
+    assert point == -29
     assert "lower bound" in printed
 
 
@@ -106,7 +107,7 @@ def test_frequency_read_from_second_vector(tmp_path, capsys):
     path = tmp_path / "tone2.dat"
     np.savetxt(path, np.column_stack([time, value, time, np.full_like(time, FREQUENCY)]))
     compression.main([str(path)])
-    assert "ip1db_dbm = -48.8" in capsys.readouterr().out
+    assert "ip1db_dbm = -48.9" in capsys.readouterr().out
 
 
 def test_unsteady_frequency_column_fails(tmp_path):
@@ -118,3 +119,13 @@ def test_unsteady_frequency_column_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         compression.main([str(path)])
     assert "not one positive value" in str(stop.value.code)
+
+
+def test_lead_in_is_not_read(tmp_path, capsys):
+    time, value = stepped_tone(limiter(50.0, 0.26))
+    ringing = time < LEAD
+    value[ringing] = 0.5 * value[ringing]
+    path = tmp_path / "lead.dat"
+    np.savetxt(path, np.column_stack([time, value]))
+    compression.main([str(path), "--frequency", str(FREQUENCY)])
+    assert "ip1db_dbm = -48.9" in capsys.readouterr().out

@@ -78,9 +78,12 @@ def test_ripple_at_threshold_counts_once():
 
 
 def test_too_few_pulses_fail():
+    time, value = pulse_train([125e-9, 375e-9])
+    with pytest.raises(MeasureError, match="2 pulses"):
+        pulses.rate_error_pct(pulses.find_pulses(time, value)[0])
     time, value = pulse_train([125e-9, 375e-9, 625e-9])
     with pytest.raises(MeasureError, match="3 pulses"):
-        pulses.rate_error_pct(pulses.find_pulses(time, value)[0])
+        pulses.rate_error_pct(pulses.find_pulses(time, value)[0], count=5)
 
 
 def test_flat_output_fails():
@@ -114,6 +117,20 @@ def test_main_prints_rate_and_exits_on_error(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "pulse_count = 5" in printed
     assert "rate_err_pct = " in printed
+    assert "intervals ns 250.00 250.00\n" in printed
+
+
+# the long record takes four intervals
+def test_main_takes_the_pulses_asked_for(tmp_path, capsys):
+    times = [125e-9, 375e-9, 625e-9, 875e-9, 1145e-9]
+    time, value = pulse_train(times)
+    path = write_wave(tmp_path / "long.dat", time, value)
+    pulses.main([str(path)])
+    assert "intervals ns 250.00 250.00\n" in capsys.readouterr().out
+    pulses.main([str(path), "--pulses", "5"])
+    printed = capsys.readouterr().out
+    assert "intervals ns 250.00 250.00 250.00 270.00" in printed
+    assert "rate_err_pct = 1.961" in printed
     with pytest.raises(SystemExit) as stop:
         pulses.main([str(tmp_path / "absent.dat")])
     assert stop.value.code != 0

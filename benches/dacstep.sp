@@ -55,7 +55,7 @@ rshunt tp tn {rshunt}
 * ------------------------------------------------------------------------------
 * Code drivers
 * ------------------------------------------------------------------------------
-* tune and damp hold their level. q steps every 50 ns from 20 ns through
+* tune and damp hold their level. q steps every 30 ns from 20 ns through
 * 0, thr, 0, 255, 0, 127, 128, 127 with 100 ps edges through 1 kOhm.
 .func code_bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
@@ -76,22 +76,22 @@ rtune5 tune5_drv tune5 1k
 rtune6 tune6_drv tune6 1k
 rtune7 tune7_drv tune7 1k
 
-vq0 q0_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 0)} 70n {vdd*code_bit(thr, 0)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 0)} 170n {vdd*code_bit(255, 0)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 0)} 270n {vdd*code_bit(127, 0)} 270.1n {vdd*code_bit(128, 0)} 320n {vdd*code_bit(128, 0)} 320.1n {vdd*code_bit(127, 0)})
-vq1 q1_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 1)} 70n {vdd*code_bit(thr, 1)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 1)} 170n {vdd*code_bit(255, 1)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 1)} 270n {vdd*code_bit(127, 1)} 270.1n {vdd*code_bit(128, 1)} 320n {vdd*code_bit(128, 1)} 320.1n {vdd*code_bit(127, 1)})
-vq2 q2_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 2)} 70n {vdd*code_bit(thr, 2)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 2)} 170n {vdd*code_bit(255, 2)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 2)} 270n {vdd*code_bit(127, 2)} 270.1n {vdd*code_bit(128, 2)} 320n {vdd*code_bit(128, 2)} 320.1n {vdd*code_bit(127, 2)})
-vq3 q3_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 3)} 70n {vdd*code_bit(thr, 3)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 3)} 170n {vdd*code_bit(255, 3)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 3)} 270n {vdd*code_bit(127, 3)} 270.1n {vdd*code_bit(128, 3)} 320n {vdd*code_bit(128, 3)} 320.1n {vdd*code_bit(127, 3)})
-vq4 q4_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 4)} 70n {vdd*code_bit(thr, 4)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 4)} 170n {vdd*code_bit(255, 4)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 4)} 270n {vdd*code_bit(127, 4)} 270.1n {vdd*code_bit(128, 4)} 320n {vdd*code_bit(128, 4)} 320.1n {vdd*code_bit(127, 4)})
-vq5 q5_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 5)} 70n {vdd*code_bit(thr, 5)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 5)} 170n {vdd*code_bit(255, 5)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 5)} 270n {vdd*code_bit(127, 5)} 270.1n {vdd*code_bit(128, 5)} 320n {vdd*code_bit(128, 5)} 320.1n {vdd*code_bit(127, 5)})
-vq6 q6_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 6)} 70n {vdd*code_bit(thr, 6)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 6)} 170n {vdd*code_bit(255, 6)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 6)} 270n {vdd*code_bit(127, 6)} 270.1n {vdd*code_bit(128, 6)} 320n {vdd*code_bit(128, 6)} 320.1n {vdd*code_bit(127, 6)})
-vq7 q7_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 7)} 70n {vdd*code_bit(thr, 7)} 70.1n 0 120n 0 120.1n {vdd*code_bit(255, 7)} 170n {vdd*code_bit(255, 7)} 170.1n 0
-+ 220n 0 220.1n {vdd*code_bit(127, 7)} 270n {vdd*code_bit(127, 7)} 270.1n {vdd*code_bit(128, 7)} 320n {vdd*code_bit(128, 7)} 320.1n {vdd*code_bit(127, 7)})
+vq0 q0_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 0)} 50n {vdd*code_bit(thr, 0)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 0)} 110n {vdd*code_bit(255, 0)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 0)} 170n {vdd*code_bit(127, 0)} 170.1n {vdd*code_bit(128, 0)} 200n {vdd*code_bit(128, 0)} 200.1n {vdd*code_bit(127, 0)})
+vq1 q1_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 1)} 50n {vdd*code_bit(thr, 1)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 1)} 110n {vdd*code_bit(255, 1)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 1)} 170n {vdd*code_bit(127, 1)} 170.1n {vdd*code_bit(128, 1)} 200n {vdd*code_bit(128, 1)} 200.1n {vdd*code_bit(127, 1)})
+vq2 q2_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 2)} 50n {vdd*code_bit(thr, 2)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 2)} 110n {vdd*code_bit(255, 2)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 2)} 170n {vdd*code_bit(127, 2)} 170.1n {vdd*code_bit(128, 2)} 200n {vdd*code_bit(128, 2)} 200.1n {vdd*code_bit(127, 2)})
+vq3 q3_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 3)} 50n {vdd*code_bit(thr, 3)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 3)} 110n {vdd*code_bit(255, 3)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 3)} 170n {vdd*code_bit(127, 3)} 170.1n {vdd*code_bit(128, 3)} 200n {vdd*code_bit(128, 3)} 200.1n {vdd*code_bit(127, 3)})
+vq4 q4_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 4)} 50n {vdd*code_bit(thr, 4)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 4)} 110n {vdd*code_bit(255, 4)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 4)} 170n {vdd*code_bit(127, 4)} 170.1n {vdd*code_bit(128, 4)} 200n {vdd*code_bit(128, 4)} 200.1n {vdd*code_bit(127, 4)})
+vq5 q5_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 5)} 50n {vdd*code_bit(thr, 5)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 5)} 110n {vdd*code_bit(255, 5)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 5)} 170n {vdd*code_bit(127, 5)} 170.1n {vdd*code_bit(128, 5)} 200n {vdd*code_bit(128, 5)} 200.1n {vdd*code_bit(127, 5)})
+vq6 q6_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 6)} 50n {vdd*code_bit(thr, 6)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 6)} 110n {vdd*code_bit(255, 6)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 6)} 170n {vdd*code_bit(127, 6)} 170.1n {vdd*code_bit(128, 6)} 200n {vdd*code_bit(128, 6)} 200.1n {vdd*code_bit(127, 6)})
+vq7 q7_drv 0 dc 0 pwl(0 0 20n 0 20.1n {vdd*code_bit(thr, 7)} 50n {vdd*code_bit(thr, 7)} 50.1n 0 80n 0 80.1n {vdd*code_bit(255, 7)} 110n {vdd*code_bit(255, 7)} 110.1n 0
++ 140n 0 140.1n {vdd*code_bit(127, 7)} 170n {vdd*code_bit(127, 7)} 170.1n {vdd*code_bit(128, 7)} 200n {vdd*code_bit(128, 7)} 200.1n {vdd*code_bit(127, 7)})
 rq0 q0_drv q0 1k
 rq1 q1_drv q1 1k
 rq2 q2_drv q2 1k
@@ -177,7 +177,7 @@ alterparam thr = $&ds_thr
 alterparam rshunt = 100
 reset
 save i(vprbp) i(vprbn)
-tran 5p 370n 0 10p
+tran 5p 230n 0 10p
 let ds_itail = i(vprbp) + i(vprbn)
 wrdata dacstep.dat ds_itail
 
@@ -189,8 +189,8 @@ let ds_worst = 0
 let ds_start = 0
 let ds_e = 0
 repeat 7
-  let ds_t0   = 20n + 50n*ds_e
-  let ds_t1   = ds_t0 + 50n
+  let ds_t0   = 20n + 30n*ds_e
+  let ds_t1   = ds_t0 + 30n
   let ds_win  = (time ge ds_t0) and (time lt ds_t1)
   let ds_tail = (time ge ds_t1 - 5n) and (time lt ds_t1)
   let ds_fin  = mean(ds_itail*ds_tail)/mean(ds_tail)

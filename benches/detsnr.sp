@@ -5,10 +5,10 @@ detsnr: detector pulse height at -70 dBm against its own output noise
 
 .param tune=128 q=0
 
-.include benches/include/board.inc
+.include benches/include/front.inc
 .include benches/include/uwbfm.inc
 
-xsrc inp inn mt_uwbfm p_dbm=-70
+xsrc inp inn mt_uwbfm p_dbm=-70 x0=0.15
 
 .options method=trap
 
@@ -48,15 +48,15 @@ else
 * ------------------------------------------------------------------------------
 * Pulse height, noiseless transient
 * ------------------------------------------------------------------------------
-* The carrier crosses the tank near 125 ns and 375 ns. The baseline is the
+* The carrier crosses the tank near 50 ns and 300 ns. The baseline is the
 * quiet output midway between the two crossings.
   save v(outp) v(outn)
-  tran 4p 450n 0 4p
+  tran 4p 340n 0 4p
   let vout = v(outp) - v(outn)
   wrdata detsnr.dat vout
-  meas tran ds_peak1 max vout from=75n to=200n
-  meas tran ds_peak2 max vout from=300n to=440n
-  meas tran ds_base avg vout from=200n to=300n
+  meas tran ds_peak1 max vout from=20n to=125n
+  meas tran ds_peak2 max vout from=250n to=340n
+  meas tran ds_base avg vout from=125n to=225n
   let pulse_mv = 1e3*((ds_peak1 + ds_peak2)/2 - ds_base)
   print pulse_mv
 

@@ -7,8 +7,10 @@
 .param ftone=4.5e9 first_dbm=-62 step_db=3 levels=12 dwell=30e-9 lead=30e-9
 .include benches/include/front.inc
 
-* stepped tone, the first level held for one more dwell while the tank rings up
-.func tone_dbm(t) {first_dbm + step_db*min(max(floor((t - lead)/dwell), 0), levels - 1)}
+* stepped tone
+* The tone rings the tank up one step below the first level for the lead-in,
+* so every level is entered by the same step and lags its end value alike.
+.func tone_dbm(t) {first_dbm + step_db*min(floor((t - lead)/dwell), levels - 1)}
 .func tone_emf(t) {sqrt(8*100*1e-3*pow(10, tone_dbm(t)/10))}
 btonep emfp 0 v = tone_emf(time)/2*sin(2*3.141592653589793*ftone*time)
 btonen emfn 0 v = -v(emfp)

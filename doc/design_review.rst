@@ -19,7 +19,7 @@ The plan was reviewed against the requirements before design work. Each finding 
    * - DR1
      - A compression sweep that ends at -50 dBm cannot show a 1 dB drop on a design that meets -50 dBm, and outp/outn carry no 4.5 GHz tone.
      - serious
-     - One stepped transient from -62 to -30 dBm, fundamental of v(tp,tn) fitted per level, interpolated crossing, -30 printed as a lower bound.
+     - One stepped transient from -62 to -29 dBm in 3 dB steps, fundamental of v(tp,tn) fitted per level, interpolated crossing, -29 printed as a lower bound.
      - p1db bench, whose log lists the gain of every level and the two levels around the crossing.
    * - DR2
      - A 10 ps trapezoidal step pulls the tank 30 MHz low, and Gear damping makes a lossless tank look stable.
@@ -59,7 +59,7 @@ The plan was reviewed against the requirements before design work. Each finding 
    * - DR9
      - At 4 ps the planned compression sweep, chain, model and agreement runs come to 47 minutes of CI.
      - serious
-     - One stepped p1db transient, compression in the model from a DC describing function, and a 0.7 us agreement window.
+     - One stepped p1db transient, compression in the model from a DC describing function, and a 0.7 us agreement window. The plan's windows still took CI past two hours on the extracted core (doc/failures.md F37), so the chain, agree, p1db and detsnr windows were cut again, with the chain's 1.3 us kept as make chain-long.
      - CI wall time of each run, written in the README.
    * - DR10
      - Model compression fitted to -50 dBm was extrapolated to -30 dBm.
@@ -80,7 +80,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - The stimulus phase covered one subcarrier period and did not wrap.
      - minor
      - x = frac(t/T) in the source.
-     - chain bench, which needs five pulses in 1.3 us.
+     - chain bench, whose subcarrier starts 0.15 of a period in and wraps at 425 ns inside its 0.58 us, and make chain-long, which needs five pulses in 1.3 us.
    * - R1
      - With a strong input and the search's low Q, an ordinary pulse keeps the slicer high for about 190 ns, longer than the 125 ns taken as oscillation, so the search stops with Q under 22.
      - serious

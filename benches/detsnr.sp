@@ -37,7 +37,7 @@ else
 
 * one rppd load, against 4kTR of its nominal 5.2 kOhm at 1 MHz
   setplot previous
-  let ns_load    = "onoise_n.xdut.xfront.xdet.xrlp.nr1"
+  let ns_load    = "onoise_n.xdut.xdet.xrlp.nr1"
   let ns_freq    = real(frequency[20])
   let ns_load_1m = ns_load[20]
   let ns_all_1m  = onoise_spectrum[20]

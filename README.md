@@ -12,6 +12,7 @@ These commands serve a fresh machine of the project's kind, from the project's r
 
 ```
 make chain      # the chain at tt: prints the pulse rate, writes build/chain_tt.png
+make chain-long # the chain over 1.3 us, rate from four intervals, outside CI
 make layout     # the four drawn core cells into build/gds
 make extracted  # their extraction with parallel fingers merged, into build/extracted/merged
 make test       # pytest, the layout, signoff run on every configuration in signoff/, then signoff/pending

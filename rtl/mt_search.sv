@@ -133,6 +133,22 @@ module mt_search #(
                                   && (interval_b >= 8'd15) && (interval_b <= 8'd17);
 
   // ----------------------------------------------------------------------------
+  // Held q code
+  // ----------------------------------------------------------------------------
+  // The held code leans off the threshold by one code per 16 codes from mid
+  // scale. A low threshold code marks a strong pair on a cold die, whose loss
+  // rises faster than the DAC reference as it warms, so Q is held above the
+  // threshold's. A high code marks a weak pair on a hot die, which can only
+  // cool, so Q is held below it.
+  function automatic logic [7:0] lean(input logic [7:0] code);
+    logic signed [9:0] held;
+    held = $signed({2'b00, code}) + ($signed(10'sd128 - $signed({2'b00, code})) >>> 4);
+    if (held < 0)         return 8'd0;
+    else if (held > 255)  return 8'd255;
+    else                  return held[7:0];
+  endfunction
+
+  // ----------------------------------------------------------------------------
   // Sequencer
   // ----------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
@@ -326,7 +342,7 @@ module mt_search #(
             state <= S_AZ;
           end else if (q_hi - q_lo <= 8'd1) begin
             q_thresh   <= q_hi;
-            q_drive    <= q_hi;
+            q_drive    <= lean(q_hi);
             damp_drive <= 1'b1;
             if (cal_mode || last_visit) begin
               state <= S_FINAL;
@@ -479,7 +495,7 @@ module mt_search #(
         // Held codes
         // ------------------------------------------------------------------------
         S_FINAL: begin
-          q_drive    <= q_thresh;
+          q_drive    <= lean(q_thresh);
           damp_drive <= 1'b1;
           az_drive   <= 1'b0;
           thr_drive  <= thr_hold;

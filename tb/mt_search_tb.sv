@@ -54,15 +54,9 @@ module mt_search_tb;
   // Cases that fail on the present design. Each stays in the bench and is
   // printed, but does not count toward the failures figure.
   function automatic string listed_miss(input string name);
-    if (name == "step of 20 K after the search ff_cold")
-      return {"the DAC reference rises 0.25 %/K against 0.47 %/K of tank loss at ff_cold, ",
-              "so Q falls under 60 after +20 K until a cal request"};
-    if (name == "strong input, -30 dBm ss_hot" || name == "strong input, -30 dBm ff_cold")
+    if (name == "strong input, -30 dBm ff_cold")
       return {"near threshold a -30 dBm input holds the tank above the oscillation's own ",
               "limit, so codes several steps past threshold read quiet and Q lands over 100"};
-    if (name == "step of -20 K after the search ss_hot")
-      return {"the DAC reference rises 0.18 %/K against 0.32 %/K of tank loss at ss_hot, ",
-              "so Q rises over 100 after -20 K until a cal request"};
     return "";
   endfunction
 

@@ -45,7 +45,8 @@ module mt_search #(
 
   typedef enum logic [4:0] {
     S_IDLE, S_START, S_AZ, S_SETTLE, S_WATCH, S_QSTEP, S_QNEXT, S_NOOSC,
-    S_THR_AZ, S_THR_WATCH, S_IV, S_MOVE, S_RETUNE, S_NOPULSE, S_FINAL, S_FAIL
+    S_THR_AZ, S_THR_WATCH, S_IV, S_MOVE, S_RETUNE, S_NOPULSE, S_FINAL, S_FAIL,
+    S_LEVEL_AZ, S_LEVEL_WATCH
   } state_t;
 
   typedef enum logic [2:0] {
@@ -90,6 +91,7 @@ module mt_search #(
   logic [5:0] run;
   logic       osc, confirm;
   logic       cal_mode;
+  logic       strong_input, level_again;
   logic [4:0] sweep_phase, az_phase;
 
   logic [7:0] tune_code, q_drive, probe, q_lo, q_hi, q_thresh;
@@ -160,6 +162,8 @@ module mt_search #(
       osc        <= 1'b0;
       confirm    <= 1'b0;
       cal_mode   <= 1'b0;
+      strong_input <= 1'b0;
+      level_again  <= 1'b0;
       sweep_phase <= '0;
       az_phase   <= '0;
       tune_code  <= TUNE_RESET;
@@ -226,7 +230,39 @@ module mt_search #(
           q_lo       <= '0;
           probe      <= 8'(WALK_STEP);
           timer      <= '0;
-          state      <= S_AZ;
+          strong_input <= 1'b0;
+          level_again  <= 1'b0;
+          state        <= S_LEVEL_AZ;
+        end
+
+        // ------------------------------------------------------------------------
+        // Input level with q 0, damp low and the top threshold
+        // ------------------------------------------------------------------------
+        // An input that crosses 32 mV with the tank at its own Q is strong.
+        // The level is watched twice, with the second auto-zero a quarter
+        // period later, because a stored level taken at a crossing can hide
+        // the other crossing.
+        S_LEVEL_AZ: begin
+          q_drive    <= '0;
+          damp_drive <= 1'b0;
+          az_drive   <= 1'b1;
+          thr_drive  <= THR_TOP;
+          if (timer >= 8'(AZ_CLOCKS - 1) && (!level_again || sweep_phase == az_phase + 5'd8)) begin
+            if (!level_again) az_phase <= sweep_phase;
+            az_drive <= 1'b0;
+            timer    <= '0;
+            state    <= S_LEVEL_WATCH;
+          end
+        end
+
+        S_LEVEL_WATCH: begin
+          if (pulse_up) strong_input <= 1'b1;
+          if (timer >= 8'(THR_CLOCKS - 1)) begin
+            timer       <= '0;
+            level_again <= 1'b1;
+            if (level_again) state <= S_AZ;
+            else             state <= S_LEVEL_AZ;
+          end
         end
 
         // ------------------------------------------------------------------------
@@ -236,9 +272,11 @@ module mt_search #(
         // quarter period later in the sweep. A strong input that ended the first
         // auto-zero at its lowest point can hold the slicer high for a whole
         // period, while an oscillation is high for any stored level.
+        // With a strong input the stored level is taken with damp high, which
+        // lowers the part of the input that it carries.
         S_AZ: begin
           q_drive    <= '0;
-          damp_drive <= 1'b0;
+          damp_drive <= strong_input;
           az_drive   <= 1'b1;
           thr_drive  <= THR_TRIAL;
           done_r     <= 1'b0;
@@ -250,9 +288,10 @@ module mt_search #(
         end
 
         S_SETTLE: begin
-          az_drive <= 1'b0;
-          q_drive  <= probe;
-          run      <= '0;
+          az_drive   <= 1'b0;
+          damp_drive <= 1'b0;
+          q_drive    <= probe;
+          run        <= '0;
           if (timer >= 8'(SETTLE_CLOCKS - 1)) begin
             timer <= '0;
             state <= S_WATCH;
@@ -341,8 +380,10 @@ module mt_search #(
           if (phase != P_BISECT) begin
             state <= S_AZ;
           end else if (q_hi - q_lo <= 8'd1) begin
+            // A strong input already lands the search past the threshold,
+            // so the found code is held without the lean.
             q_thresh   <= q_hi;
-            q_drive    <= lean(q_hi);
+            q_drive    <= strong_input ? q_hi : lean(q_hi);
             damp_drive <= 1'b1;
             if (cal_mode || last_visit) begin
               state <= S_FINAL;
@@ -495,7 +536,7 @@ module mt_search #(
         // Held codes
         // ------------------------------------------------------------------------
         S_FINAL: begin
-          q_drive    <= lean(q_thresh);
+          q_drive    <= strong_input ? q_thresh : lean(q_thresh);
           damp_drive <= 1'b1;
           az_drive   <= 1'b0;
           thr_drive  <= thr_hold;

@@ -51,12 +51,10 @@ module mt_search_tb;
   string loaded   = "";
   string table_dir;
 
-  // Cases that fail on the present design. Each stays in the bench and is
-  // printed, but does not count toward the failures figure.
+  // Known misses of the present design, by case name. A listed case stays in
+  // the bench and is printed, but does not count toward the failures figure.
+  // None is listed at present.
   function automatic string listed_miss(input string name);
-    if (name == "strong input, -30 dBm ff_cold")
-      return {"near threshold a -30 dBm input holds the tank above the oscillation's own ",
-              "limit, so codes several steps past threshold read quiet and Q lands over 100"};
     return "";
   endfunction
 

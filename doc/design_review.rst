@@ -85,7 +85,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - With a strong input and the search's low Q, an ordinary pulse keeps the slicer high for about 190 ns, longer than the 125 ns taken as oscillation, so the search stops with Q under 22.
      - serious
      - Oscillation is reported only when the slicer stays high for more than a whole subcarrier period (over 32 clocks). Bench cases with strong inputs and realistic low-Q pulse widths.
-     - Search bench, case "strong input, -30 dBm" at every corner, and the planted fault tests/faults/short_oscillation.patch (8 clocks), which must fail search_bench. The case misses Q 60 to 100 at ss_hot and ff_cold, listed in the bench and in signoff/pending (search_strong_input).
+     - Search bench, case "strong input, -30 dBm" at every corner, and the planted fault tests/faults/short_oscillation.patch (8 clocks), which must fail search_bench. The case passes at every corner since the search checks the input level first (doc/failures.md F30). One start phase at ss_cold, outside the bench's cases, still gives Q 102.0 (signoff/pending, search_strong_input).
    * - R2
      - One code back-off cannot give Q 60 to 100 at every corner, because a DAC code is worth 29 uS at ff_cold and 12 uS at ss_hot.
      - serious
@@ -110,7 +110,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - Codes trimmed at 85 C oscillate at -20 C, and Q leaves 60 to 100 after 14 to 17 K.
      - serious
      - A DAC reference whose temperature coefficient tracks the coil loss, and a cal pin in the search.
-     - tempspan bench, project row q_temp_span (at least 40 K at tt), and the search bench's 20 K step and cal cases at every corner. The step misses at ss_hot and ff_cold until a cal request (signoff/pending, search_temperature_step).
+     - tempspan bench, project row q_temp_span (at least 40 K at tt), and the search bench's 20 K step and cal cases at every corner. The step case passes at every corner with the held code leaned off the threshold (doc/failures.md F31).
    * - DR16
      - S11 was read with the tank at 4.5 GHz only. With the tank at 4.9 GHz it fell to -10.29 dB at ff_cold.
      - serious

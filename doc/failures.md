@@ -56,11 +56,12 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Open after two attempts (three stages, then four). Next: release those inputs one at a time on clock edges inside the latch's reset phase, and shield the fourth stage's input from the latch. Listed in signoff/pending. |
 | F28 | slicer.sp | The slicer bench stopped with "timestep too small" at node ibias at ss_cold, in the ramp after the 20 us hold, and took 24 to 27 minutes a corner, so five mismatch samples would have cost over two hours of CI. | One deck held the thresholds, the hold and the offset. | The bench is split: slicer (thresholds and pulses), slicerhold (the hold) and slicoff (codes 0 and 1, for the mismatch samples), sharing benches/include/slicer.inc. |
 | F29 | mt_search | A -30 dBm input stored at its lowest point held the slicer high for a whole period and was called an oscillation at q 16. | The slicer stores the quiet level during az, which a strong input moves. | An oscillation call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep. |
-| F30 | mt_search | At -30 dBm the search lands Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | Open. Two listed misses of the search bench, in signoff/pending (search_strong_input). |
-| F31 | mt_search | After a 20 K step Q reads 55.8 (ff_cold, +20 K) and 100.9 (ss_hot, -20 K) until a cal request. | The DAC reference rises 0.18 %/K (ss_hot) and 0.25 %/K (ff_cold) against a tank loss of 0.32 and 0.47 %/K there. q_temp_span is a row at tt only. | Open. Two listed misses of the search bench, in signoff/pending (search_temperature_step). A cal request restores Q. |
+| F30 | mt_search | At -30 dBm the search landed Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | A check at q 0 against the 32 mV threshold, made twice 8 clocks apart, marks a strong input. Its trials then store their level with damp high, and the found code is held without the lean of F31 (doc/attempts/search_strong_1.md and search_strong_2.md). Q 73.4 (ss_hot) and 65.3 (ff_cold), and every search takes 2.2 us longer. From 11 start points of the sweep one start at ss_cold still gives Q 102.0, which the bench does not hold as a case (signoff/pending). |
+| F31 | mt_search | After a 20 K step Q read 55.8 (ff_cold, +20 K) and 100.9 (ss_hot, -20 K) until a cal request. | The DAC reference rises 0.18 %/K (ss_hot) and 0.25 %/K (ff_cold) against a tank loss of 0.32 and 0.47 %/K there. q_temp_span is a row at tt only. | q is held at the threshold code plus (128 - code)/16, rounded down, since a low threshold code marks a cold, strong die that can only warm (doc/attempts/search_temperature_1.md). Q after the step 93.1 (ss_hot) and 64.1 (ff_cold). The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. |
 | F32 | mt_search | Intervals of 14 to 18 clocks, each read to the nearest clock, stopped the search where the true interval was 13.96 clocks (ss_cold, tank outside 4.9 GHz). | Rounding of each interval to a clock. | The search accepts 15 to 17 clocks. |
 | F33 | mt_search | At a sweep edge one merged pulse a period gives no direction, and the search turned out of the band (tune 0 at ff_cold ended at 0). | Equal intervals of a merged pulse. | While the pulses stay merged, tune moves toward the reset code. |
 | F34 | benches/curves/frontend.sp | The threshold code read from an index vector gave osc_code 24 at tt, where the q loop shows 103. | ngspice's `let` most likely overwrote the stored index vector during the AC runs. | The code is taken inside the q loop, and the generator checks it against the q curve. |
 | F35 | flow/config.mk | The power rings did not fit with a 4 um core margin (PDN-0351). | Ring width and spacing. | An 18 um core margin. |
 | F36 | chain.sp, CI | In run F the chain took about 80 of its 90 minutes at tt, with the slicer in the top cell and the four agree transients beside it. | The slicer adds some 45 PSP devices to every step, and eight long transients shared the 8 cores. | The chain gets 150 minutes and agree 120. CI's wall time is in README section 2. |
 | F37 | CI, every carrier bench | Run F, the fresh-clone CI of commit f0f346b, passed the landing's limit of 7,200 s with agree, the slicer benches, the faults and the four analog configurations unfinished. | The benches kept the plan's carrier windows (chain 1.3 us, agree 0.7 us, p1db 0.68 us, detsnr 0.45 us), and one 4 ps step of the whole chain costs about 15 ms of a loaded core, a quarter of it in the slicer. Every operating point also fell back to gmin stepping once the slicer was in the top cell (0.8 s each, 379 of them in each tank run), since Newton from zero fails on its latch and release chain. | A nodeset on the slicer's logic nodes (0.26 s an operating point). The chain reads its rate from one subcarrier period (0.58 us, the subcarrier starting 0.15 of a period in), and `make chain-long` keeps the 1.3 us run with four intervals. agree and detsnr take the up and the down crossing in 0.34 us, p1db steps 3 dB every 30 ns after a 30 ns lead-in (0.39 us), qcode kicks at 25 ns and dacstep steps every 30 ns. p1db, qcode, detsnr and the model's detector deck run without the slicer, whose input is close to the 50 fF load already on outp/outn. The benches are listed longest first. |
+| F38 | mt_search | Storing the trials' level with damp high alone left the -30 dBm case at Q 110.4 at ff_cold. | The lean of F31 added 3 codes to a code already past the threshold. | The lean is dropped when the input is strong (F30). |

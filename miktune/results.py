@@ -20,6 +20,9 @@ SOURCES = {
     "detsnr": "extracted core, estimate from .noise",
     "logic": "RTL in Icarus",
     "flow": "routed search block",
+    "slicer": "schematic slicer, squarer and filter",
+    "slicerhold": "schematic slicer, squarer and filter",
+    "slicoff": "schematic slicer, squarer and filter",
 }
 CORE = "extracted core"
 

@@ -62,6 +62,7 @@ The external parts are fixed, so nothing is tuned through them. Every coil has a
 | Part | Value |
 |---|---|
 | Tank coil | 2.0 nH centre-tapped, 1.0 nH per side, centre tap at vdd |
+| Input tank | 1.3 nH and 0.9 pF from each input pin to ground, which make the match double-tuned |
 | Gate coils | 3.3 nH per side |
 | Degeneration coils | 1.5 nH per side, to ground |
 | DC block | 10 pF per side |

@@ -35,7 +35,8 @@ The results follow, with each row's limit. A figure that misses its limit is mar
 
 | Row | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
-| s11 (dB) | at most -10 | -11.17 | -9.40, missed | -8.90, missed | -12.19 |
+| s11 (dB), single-tuned match | at most -10 | -11.17 | -9.40, missed | -8.90, missed | -12.19 |
+| s11 (dB), double-tuned match | at most -10 | -17.02 | -16.09 | -15.22 | -16.70 |
 | tune_low (GHz) | at most 4.1 | 3.988 | 4.028 | 4.127, missed | 3.900 |
 | tune_high (GHz) | at least 4.9 | 4.994 | 5.120 | 5.188 | 4.933 |
 | tune_step (MHz) | at most 25 | 5.29 | 5.45 | 26.53, missed | 5.74 |
@@ -50,4 +51,4 @@ The results follow, with each row's limit. A figure that misses its limit is mar
 | power (mW), a tt row | at most 6 at tt | 4.43 | 7.41 | 6.13 | 5.43 |
 | det_snr (dB) | at least 20 | 37.8 | 34.0 | 30.6 | 41.9 |
 
-Three misses stand in signoff/pending. S11 misses at both crossings with best-case passives, where the MIM part of the gate-source capacitor no longer moves against the MOS part (doc/failures.md F10). The tank's tuning ratio of about 1.26 does not cover the 5.8 % spread of its centre over the crossings (3.900 GHz at ff_cold_wcs to 4.127 GHz at ss_hot_bcs at code 0), so ss_hot_bcs misses tune_low by 27 MHz and its step row reads the gap to 4.1 GHz. Power is a row at tt only, so its crossings are recorded and not judged.
+The rows come from the single-tuned match of that commit, except the second s11 row, which comes from `signoff sim signoff/crossings/crossings.toml s11` at each crossing with the double-tuned match of doc/attempts/crossing_s11_3.md. The single-tuned match missed S11 at both crossings with best-case passives, where the MIM part of the gate-source capacitor no longer moves against the MOS part (doc/failures.md F10), and the double-tuned match meets every crossing with 5 dB to spare. The tank's tuning ratio of about 1.26 does not cover the 5.8 % spread of its centre over the crossings (3.900 GHz at ff_cold_wcs to 4.127 GHz at ss_hot_bcs at code 0), so ss_hot_bcs misses tune_low by 27 MHz and its step row reads the gap to 4.1 GHz. Power is a row at tt only, so its crossings are recorded and not judged.

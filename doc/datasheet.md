@@ -91,7 +91,7 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 | M | `signoff sim` of the model bench at the four corners and of the agree bench at tt and ff_cold, as the model was built on the core of run E, and of the model bench at tt with the slicer's load in its detector deck (the same figures within 0.02 dB) | 2026-12-21 |
 | S | `signoff sim` of the logic and flow benches as the search was built | 2026-12-21 |
 | L | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, the single slicer deck before its split at ff_cold, five mismatch samples of the offset on a deck of codes 0 and 1 with signoff's mismatch headers, and the power bench at tt with the slicer in | 2026-12-21 |
-| P | the benches of `make plots` at tt for the curves of section 6 | 2026-12-21 |
+| Q | the benches of `make plots` at tt for the curves of section 6, on commit 53b31fa | 2026-12-21 |
 | F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, chain, model, logic, flow, dacstep) are used | 2026-12-21 |
 
 The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, chain, model, logic, flow, dacstep) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
@@ -156,7 +156,7 @@ The carrier benches are cut to fit CI (failures.md F37). Where they depart from 
 
 ## 6 Curves
 
-The curves below come from run P, the benches of `make plots` at tt on the extracted core: tank, qsweep, band and p1db through `signoff sim signoff/plots/plots.toml` on commit 7be2c8d with mt_slicer listed as a cell (its p1db bench then stepped 2 dB every 40 ns), and the model bench through `signoff sim signoff/miktune.toml model` on the circuits of commit 8b18834 (2026-12-21). The circuits are those of run F. `python3 -m miktune.plots` draws them from the run folder.
+The curves below come from run Q, the benches of `make plots` at tt on the extracted core (tank, qsweep, band, p1db and model) on commit 53b31fa, with the double-tuned input match and the bench windows of section 5 (2026-12-21). `python3 -m miktune.plots` draws them from the run folder.
 
 | Curve | Figure |
 |---|---|
@@ -213,7 +213,7 @@ The drawn cells are shown below (from `python3 tools/layout.py CELL --png doc`).
 
 mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it holds q at 0 and damp high and starts at tune_start. At each tune code it finds the threshold code of q with damp low. Every trial first holds q at 0 for 100 ns with az high, so any oscillation dies and the slicer stores the quiet level, then sets the trial code, waits 20 ns for the DAC and watches the slicer for 2 us at the 2 mV code. A trial counts as oscillating only when the slicer stays high for more than 32 clocks (a whole subcarrier period), and the call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep, because a strong input stored at its lowest point can hold the slicer high for a period. No trial lifts the tank nodes more than 0.3 V above vdd. If q 255 does not oscillate, tune moves up by 16 codes, and only at tune 255 does the search end with fail.
 
-With q at the threshold code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
+Before the first trial the search checks the input level. With q at 0 it watches for a rise past the 32 mV code, twice and 8 clocks apart, which adds 2.2 us to every search. A strong input found so holds the tank above the oscillation's own limit near threshold, so its trials store their quiet level with damp high. The found code is then held as it is. Otherwise q is held at the threshold code plus (128 - code)/16, rounded down, because a low threshold code marks a cold, strong die whose tank loss will rise faster than the DAC reference as it warms, and a high code a hot die that can only cool. With q at its held code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
 
 The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of runs S and F (section 5), RTL around the behavioural front end.
 
@@ -226,7 +226,7 @@ The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places t
 | Largest tank lift over vdd | 0.172 V |
 | Unknown outputs after reset (search_reset) | 0 |
 
-The four listed misses are the -30 dBm input at ss_hot (Q 104.3) and ff_cold (Q 117.1), where the input holds the tank above the oscillation's own limit near threshold, and the 20 K step at ff_cold (Q 55.8) and ss_hot (Q 100.9), where the DAC reference does not follow the coil loss closely enough away from tt. A cal request restores Q in both step cases. All four stand in signoff/pending.
+No case is a listed miss. The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. A check outside the bench, which started the search at 11 points of the sweep at each corner, held Q at 102.0 from one start at ss_cold and -30 dBm, so the start phase stands in signoff/pending (search_strong_input).
 
 The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of runs S and F) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 
@@ -248,10 +248,8 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 |---|---|---|
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
 | slicer_offset_mismatch | not met after two attempts (failures.md F27) | 3 sigma band -0.66 to 0.47 mV against 0.3 mV, tt |
-| S11 at the crossings | not met after one attempt (failures.md F23) | -9.40 dB at ff_hot_lv, -8.90 dB at ss_hot_bcs |
 | Tuning range at the crossings | not met after one attempt (failures.md F23) | 4.127 GHz at code 0 at ss_hot_bcs |
-| Search at -30 dBm | two listed misses of the search bench (failures.md F30) | Q 104.3 at ss_hot, 117.1 at ff_cold |
-| Search after a 20 K step | two listed misses of the search bench until a cal request (failures.md F31) | Q 55.8 at ff_cold, 100.9 at ss_hot |
+| Search from every start phase at -30 dBm | one start of 11 at ss_cold, outside the bench's cases (failures.md F30) | Q 102.0 |
 | Density rules of the search block | not judged on the bare block | 14 density and fill items, left to the chip's fill |
 
 CI aims at 30 minutes and takes far longer (README section 2). The plan's chain transient of 1.3 us at a 4 ps step costs about 48 minutes of one core at each corner, so CI cannot meet its aim without a change to the plan.

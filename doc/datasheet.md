@@ -247,7 +247,7 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 | Item | State | Best figure |
 |---|---|---|
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
-| slicer_offset_mismatch | not met after two attempts (failures.md F27) | 3 sigma band -0.66 to 0.47 mV against 0.3 mV, tt |
+| slicer_offset_mismatch | not met after four attempts (failures.md F27) | 3 sigma band -0.66 to 0.47 mV against 0.3 mV, tt |
 | Tuning range at the crossings | not met after one attempt (failures.md F23) | 4.127 GHz at code 0 at ss_hot_bcs |
 | Search from every start phase at -30 dBm | one start of 11 at ss_cold, outside the bench's cases (failures.md F30) | Q 102.0 |
 | Density rules of the search block | not judged on the bare block | 14 density and fill items, left to the chip's fill |

@@ -53,7 +53,7 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F24 | mt_slicer | With the latch on the coupling-capacitor nodes, the slicer held a high decision for 500 ns after a 17.6 mV pulse. | The latch's kickback left a charge on the floating nodes that depended on its last decision. | A further preamplifier stage drives the latch from resistive nodes. |
 | F25 | mt_slicer | A NAND hold stage on the latch outputs gave about 0.19 mV of hysteresis. | It loaded each latch output according to its own state. | Equal inverters between the latch and a NOR hold stage. The nominal offset fell to 0.0006 mV. |
 | F26 | mt_slicer | Threshold plates of 2.27 um read every threshold 17 % low at tt. | Their ratio to the 150 fF input capacitor is 1/18 in the kit's model, not the drawn area ratio. | Plates of 2.46 um, 3.6 % worst threshold error at tt. |
-| F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Open after two attempts (three stages, then four). Next: release those inputs one at a time on clock edges inside the latch's reset phase, and shield the fourth stage's input from the latch. Listed in signoff/pending. |
+| F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Four attempts (doc/attempts/slicer_offset_3.md and 4.md). A deck that reads the zero-threshold trip directly showed that the fourth stage's and the latch's own offsets, never stored, set most of the spread, not the charge captured at release. A fifth stage met the row on 160 kOhm loads (3 sigma -0.161 to 0.174 mV) and reached -0.267 to 0.304 mV on 80 kOhm loads, but both stopped a slicer deck at ss_cold with a timestep too small, so the slicer keeps four stages. Next: a latch sized for a lower offset. Listed in signoff/pending. |
 | F28 | slicer.sp | The slicer bench stopped with "timestep too small" at node ibias at ss_cold, in the ramp after the 20 us hold, and took 24 to 27 minutes a corner, so five mismatch samples would have cost over two hours of CI. | One deck held the thresholds, the hold and the offset. | The bench is split: slicer (thresholds and pulses), slicerhold (the hold) and slicoff (codes 0 and 1, for the mismatch samples), sharing benches/include/slicer.inc. |
 | F29 | mt_search | A -30 dBm input stored at its lowest point held the slicer high for a whole period and was called an oscillation at q 16. | The slicer stores the quiet level during az, which a strong input moves. | An oscillation call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep. |
 | F30 | mt_search | At -30 dBm the search landed Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | A check at q 0 against the 32 mV threshold, made twice 8 clocks apart, marks a strong input. Its trials then store their level with damp high, and the found code is held without the lean of F31 (doc/attempts/search_strong_1.md and search_strong_2.md). Q 73.4 (ss_hot) and 65.3 (ff_cold), and every search takes 2.2 us longer. From 11 start points of the sweep one start at ss_cold still gives Q 102.0, which the bench does not hold as a case (signoff/pending). |
@@ -65,3 +65,4 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F36 | chain.sp, CI | In run F the chain took about 80 of its 90 minutes at tt, with the slicer in the top cell and the four agree transients beside it. | The slicer adds some 45 PSP devices to every step, and eight long transients shared the 8 cores. | The chain gets 150 minutes and agree 120. CI's wall time is in README section 2. |
 | F37 | CI, every carrier bench | Run F, the fresh-clone CI of commit f0f346b, passed the landing's limit of 7,200 s with agree, the slicer benches, the faults and the four analog configurations unfinished. | The benches kept the plan's carrier windows (chain 1.3 us, agree 0.7 us, p1db 0.68 us, detsnr 0.45 us), and one 4 ps step of the whole chain costs about 15 ms of a loaded core, a quarter of it in the slicer. Every operating point also fell back to gmin stepping once the slicer was in the top cell (0.8 s each, 379 of them in each tank run), since Newton from zero fails on its latch and release chain. | A nodeset on the slicer's logic nodes (0.26 s an operating point). The chain reads its rate from one subcarrier period (0.58 us, the subcarrier starting 0.15 of a period in), and `make chain-long` keeps the 1.3 us run with four intervals. agree and detsnr take the up and the down crossing in 0.34 us, p1db steps 3 dB every 30 ns after a 30 ns lead-in (0.39 us), qcode kicks at 25 ns and dacstep steps every 30 ns. p1db, qcode, detsnr and the model's detector deck run without the slicer, whose input is close to the 50 fF load already on outp/outn. The benches are listed longest first. |
 | F38 | mt_search | Storing the trials' level with damp high alone left the -30 dBm case at Q 110.4 at ff_cold. | The lean of F31 added 3 codes to a code already past the threshold. | The lean is dropped when the input is strong (F30). |
+| F39 | mt_slicer | A fifth preamplifier stage on 160 kOhm loads stopped the slicer deck at ss_cold with a timestep too small at ibias, on a rising clock edge of the code 4 ramp, and on 80 kOhm loads the hold deck stopped the same way at 20.86 us (node xbias.nref). | Just before the first stop the latch's reset had kicked o5n to 1.23 V, above the 1.08 V supply, through the high-impedance load. The cause of the second is not known. | Not kept (F27). |

@@ -86,6 +86,7 @@ chain-long: extracted
 	@mkdir -p build/long
 	sed 's/tran 4p 580n 0 4p/tran 4p 1.3u 0 4p/' benches/chain.sp > build/long/chain_long.sp
 	sed -e 's|benches/chain.sp|build/long/chain_long.sp|' \
+	    -e '/^name    = "chain"/,/^post/s|^minutes = .*|minutes = 240|' \
 	    -e 's|pulses $$SIGNOFF_DIR/chain.dat|pulses $$SIGNOFF_DIR/chain.dat --pulses 5|' \
 	    signoff/miktune.toml > build/long/long.toml
 	signoff sim build/long/long.toml chain --corner $(CORNER) --samples 0 --out build/long/run

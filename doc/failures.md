@@ -63,6 +63,6 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F34 | benches/curves/frontend.sp | The threshold code read from an index vector gave osc_code 24 at tt, where the q loop shows 103. | ngspice's `let` most likely overwrote the stored index vector during the AC runs. | The code is taken inside the q loop, and the generator checks it against the q curve. |
 | F35 | flow/config.mk | The power rings did not fit with a 4 um core margin (PDN-0351). | Ring width and spacing. | An 18 um core margin. |
 | F36 | chain.sp, CI | In run F the chain took about 80 of its 90 minutes at tt, with the slicer in the top cell and the four agree transients beside it. | The slicer adds some 45 PSP devices to every step, and eight long transients shared the 8 cores. | The chain gets 150 minutes and agree 120. CI's wall time is in README section 2. |
-| F37 | CI, every carrier bench | Run F, the fresh-clone CI of commit f0f346b, passed the landing's limit of 7,200 s with agree, the slicer benches, the faults and the four analog configurations unfinished. | The benches kept the plan's carrier windows (chain 1.3 us, agree 0.7 us, p1db 0.68 us, detsnr 0.45 us), and one 4 ps step of the whole chain costs about 15 ms of a loaded core, a quarter of it in the slicer. Every operating point also fell back to gmin stepping once the slicer was in the top cell (0.8 s each, 379 of them in each tank run), since Newton from zero fails on its latch and release chain. | A nodeset on the slicer's logic nodes (0.26 s an operating point). The chain reads its rate from one subcarrier period (0.58 us, the subcarrier starting 0.15 of a period in), and `make chain-long` keeps the 1.3 us run with four intervals. agree and detsnr take the up and the down crossing in 0.34 us, p1db steps 3 dB every 30 ns after a 30 ns lead-in (0.39 us), qcode kicks at 25 ns and dacstep steps every 30 ns. p1db, qcode, detsnr and the model's detector deck run without the slicer, whose input is close to the 50 fF load already on outp/outn. The benches are listed longest first. |
+| F37 | CI, every carrier bench | Run F, the fresh-clone CI of commit f0f346b, passed the landing's limit of 7,200 s with agree, the slicer benches, the faults and the four analog configurations unfinished. | The benches kept the plan's carrier windows (chain 1.3 us, agree 0.7 us, p1db 0.68 us, detsnr 0.45 us), and one 4 ps step of the whole chain costs about 15 ms of a loaded core, a quarter of it in the slicer. Every operating point also fell back to gmin stepping once the slicer was in the top cell (0.8 s each, 379 of them in each tank run), since Newton from zero fails on its latch and release chain. | A nodeset on the slicer's logic nodes (0.26 s an operating point). The chain reads its rate from one subcarrier period (0.58 us, the subcarrier starting 0.15 of a period in), and `make chain-long` keeps the 1.3 us run with four intervals. agree and detsnr take the up and the down crossing in 0.34 us, p1db steps 3 dB every 30 ns after a 30 ns lead-in (0.39 us), qcode kicks at 25 ns and dacstep steps every 30 ns. p1db, qcode, detsnr and the model's detector deck run without the slicer, whose input is close to the 50 fF load already on outp/outn. |
 | F38 | mt_search | Storing the trials' level with damp high alone left the -30 dBm case at Q 110.4 at ff_cold. | The lean of F31 added 3 codes to a code already past the threshold. | The lean is dropped when the input is strong (F30). |
 | F39 | mt_slicer | A fifth preamplifier stage on 160 kOhm loads stopped the slicer deck at ss_cold with a timestep too small at ibias, on a rising clock edge of the code 4 ramp, and on 80 kOhm loads the hold deck stopped the same way at 20.86 us (node xbias.nref). | Just before the first stop the latch's reset had kicked o5n to 1.23 V, above the 1.08 V supply, through the high-impedance load. The cause of the second is not known. | Not kept (F27). |

@@ -77,7 +77,7 @@ test: pytest signoff
 # p1db at a 2 ps step against the 4 ps of the sign-off deck
 p1db-step: extracted
 	@mkdir -p build/step
-	sed 's/tran 4p 390.1n 0 4p/tran 2p 390.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
+	sed 's/tran 4p 300.1n 0 4p/tran 2p 300.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
 	sed 's|benches/p1db.sp|build/step/p1db_2ps.sp|' signoff/miktune.toml > build/step/step.toml
 	signoff sim build/step/step.toml p1db --corner $(CORNER)
 

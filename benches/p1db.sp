@@ -1,10 +1,10 @@
 * Miktune input 1 dB compression, stepped tone at the tank centre
 * ==============================================================================
-* p1db.sp   stepped tone, -62 to -29 dBm
+* p1db.sp   stepped tone, -62 to -38 dBm
 * ==============================================================================
 
 .param tune=128 q=0
-.param ftone=4.5e9 first_dbm=-62 step_db=3 levels=12 dwell=30e-9 lead=30e-9
+.param ftone=4.5e9 first_dbm=-62 step_db=3 levels=9 dwell=30e-9 lead=30e-9
 .include benches/include/front.inc
 
 * stepped tone
@@ -30,7 +30,7 @@ reset
 * Codes hold from the operating point, so the sweep starts settled. A code
 * edge here leaves the DAC settling for about 100 ns, into the first levels.
 save v(tp) v(tn)
-tran 4p 390.1n 0 4p
+tran 4p 300.1n 0 4p
 let vtank = v(tp) - v(tn)
 let ftank = 0*vtank + tone_hz
 wrdata p1db.dat vtank ftank

@@ -193,36 +193,26 @@ alter itank acmag = 0
 alter vdamp dc = $&qc_vdd
 
 * ------------------------------------------------------------------------------
-* Ring-down at the Q-80 code and one above, then the top code with damp low
+* Ring-down at the Q-80 code and one above
 * ------------------------------------------------------------------------------
 * The code bits load at 1 ns, as after power-on, and the kick waits until
 * 25 ns, twice the DAC's settling time to 1 %. Each window holds over four
 * periods, and half its peak-to-peak is taken, so a DC offset of the tank
-* under mismatch is not read as ring. The top code needs no settled DAC, so
-* its kick comes at 20 ns and the peak is read once the swing has limited.
+* under mismatch is not read as ring.
 let decay_db      = 0
 let decay_next_db = 0
 let ctrl_decay_db = 0
-let vpeak255_v    = 0
 let qc_ok80  = 0
 let qc_oknx  = 0
-let qc_okpk  = 0
 let qc_run   = 0
 save v(tp) v(tn) v(ctrla)
-repeat 3
+repeat 2
   let qc_code = q80_code + qc_run
-  let qc_dmp  = 1
   let qc_tk   = 25e-9
   let qc_stop = 66e-9
-  if qc_run eq 2
-    let qc_code = 255
-    let qc_dmp  = 0
-    let qc_tk   = 20e-9
-    let qc_stop = 61e-9
-  end
   if qc_code le 255
     alterparam code_dc = 0
-    alterparam damp = $&qc_dmp
+    alterparam damp = 1
     alterparam q = $&qc_code
     alterparam tkick = $&qc_tk
     reset
@@ -237,13 +227,9 @@ repeat 3
     let c40 = (vecmax(vctrl*win40 - 10*(1 - win40)) - vecmin(vctrl*win40 + 10*(1 - win40)))/2
     let qc_dec = 20*log10(a10/a40)
     let qc_ctl = 20*log10(c10/c40)
-    let wintop = time ge qc_stop - 16n
-    let qc_pk  = max(vecmax(v(tp)*wintop), vecmax(v(tn)*wintop))
     let qc_a10 = a10*1e3
     let qc_a40 = a40*1e3
-    if qc_run lt 2
-      echo code $&qc_code ring $&qc_a10 mV at 10 ns and $&qc_a40 mV at 40 ns
-    end
+    echo code $&qc_code ring $&qc_a10 mV at 10 ns and $&qc_a40 mV at 40 ns
     set qc_plot = $curplot
     setplot const
     if qc_run eq 0
@@ -254,10 +240,6 @@ repeat 3
     if qc_run eq 1
       let decay_next_db = {$qc_plot}.qc_dec
       let qc_oknx = 1
-    end
-    if qc_run eq 2
-      let vpeak255_v = {$qc_plot}.qc_pk
-      let qc_okpk = 1
     end
     destroy $qc_plot
   end
@@ -309,11 +291,6 @@ if qc_oknx
   print decay_next_db
 else
   echo decay one code up not measured, the Q-80 code is the top code
-end
-if qc_okpk
-  print vpeak255_v
-  let qc_over = vpeak255_v - qc_vdd
-  echo peak tank voltage at code 255 with damp low is $&qc_over V above vdd
 end
 .endc
 

@@ -5,7 +5,7 @@ s11 bench: differential input match over the band at three tank trims
 
 .param tune=128 q=0
 
-.include benches/include/board.inc
+.include benches/include/front.inc
 
 * ------------------------------------------------------------------------------
 * Differential source, 50 ohm per side
@@ -47,8 +47,8 @@ set width=200
 
 * pair bias
 op
-let dc_vbn  = v(xdut.xfront.vbn)
-let dc_vcas = v(xdut.xfront.vcas)
+let dc_vbn  = v(xdut.vbn)
+let dc_vcas = v(xdut.vcas)
 let dc_gate = v(gp)
 let dc_src  = v(sp)
 let dc_tank = v(tp)

@@ -3,7 +3,7 @@ tank: tuning range, largest centre step and backward step, q tracked per code
 * tank.sp   tuning range, largest centre step and backward step
 * ==============================================================================
 
-.include benches/include/board.inc
+.include benches/include/front.inc
 
 .param tune=128 q=40
 

@@ -19,7 +19,7 @@ The plan was reviewed against the requirements before design work. Each finding 
    * - DR1
      - A compression sweep that ends at -50 dBm cannot show a 1 dB drop on a design that meets -50 dBm, and outp/outn carry no 4.5 GHz tone.
      - serious
-     - One stepped transient from -62 to -29 dBm in 3 dB steps, fundamental of v(tp,tn) fitted per level, interpolated crossing, -29 printed as a lower bound.
+     - One stepped transient from -62 to -38 dBm in 3 dB steps, fundamental of v(tp,tn) fitted per level, interpolated crossing, -38 printed as a lower bound.
      - p1db bench, whose log lists the gain of every level and the two levels around the crossing.
    * - DR2
      - A 10 ps trapezoidal step pulls the tank 30 MHz low, and Gear damping makes a lossless tank look stable.
@@ -150,7 +150,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - At ff_cold q 127 lifts the tank nodes to 1.71 V, 0.39 V over the supply, onto thin-oxide varactor gates.
      - minor
      - No search trial lifts the tank nodes more than 0.3 V above vdd.
-     - qcode prints the peak tank voltage at the top q code (vpeak255_v) at every corner, and every search-bench case checks the tank lift of every trial (at most 0.172 V in the bench).
+     - make frontend records the peak tank voltage at the top q code at every corner (doc/records.md), and every search-bench case checks the tank lift of every trial (at most 0.172 V in the bench).
    * - DR24
      - With no input, lowering the slicer threshold until pulses appear reaches 0.25 mV, under the slicer's offset.
      - minor

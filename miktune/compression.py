@@ -15,7 +15,7 @@ from miktune.waveform import MeasureError, read_wrdata
 # stepped tone of benches/p1db.sp
 FIRST_DBM = -62.0
 STEP_DB = 3.0
-LEVELS = 12
+LEVELS = 9
 DWELL_S = 30e-9
 WINDOW_S = 15e-9
 LEAD_S = 30e-9

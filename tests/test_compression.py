@@ -11,7 +11,7 @@ from miktune.waveform import MeasureError
 FREQUENCY = 4.47e9
 DWELL = 30e-9
 LEAD = 30e-9
-LEVELS = 12
+LEVELS = 9
 
 
 def stepped_tone(output_of, first_dbm=-62.0, step_db=3.0, sample=4e-12):
@@ -66,13 +66,13 @@ def test_expansion_is_not_compression(tmp_path, capsys):
     def expanding(dbm):
         return 1e-3 * 10 ** (dbm / 20) * 10 ** ((dbm + 62) / 20 / 16)
     point, printed = measured(tmp_path, expanding, capsys)
-    assert point == -29
+    assert point == -38
     assert "lower bound" in printed
 
 
 def test_linear_output_is_a_lower_bound(tmp_path, capsys):
     point, printed = measured(tmp_path, limiter(50.0, 100.0), capsys)
-    assert point == -29
+    assert point == -38
     assert "lower bound" in printed
 
 

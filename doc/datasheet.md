@@ -141,22 +141,22 @@ The rows of run E are written by `python3 -m miktune.results build/signoff/miktu
 | slicer_drift | at most 0.3 mV | 0.047 | ff_cold | schematic slicer, squarer and filter, L |
 | slicer_offset_mismatch | -0.3 to 0.3 mV | -0.66 to 0.47 (3 sigma), not met | tt, five samples | schematic slicer, squarer and filter, L |
 
-det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The qcode bench also prints vpeak255_v, the peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9). Each drawn cell's own extracted row is in section 8.
+det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9), is recorded by `make frontend` (1.539 V at tt and 1.763 V at ff_cold, doc/records.md). Each drawn cell's own extracted row is in section 8.
 
-The carrier benches are cut to fit CI (failures.md F37). Where they depart from the plan's windows they read their rows as the next table gives. p1db, qcode, detsnr and the model's detector deck run the core without the slicer (benches/include/front.inc), since its input is close to the 50 fF already loading outp/outn. The chain, agree and power benches keep the whole top cell.
+The carrier benches are cut to fit CI (failures.md F37). Where they depart from the plan's windows they read their rows as the next table gives. tank, qcode, s11, p1db, detsnr and the model's detector deck run the core without the slicer (benches/include/front.inc), since its input is close to the 50 fF already loading outp/outn. The chain, agree and power benches keep the whole top cell.
 
 | Bench | Window and method |
 |---|---|
 | chain | 0.58 us, the subcarrier starting 0.15 of a period in, so the tank is crossed at 50, 300 and 550 ns. The rate comes from one whole period (two intervals). `make chain-long` runs 1.3 us and takes four intervals (doc/records.md). |
 | agree | 0.34 us with the same start, the up and the down crossing, mean pulse amplitude of the chain against the model |
 | detsnr | 0.34 us with the same start at -70 dBm, both pulses against the quiet output between them |
-| p1db | -62 to -29 dBm in 3 dB steps of 30 ns, fitted over the last 15 ns of each, after a 30 ns lead-in one step below the first level |
-| qcode | kick 25 ns after the code bits load, ring read 10 and 40 ns after it |
+| p1db | -62 to -38 dBm in 3 dB steps of 30 ns, fitted over the last 15 ns of each, after a 30 ns lead-in one step below the first level. With no 1 dB drop the figure is -38, a lower bound. |
+| qcode | kick 25 ns after the code bits load, ring read 10 and 40 ns after it, at the Q-80 code and one above. The top q code with damp low is no longer rung; its tank peak is in the front-end record (doc/records.md). |
 | dacstep | q code steps every 30 ns |
 
 ## 6 Curves
 
-The curves below come from run Q, the benches of `make plots` at tt on the extracted core (tank, qsweep, band, p1db and model) on commit 53b31fa, with the double-tuned input match and the bench windows of section 5 (2026-12-21). `python3 -m miktune.plots` draws them from the run folder.
+The curves below come from run Q, the benches of `make plots` at tt on the extracted core (tank, qsweep, band, p1db and model) on commit 53b31fa, with the double-tuned input match and the p1db bench then stepping on to -29 dBm (2026-12-21). `python3 -m miktune.plots` draws them from the run folder.
 
 | Curve | Figure |
 |---|---|

@@ -66,3 +66,4 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F37 | CI, every carrier bench | Run F, the fresh-clone CI of commit f0f346b, passed the landing's limit of 7,200 s with agree, the slicer benches, the faults and the four analog configurations unfinished. | The benches kept the plan's carrier windows (chain 1.3 us, agree 0.7 us, p1db 0.68 us, detsnr 0.45 us), and one 4 ps step of the whole chain costs about 15 ms of a loaded core, a quarter of it in the slicer. Every operating point also fell back to gmin stepping once the slicer was in the top cell (0.8 s each, 379 of them in each tank run), since Newton from zero fails on its latch and release chain. | A nodeset on the slicer's logic nodes (0.26 s an operating point). The chain reads its rate from one subcarrier period (0.58 us, the subcarrier starting 0.15 of a period in), and `make chain-long` keeps the 1.3 us run with four intervals. agree and detsnr take the up and the down crossing in 0.34 us, p1db steps 3 dB every 30 ns after a 30 ns lead-in (0.39 us), qcode kicks at 25 ns and dacstep steps every 30 ns. p1db, qcode, detsnr and the model's detector deck run without the slicer, whose input is close to the 50 fF load already on outp/outn. |
 | F38 | mt_search | Storing the trials' level with damp high alone left the -30 dBm case at Q 110.4 at ff_cold. | The lean of F31 added 3 codes to a code already past the threshold. | The lean is dropped when the input is strong (F30). |
 | F39 | mt_slicer | A fifth preamplifier stage on 160 kOhm loads stopped the slicer deck at ss_cold with a timestep too small at ibias, on a rising clock edge of the code 4 ramp, and on 80 kOhm loads the hold deck stopped the same way at 20.86 us (node xbias.nref). | Just before the first stop the latch's reset had kicked o5n to 1.23 V, above the 1.08 V supply, through the high-impedance load. The cause of the second is not known. | Not kept (F27). |
+| F40 | CI, qcode, p1db, tank, s11 | Run G, the fresh-clone CI of commit 122651a with the cuts of F37, still took about two hours on 8 cores. | signoff starts the runs in the order of the rows, so the chain started 25 minutes in and the slicer benches last, and the chain took 48 minutes a corner with every core loaded. | qcode rings only the Q-80 code and one above (the top code's peak is in the front-end record), p1db stops at -38 dBm (9 levels, 0.30 us), tank and s11 run the core without the slicer, and the own rows list the longest benches first. Each changed bench was run once at one corner; CI was not run again. |

@@ -8,7 +8,7 @@
 .include benches/include/front.inc
 
 * stepped tone
-* The tone rings the tank up one step below the first level for the lead-in,
+* The tone rings the tank up one step below the first level for 30 ns,
 * so every level is entered by the same step and lags its end value alike.
 .func tone_dbm(t) {first_dbm + step_db*min(floor((t - lead)/dwell), levels - 1)}
 .func tone_emf(t) {sqrt(8*100*1e-3*pow(10, tone_dbm(t)/10))}

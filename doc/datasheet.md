@@ -87,59 +87,55 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 
 | Run | What was run | Date |
 |---|---|---|
-| E | `bash .ci/run` on a fresh clone of commit 21dba83 with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending. The core then had no slicer on outp/outn. | 2026-12-21 |
-| M | `signoff sim` of the model bench at the four corners and of the agree bench at tt and ff_cold, as the model was built on the core of run E, and of the model bench at tt with the slicer's load in its detector deck (the same figures within 0.02 dB) | 2026-12-21 |
-| S | `signoff sim` of the logic and flow benches as the search was built | 2026-12-21 |
-| L | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, the single slicer deck before its split at ff_cold, five mismatch samples of the offset on a deck of codes 0 and 1 with signoff's mismatch headers, and the power bench at tt with the slicer in | 2026-12-21 |
+| G | `bash .ci/run` on a fresh clone of commit 122651a with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending | 2026-12-21 |
 | Q | the benches of `make plots` at tt for the curves of section 6, on commit 53b31fa | 2026-12-21 |
-| F | `bash .ci/run` on a fresh clone of commit f0f346b, the design of this datasheet. It was still running when this table was written, and only the benches that it had finished (tank, qcode, s11, noise, p1db, power, startup, chain, model, logic, flow, dacstep) are used | 2026-12-21 |
 
-The rows of run E are written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run E` from that run. The rows of run F come from the same script over the figures that its finished benches (tank, qcode, s11, noise, p1db, power, startup, chain, model, logic, flow, dacstep) had printed in their logs, since run F had not yet written its values.csv. The others are typed in from the runs named.
+The table is written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run G` from run G's own values. The commits after 122651a cut qcode, p1db, tank and s11 further (failures.md F40). Each of those benches was run once at one corner on the later commit (qcode, tank and s11 at tt, p1db at ff_cold), with the same figures as run G at those corners, and CI was not run again.
 
 | Row | Limit | Worst value | Where | Source, run |
 |---|---|---|---|---|
-| tune_low | at most 4.1 GHz | 4.029 | ss_hot | extracted core, F |
-| tune_high | at least 4.9 GHz | 4.984 | ss_cold | extracted core, F |
-| tune_step | at most 25 MHz | 5.773 | ff_cold | extracted core, F |
-| tune_step_mismatch | at most 25 MHz | 6.503 | tt sample 5 | extracted core, F |
-| q_loaded | 60 to 100 | 80.49 to 80.98 | ss_hot and ff_cold | extracted core, F |
-| decay | at least 1 dB | 45.4 | ff_cold | extracted core, F |
-| decay_next | at least 1 dB | 43.42 | ff_cold | extracted core, F |
-| q_loaded_mismatch | 60 to 100 | 79.9 to 81.34 | tt sample 1 and tt sample 4 | extracted core, F |
-| decay_next_mismatch | at least 1 dB | 43.55 | tt sample 4 | extracted core, F |
-| s11 | at most -10 dB | -10.47 | ff_cold | extracted core, F |
-| nf | at most 10 dB | 5.617 | ss_hot | extracted core, F |
-| p1db | at least -50 dBm | -46.27 | ff_cold | extracted core, F |
-| power | at most 6 mW | 5.729 | tt | extracted core, F |
-| bias_startup | at most 2 us | 0.001 | tt | extracted core, F |
-| demod_typical | at most 1 % | 0.000145 | tt | extracted core, F |
-| demod | at most 1 % | 0.000506 | ss_hot | extracted core, F |
-| pulse_rate | at most 1 % | 0 | every corner | model, F |
-| pulse_snr | at least 10 dB | 19.29 | ss_cold | model, F |
-| pulse_snr_75 | at least 10 dB | 2.12, not met (stretch) | ss_cold | model, F |
-| model_agreement | at most 1.5 dB | 0.087 at tt, 0.047 at ff_cold, not run at ss_hot and ss_cold | tt and ff_cold | extracted core and model, M |
-| search_bench | at most 0 | 0 (51 cases, 4 listed misses) | tt | RTL in Icarus, F |
-| search_reset | at most 0 | 0 | tt | RTL in Icarus, F |
-| search_setup | at least 0 ns | 9.477 | slow Liberty corner | routed search block, F |
-| search_hold | at least 0 ns | 0.044 | fast Liberty corner | routed search block, F |
-| search_route | at most 0 | 0 | tt | routed search block, F |
-| q_osc_code | at most 200 | 166 | ss_hot | extracted core, F |
-| q_thresh | 60 to 100 | 68.82 to 86.55 | ff_cold and ss_hot | extracted core, F |
-| q_thresh_next | 60 to 100 | 71.55 to 88.77 | ff_cold and ss_hot | extracted core, F |
-| q_thresh_mismatch | 60 to 100 | 76.61 to 78.27 | tt sample 2 and tt sample 4 | extracted core, F |
-| q_thresh_next_mismatch | 60 to 100 | 78.8 to 81.34 | tt sample 2 and tt sample 4 | extracted core, F |
-| q_dac_step | at most 2 % | 0.9689 | ff_cold | extracted core, F |
-| q_dac_settling | at most 20 ns | 11.16 | ss_cold | extracted core, F |
-| q_temp_span | at least 40 K | 50 | tt | extracted core, E |
-| tune_back | at most 0 MHz | 0 | tt | extracted core, F |
-| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, F |
-| det_snr | at least 20 dB | 21.84 | ss_cold | extracted core, estimate from .noise, E |
-| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, E |
-| slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, L |
-| slicer_missed | at most 0 | 0 | every corner | schematic slicer, squarer and filter, L |
-| slicer_false | at most 0 | 0 | every corner | schematic slicer, squarer and filter, L |
-| slicer_drift | at most 0.3 mV | 0.047 | ff_cold | schematic slicer, squarer and filter, L |
-| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.66 to 0.47 (3 sigma), not met | tt, five samples | schematic slicer, squarer and filter, L |
+| tune_low | at most 4.1 GHz | 4.029 | ss_hot | extracted core, G |
+| tune_high | at least 4.9 GHz | 4.984 | ss_cold | extracted core, G |
+| tune_step | at most 25 MHz | 5.755 | ff_cold | extracted core, G |
+| tune_step_mismatch | at most 25 MHz | 6.505 | tt sample 5 | extracted core, G |
+| q_loaded | 60 to 100 | 80.56 to 81.02 | ss_hot and ff_cold | extracted core, G |
+| decay | at least 1 dB | 45.39 | ff_cold | extracted core, G |
+| decay_next | at least 1 dB | 43.4 | ff_cold | extracted core, G |
+| q_loaded_mismatch | 60 to 100 | 79.95 to 81.39 | tt sample 1 and tt sample 4 | extracted core, G |
+| decay_next_mismatch | at least 1 dB | 43.53 | tt sample 4 | extracted core, G |
+| s11 | at most -10 dB | -14.46 | ss_cold | extracted core, G |
+| nf | at most 10 dB | 6.111 | ss_hot | extracted core, G |
+| p1db | at least -50 dBm | -46.08 | ff_cold | extracted core, G |
+| power | at most 6 mW | 5.729 | tt | extracted core, G |
+| bias_startup | at most 2 us | 0.001 | tt | extracted core, G |
+| demod_typical | at most 1 % | 0.001564 | tt | extracted core, G |
+| demod | at most 1 % | 0.006541 | ss_hot | extracted core, G |
+| pulse_rate | at most 1 % | 0 | tt | model, G |
+| pulse_snr | at least 10 dB | 18.86 | ss_cold | model, G |
+| pulse_snr_75 | at least 10 dB | 1.637, not met (stretch) | ss_cold | model, G |
+| model_agreement | at most 1.5 dB | 0.2646 | ss_cold | extracted core and model, G |
+| search_bench | at most 0 | 0 | tt | RTL in Icarus, G |
+| search_reset | at most 0 | 0 | tt | RTL in Icarus, G |
+| search_setup | at least 0 ns | 8.977 | tt | routed search block, G |
+| search_hold | at least 0 ns | 0.0645 | tt | routed search block, G |
+| search_route | at most 0 | 0 | tt | routed search block, G |
+| slicer_drift | at most 0.3 mV | 0.04684 | ff_cold | schematic slicer, squarer and filter, G |
+| slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, G |
+| slicer_missed | at most 0 | 0 | tt | schematic slicer, squarer and filter, G |
+| slicer_false | at most 0 | 0 | tt | schematic slicer, squarer and filter, G |
+| det_snr | at least 20 dB | 21.3 | ss_cold | extracted core, estimate from .noise, G |
+| q_dac_settling | at most 20 ns | 10.54 | ss_cold | extracted core, G |
+| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.6558 to 0.4687, not met | tt, 3sigma of 5 samples | schematic slicer, squarer and filter, G |
+| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, G |
+| q_temp_span | at least 40 K | 50 | tt | extracted core, G |
+| q_osc_code | at most 200 | 166 | ss_hot | extracted core, G |
+| q_thresh | 60 to 100 | 68.84 to 86.64 | ff_cold and ss_hot | extracted core, G |
+| q_thresh_next | 60 to 100 | 71.57 to 88.86 | ff_cold and ss_hot | extracted core, G |
+| q_thresh_mismatch | 60 to 100 | 76.65 to 78.32 | tt sample 2 and tt sample 4 | extracted core, G |
+| q_thresh_next_mismatch | 60 to 100 | 78.85 to 81.39 | tt sample 2 and tt sample 4 | extracted core, G |
+| q_dac_step | at most 2 % | 0.9692 | ff_cold | extracted core, G |
+| tune_back | at most 0 MHz | 0 | tt | extracted core, G |
+| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, G |
 
 det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9), is recorded by `make frontend` (1.539 V at tt and 1.763 V at ff_cold, doc/records.md). Each drawn cell's own extracted row is in section 8.
 
@@ -186,7 +182,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
 | mt_slicer | four auto-zeroed resistor-loaded stages, a clocked latch and a hold stage, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
 
-The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 11.2 ns at worst (q_dac_settling, ss_cold, extracted core, run E). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
+The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 10.5 ns at worst (q_dac_settling, ss_cold, extracted core, run G). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
 
 ## 8 Drawn core
 
@@ -215,27 +211,27 @@ mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it ho
 
 Before the first trial the search checks the input level. With q at 0 it watches for a rise past the 32 mV code, twice and 8 clocks apart, which adds 2.2 us to every search. A strong input found so holds the tank above the oscillation's own limit near threshold, so its trials store their quiet level with damp high. The found code is then held as it is. Otherwise q is held at the threshold code plus (128 - code)/16, rounded down, because a low threshold code marks a cold, strong die whose tank loss will rise faster than the DAC reference as it warms, and a high code a hot die that can only cool. With q at its held code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
 
-The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of runs S and F (section 5), RTL around the behavioural front end.
+The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run G (section 5), RTL around the behavioural front end.
 
 | Figure | Value |
 |---|---|
-| Cases | 51, of which 4 are listed misses |
+| Cases | 51, none a listed miss |
 | Failures (search_bench) | 0 |
-| Longest search | 121.7 us |
-| Final loaded Q of the passing cases | 62.0 to 89.1 |
+| Longest search | 123.9 us (q 255 without oscillation, ending in fail) |
+| Final loaded Q | 63.6 to 92.1 |
 | Largest tank lift over vdd | 0.172 V |
 | Unknown outputs after reset (search_reset) | 0 |
 
 No case is a listed miss. The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. A check outside the bench, which started the search at 11 points of the sweep at each corner, held Q at 102.0 from one start at ss_cold and -30 dBm, so the start phase stands in signoff/pending (search_strong_input).
 
-The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of runs S and F) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
+The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run G) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 
 | Figure | Value |
 |---|---|
-| Cells | 2119, 195 flip-flops |
-| Cell area | 30,311 um2, on a die of 85,197 um2 |
-| Setup slack (search_setup) | 9.477 ns, slow corner |
-| Hold slack (search_hold) | 0.044 ns, fast corner |
+| Cells | 2184 without fill, 199 flip-flops |
+| Cell area | 30,618 um2, on a die of 86,333 um2 |
+| Setup slack (search_setup) | 8.977 ns, slow corner |
+| Hold slack (search_hold) | 0.0645 ns, fast corner |
 | Routing and DRC violations (search_route) | 0 |
 
 The kit deck's density and fill rules are counted apart and not judged on the bare block, since they always fail without the chip's fill (signoff/pending, search_density).
@@ -252,4 +248,4 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 | Search from every start phase at -30 dBm | one start of 11 at ss_cold, outside the bench's cases (failures.md F30) | Q 102.0 |
 | Density rules of the search block | not judged on the bare block | 14 density and fill items, left to the chip's fill |
 
-CI aims at 30 minutes and takes far longer (README section 2). The plan's chain transient of 1.3 us at a 4 ps step costs about 48 minutes of one core at each corner, so CI cannot meet its aim without a change to the plan.
+CI aims at 30 minutes and takes about two hours (README section 2). The chain's one subcarrier period at a 4 ps step costs about 48 minutes of a loaded core at each corner, so CI cannot meet its aim without a change to the plan.

@@ -13,7 +13,6 @@ from pathlib import Path
 import numpy as np
 
 from miktune import compression
-from miktune.compression import level_amplitudes
 from miktune.waveform import MeasureError, read_wrdata
 
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
@@ -87,8 +86,8 @@ def snr_curve(log):
 def compression_curve(dat):
     """Input level (dBm) and gain change (dB) of the stepped tone."""
     time, (value, frequency) = read_wrdata(dat, columns=2)
-    amplitude = level_amplitudes(time, value, float(frequency[0]), compression.LEVELS,
-                                 compression.DWELL_S, compression.WINDOW_S, compression.LEAD_S)
+    amplitude = compression.level_amplitudes(time, value, float(frequency[0]), compression.LEVELS,
+                                             compression.DWELL_S, compression.WINDOW_S, compression.LEAD_S)
     input_dbm = compression.FIRST_DBM + compression.STEP_DB * np.arange(compression.LEVELS)
     gain_db = 20 * np.log10(amplitude) - input_dbm
     return input_dbm, gain_db - gain_db[0]

@@ -67,3 +67,4 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F38 | mt_search | Storing the trials' level with damp high alone left the -30 dBm case at Q 110.4 at ff_cold. | The lean of F31 added 3 codes to a code already past the threshold. | The lean is dropped when the input is strong (F30). |
 | F39 | mt_slicer | A fifth preamplifier stage on 160 kOhm loads stopped the slicer deck at ss_cold with a timestep too small at ibias, on a rising clock edge of the code 4 ramp, and on 80 kOhm loads the hold deck stopped the same way at 20.86 us (node xbias.nref). | Just before the first stop the latch's reset had kicked o5n to 1.23 V, above the 1.08 V supply, through the high-impedance load. The cause of the second is not known. | Not kept (F27). |
 | F40 | CI, qcode, p1db, tank, s11 | Run G, the fresh-clone CI of commit 122651a with the cuts of F37, still took about two hours on 8 cores. | signoff starts the runs in the order of the rows, so the chain started 25 minutes in and the slicer benches last, and the chain took 48 minutes a corner with every core loaded. | qcode rings only the Q-80 code and one above (the top code's peak is in the front-end record), p1db stops at -38 dBm (9 levels, 0.30 us), tank and s11 run the core without the slicer, and the own rows list the longest benches first. Each changed bench was run once at one corner; CI was not run again. |
+| F41 | detsnr.sp | Moved onto the core without the slicer, detsnr printed no figure at tt: ngspice found no noise vector onoise_n.xdut.xfront.xdet.xrlp.nr1. | In front.inc the core instance is mt_front itself, so the squarer sits at xdut.xdet, one level higher than in the top cell. | The noise path reads xdut.xdet.xrlp. |

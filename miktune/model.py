@@ -37,6 +37,7 @@ STEP_S = 200e-12
 WARMUP_PERIODS = 4
 COUNT_PERIODS = 101
 HOLD_S = 2e-6
+DEAD_V = 1e-9                      # output of a level that does not rise
 
 
 class ModelError(MeasureError):
@@ -177,12 +178,15 @@ def detector_output(params, amplitude):
 
     The output is interpolated as a power law between levels, so a square
     law is exact and a saturated stretch holds flat. Below the first level
-    the square law is extended, and above the last the output holds."""
+    the square law is extended, and above the last the output holds. A
+    level whose output does not rise above the quiet level, as in a starved
+    detector, gives DEAD_V, so its pulse is lost in the noise."""
     amplitude = np.asarray(amplitude, dtype=float)
     floor = params.det_amp[0]
+    rise = np.maximum(params.det_out, DEAD_V)
     inside = np.exp(np.interp(np.log(np.maximum(amplitude, floor)), np.log(params.det_amp),
-                              np.log(params.det_out)))
-    below = params.det_out[0] * (amplitude / floor) ** 2
+                              np.log(rise)))
+    below = rise[0] * (amplitude / floor) ** 2
     return np.where(amplitude < floor, below, inside)
 
 

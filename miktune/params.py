@@ -242,6 +242,4 @@ def load_parameters(path):
             raise ModelError(f"{path}: {first} does not rise strictly")
     if np.any(values["noise_density"] < 0):
         raise ModelError(f"{path}: noise_density has negative values")
-    if np.any(values["det_out"] <= 0):
-        raise ModelError(f"{path}: det_out must rise above the quiet level at every level")
     return Parameters(**values)

@@ -151,13 +151,14 @@ def test_saturated_detector_never_overshoots():
     assert output.max() == pytest.approx(0.586)
 
 
-def test_dead_detector_level_fails(tmp_path):
+def test_dead_detector_level_gives_no_pulse(tmp_path):
     record = json.loads((CASES / "model_params.json").read_text())
-    record["det_out"][0] = 0.0
+    record["det_out"][0] = -2e-4
     path = tmp_path / "dead.json"
     path.write_text(json.dumps(record))
-    with pytest.raises(ModelError):
-        params.load_parameters(path)
+    p = params.load_parameters(path)
+    assert model.detector_output(p, p.det_amp[0]) == pytest.approx(model.DEAD_V)
+    assert model.detector_output(p, p.det_amp[-1]) == pytest.approx(record["det_out"][-1])
 
 
 def test_filter_step_follows_two_real_poles():

@@ -7,7 +7,7 @@
 
 .param tune=128 q=0
 
-.include benches/include/board.inc
+.include benches/include/front.inc
 
 * ------------------------------------------------------------------------------
 * Differential source, 100 ohm at 290 K

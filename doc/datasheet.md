@@ -139,7 +139,7 @@ The table is written by `python3 -m miktune.results build/signoff/miktune/spec/v
 
 det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9), is recorded by `make frontend` (1.539 V at tt and 1.763 V at ff_cold, doc/records.md). Each drawn cell's own extracted row is in section 8.
 
-The carrier benches are cut to fit CI (failures.md F37). Where they depart from the plan's windows they read their rows as the next table gives. tank, qcode, s11, p1db, detsnr and the model's detector deck run the core without the slicer (benches/include/front.inc), since its input is close to the 50 fF already loading outp/outn. The chain, agree and power benches keep the whole top cell.
+The carrier benches are cut to fit CI (failures.md F37). Where they depart from the plan's windows they read their rows as the next table gives. tank, qcode, s11, p1db, detsnr and the model's front and detector decks run the core without the slicer (benches/include/front.inc), since its input is close to the 50 fF already loading outp/outn. The chain, agree and power benches keep the whole top cell.
 
 | Bench | Window and method |
 |---|---|

@@ -68,3 +68,4 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F39 | mt_slicer | A fifth preamplifier stage on 160 kOhm loads stopped the slicer deck at ss_cold with a timestep too small at ibias, on a rising clock edge of the code 4 ramp, and on 80 kOhm loads the hold deck stopped the same way at 20.86 us (node xbias.nref). | Just before the first stop the latch's reset had kicked o5n to 1.23 V, above the 1.08 V supply, through the high-impedance load. The cause of the second is not known. | Not kept (F27). |
 | F40 | CI, qcode, p1db, tank, s11 | Run G, the fresh-clone CI of commit 122651a with the cuts of F37, still took about two hours on 8 cores. | signoff starts the runs in the order of the rows, so the chain started 25 minutes in and the slicer benches last, and the chain took 48 minutes a corner with every core loaded. | qcode rings only the Q-80 code and one above (the top code's peak is in the front-end record), p1db stops at -38 dBm (9 levels, 0.30 us), tank and s11 run the core without the slicer, and the own rows list the longest benches first. Each changed bench was run once at one corner; CI was not run again. |
 | F41 | detsnr.sp | Moved onto the core without the slicer, detsnr printed no figure at tt: ngspice found no noise vector onoise_n.xdut.xfront.xdet.xrlp.nr1. | In front.inc the core instance is mt_front itself, so the squarer sits at xdut.xdet, one level higher than in the top cell. | The noise path reads xdut.xdet.xrlp. |
+| F42 | miktune/params.py, benches/model/front.sp | The CI of commit 5def126 (5,976 s) did not catch the starved-detector fault: at ss_hot the model stopped with "det_out must rise above the quiet level at every level", and at ss_cold the front deck ran past the bench's 20 minutes, so pulse_snr gave no value at two corners instead of failing. | The parameter check took a squarer whose output does not rise for a garbled file. The front deck ran the whole top cell, and with a tenth of the bias every operating point of the slicer failed gmin and source stepping. | A level that does not rise gives 1 nV (model.DEAD_V), so its pulse is lost in the noise, and the front deck runs the core without the slicer like the tank bench. With the fault applied, the model bench printed snr_db of -1.71 (tt), -1.47 (ss_hot), -1.57 (ss_cold) and -2.07 dB (ff_cold), ss_cold in about 3 minutes. |

@@ -13,6 +13,8 @@ module mt_search #(
   parameter int COARSE_STEP   = 16,
   parameter int MAX_VISITS    = 10,
   parameter int SCAN_STEP     = 64,
+  parameter int TRIAL_LEAD    = 0,    // crest to a strong input's trial auto-zero end
+  parameter int THR_LEAD      = 2,    // the same for the threshold step
   parameter logic [7:0] TUNE_RESET = 8'd142   // 4.5 GHz at tt
 ) (
   input  logic       clk,
@@ -92,7 +94,8 @@ module mt_search #(
   logic       osc, confirm;
   logic       cal_mode;
   logic       strong_input, level_again;
-  logic [4:0] sweep_phase, az_phase;
+  logic [4:0] sweep_phase, az_phase, rise_phase, crest;
+  logic       rose, crest_found;
 
   logic [7:0] tune_code, q_drive, probe, q_lo, q_hi, q_thresh;
   logic [6:0] step;
@@ -166,6 +169,10 @@ module mt_search #(
       level_again  <= 1'b0;
       sweep_phase <= '0;
       az_phase   <= '0;
+      rise_phase <= '0;
+      crest      <= '0;
+      rose       <= 1'b0;
+      crest_found <= 1'b0;
       tune_code  <= TUNE_RESET;
       q_drive    <= '0;
       probe      <= '0;
@@ -232,6 +239,7 @@ module mt_search #(
           timer      <= '0;
           strong_input <= 1'b0;
           level_again  <= 1'b0;
+          crest_found  <= 1'b0;
           state        <= S_LEVEL_AZ;
         end
 
@@ -241,12 +249,15 @@ module mt_search #(
         // An input that crosses 32 mV with the tank at its own Q is strong.
         // The level is watched twice, with the second auto-zero a quarter
         // period later, because a stored level taken at a crossing can hide
-        // the other crossing.
+        // the other crossing. The middle of the first whole pulse marks the
+        // crest of the input's response in the sweep. The check is repeated
+        // at every new tune code, because the crossings move with tune.
         S_LEVEL_AZ: begin
           q_drive    <= '0;
           damp_drive <= 1'b0;
           az_drive   <= 1'b1;
           thr_drive  <= THR_TOP;
+          rose       <= 1'b0;
           if (timer >= 8'(AZ_CLOCKS - 1) && (!level_again || sweep_phase == az_phase + 5'd8)) begin
             if (!level_again) az_phase <= sweep_phase;
             az_drive <= 1'b0;
@@ -256,7 +267,17 @@ module mt_search #(
         end
 
         S_LEVEL_WATCH: begin
-          if (pulse_up) strong_input <= 1'b1;
+          if (pulse_up) begin
+            strong_input <= 1'b1;
+            if (!rose) begin
+              rose       <= 1'b1;
+              rise_phase <= sweep_phase;
+            end
+          end
+          if (rose && !crest_found && pulse_last && !pulse_now) begin
+            crest_found <= 1'b1;
+            crest       <= rise_phase + ((sweep_phase - rise_phase) >> 1);
+          end
           if (timer >= 8'(THR_CLOCKS - 1)) begin
             timer       <= '0;
             level_again <= 1'b1;
@@ -273,14 +294,21 @@ module mt_search #(
         // auto-zero at its lowest point can hold the slicer high for a whole
         // period, while an oscillation is high for any stored level.
         // With a strong input the stored level is taken with damp high, which
-        // lowers the part of the input that it carries.
+        // lowers the part of the input that it carries, and at a fixed
+        // distance from the crest found by the level check. A level stored at
+        // a free phase made the found code depend on where in the sweep the
+        // search began (Q 63 to 112 over 11 starts at -30 dBm). The leads
+        // count sequencer clocks, pulse and az latency included. The bench
+        // passes every start with TRIAL_LEAD within 1 clock of 0, so it must
+        // be kept there if the slicer's or the DAC's latency changes.
         S_AZ: begin
           q_drive    <= '0;
           damp_drive <= strong_input;
           az_drive   <= 1'b1;
           thr_drive  <= THR_TRIAL;
           done_r     <= 1'b0;
-          if (timer >= 8'(AZ_CLOCKS - 1) && (!confirm || sweep_phase == az_phase + 5'd8)) begin
+          if (timer >= 8'(AZ_CLOCKS - 1) && (confirm ? sweep_phase == az_phase + 5'd8
+                                                     : !crest_found || sweep_phase == crest + 5'(TRIAL_LEAD))) begin
             if (!confirm) az_phase <= sweep_phase;
             timer <= '0;
             state <= S_SETTLE;
@@ -407,17 +435,22 @@ module mt_search #(
             tune_code <= (tune_code > 8'(255 - COARSE_STEP)) ? 8'd255 : tune_code + 8'(COARSE_STEP);
             phase     <= P_FIRST;
             probe     <= 8'(255 - COARSE_STEP);
-            state     <= S_AZ;
+            level_again <= 1'b0;
+            crest_found <= 1'b0;
+            if (strong_input) state <= S_LEVEL_AZ;
+            else              state <= S_AZ;
           end
         end
 
         // ------------------------------------------------------------------------
         // Slicer threshold, lowered from the top code until pulses appear
         // ------------------------------------------------------------------------
+        // A strong input's level is stored off its crest, or one of the two
+        // crossings can stay above the threshold and the pulses merge.
         S_THR_AZ: begin
           az_drive <= 1'b1;
           edges    <= '0;
-          if (timer >= 8'(AZ_CLOCKS - 1)) begin
+          if (timer >= 8'(AZ_CLOCKS - 1) && (!crest_found || sweep_phase == crest + 5'(THR_LEAD))) begin
             az_drive <= 1'b0;
             timer    <= '0;
             state    <= S_THR_WATCH;
@@ -498,7 +531,10 @@ module mt_search #(
           timer <= '0;
           phase <= P_FIRST;
           probe <= q_thresh;
-          state <= S_AZ;
+          level_again <= 1'b0;
+          crest_found <= 1'b0;
+          if (strong_input) state <= S_LEVEL_AZ;
+          else              state <= S_AZ;
           if (visits >= 4'(MAX_VISITS)) begin
             tune_code  <= best_tune;
             last_visit <= 1'b1;
@@ -520,13 +556,19 @@ module mt_search #(
             visits    <= visits + 4'd1;
             phase     <= P_FIRST;
             probe     <= q_thresh;
-            state     <= S_AZ;
+            level_again <= 1'b0;
+            crest_found <= 1'b0;
+            if (strong_input) state <= S_LEVEL_AZ;
+            else              state <= S_AZ;
           end else if (tune_code > TUNE_MID + 8'(SCAN_STEP) && !last_visit) begin
             tune_code <= tune_code - 8'(SCAN_STEP);
             visits    <= visits + 4'd1;
             phase     <= P_FIRST;
             probe     <= q_thresh;
-            state     <= S_AZ;
+            level_again <= 1'b0;
+            crest_found <= 1'b0;
+            if (strong_input) state <= S_LEVEL_AZ;
+            else              state <= S_AZ;
           end else begin
             state <= S_FINAL;
           end

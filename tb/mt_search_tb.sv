@@ -17,6 +17,8 @@ module mt_search_tb;
   localparam real LIFT_MAX_V = 0.3;
   localparam real IV_MIN     = 14.0;   // clocks
   localparam real IV_MAX     = 18.0;
+  localparam real SWEEP_NS   = 500.0;  // subcarrier period
+  localparam int  PHASES     = 11;
 
   // ----------------------------------------------------------------------------
   // Search and front end
@@ -107,12 +109,14 @@ module mt_search_tb;
   // ----------------------------------------------------------------------------
   // Search from reset
   // ----------------------------------------------------------------------------
-  task automatic search(input int start, output real took_ns, output bit finished);
+  // A negative phase keeps the sweep running from the bench's own time.
+  task automatic search(input int start, output real took_ns, output bit finished,
+                        input real phase_ns = -1.0);
     real t0;
     tune_start = 8'(start);
     rst_n = 1'b0;
     repeat (4) @(posedge clk);
-    fe.restart($realtime);
+    fe.restart((phase_ns < 0.0) ? $realtime : phase_ns);
     @(negedge clk);
     rst_n = 1'b1;
     t0 = $realtime;
@@ -220,6 +224,22 @@ module mt_search_tb;
     why = "";
     check_codes(name, with_input, took, finished, bad, why);
     book(name, corner, bad, why);
+  endtask
+
+  // Sweep set to a phase half a clock before reset is released
+  task automatic start_phase(input string corner, input int index, input real p_dbm);
+    real   took;
+    bit    finished;
+    int    bad;
+    string why;
+    use_corner(corner);
+    fe.p_dbm    = p_dbm;
+    fe.input_on = 1'b1;
+    search(142, took, finished, SWEEP_NS * index / PHASES);
+    bad = 0;
+    why = "";
+    check_codes("", 1'b1, took, finished, bad, why);
+    book($sformatf("start phase %0d/%0d, %0d dBm", index, PHASES, $rtoi(p_dbm)), corner, bad, why);
   endtask
 
   // A temperature step after the search, then a cal request
@@ -434,6 +454,7 @@ module mt_search_tb;
       temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b0);
       temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b1);
       back_to_back(c);
+      for (int k = 0; k < PHASES; k++) start_phase(c, k, -30.0);
     end
     if (only == "" || only == "ss_hot") begin
       top_code_quiet("ss_hot", 0, 1.1);

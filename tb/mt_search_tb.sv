@@ -455,6 +455,7 @@ module mt_search_tb;
       temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b1);
       back_to_back(c);
       for (int k = 0; k < PHASES; k++) start_phase(c, k, -30.0);
+      for (int k = 0; k < PHASES; k++) start_phase(c, k, -60.0);
     end
     if (only == "" || only == "ss_hot") begin
       top_code_quiet("ss_hot", 0, 1.1);

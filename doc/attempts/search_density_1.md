@@ -19,6 +19,6 @@ The densities after the fill are given in the table below, against a global wind
 | TopMetal1 | 11.2 % | 34.6 % |
 | TopMetal2 | 11.3 % | 35.8 % |
 
-Reading: the step placed no Metal1 fill (0 shapes in 739 areas, which the cell rails and pins leave too small), and its shape sizes and spacings stop the lower metals near 18 to 34 %. Activ has no fill rule in the kit's file. The density rules therefore still fail on the block with the kit's own fill, and a chip-level fill remains the route to them.
+Reading: the step placed no Metal1 fill (0 shapes in 739 areas, most likely because no gap between the cells fits a 2 by 5 um shape 1 um from other metal), and its shape sizes and spacings stop the lower metals near 18 to 34 %. Activ has no fill rule in the kit's file. The density rules therefore still fail on the block with the kit's own fill, and a chip-level fill remains the route to them.
 
 Not kept.

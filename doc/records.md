@@ -22,6 +22,7 @@ Runs too long or too narrow for CI are make targets. Each result below is kept, 
 | Datasheet curves (run Q) | the benches of `make plots` at tt on commit 53b31fa (double-tuned match, p1db in 3 dB steps) | 2026-12-21 | extracted, model | doc/curve_*.png; tank 4.008 to 5.057 GHz, noise figure 4.71 dB worst over the five centres, ip1db -43.84 dBm, model snr_db 21.64 dB and P1dB -45.49 dBm |
 | Chain over 1.3 us, first run | the recipe of `make chain-long` at tt on the circuits of commit 5343e94 (single-tuned match) | 2026-12-21 | extracted | no figure: the run passed the chain bench's 90-minute limit, which the target copied from signoff/miktune.toml, on cores shared with other runs. The target now sets 240 minutes. |
 | Chain over 1.3 us, second run | `make chain-long` at tt on commit 122651a | 2026-12-21 | extracted | no figure: stopped after 40 minutes, so that it did not share the cores of the fresh-clone CI of run G. The last 1.3 us runs with four intervals are run F's chain bench at the four corners on the single-tuned match (rate error at most 0.000506 %, ss_hot). |
+| Chain over 1.3 us, third run | `make chain-long` at tt on commit 23feefc (the circuits of run G with the 1.8 um varactor bank) | 2026-12-21 | extracted | 5 pulses at 50, 300, 550, 800 and 1050 ns, 145.5 mV, rate error 0.00083 % from four intervals, tune code 142, q code 103, 29 minutes of analysis on cores shared with two other runs |
 
 ## 2 Corner crossings
 

@@ -698,7 +698,7 @@ class Rows:
 # ==============================================================================
 SLOT_FINGERS = 8
 SLOT_PITCH   = 5.6
-STRAP        = 2.13     # strap centre above the base of the lower row
+STRAP_LIFT   = 0.33     # strap centre above the finger tops, for M1.b to the stripes
 COMB         = (-0.69, -0.45)
 CODE_PITCH   = 0.86
 CODE_WIDTH   = 0.62
@@ -771,6 +771,7 @@ def draw_varbank(kit, schematic):
     if len(finger) != 1:
         raise SystemExit(f"layout: mt_varbank varactors differ in finger size: {sorted(finger)}")
     finger_w, finger_l = finger.pop()
+    strap = snap(finger_w + STRAP_LIFT)
     sides = []
     for gate in tank:
         counts = {}
@@ -872,8 +873,8 @@ def draw_varbank(kit, schematic):
         for index, net in enumerate(row_nets[lower]):
             line_y[(lower, net)] = snap(floor + index * CODE_PITCH)
         for index, net in enumerate(row_nets[upper]):
-            line_y[(upper, net)] = snap(base + 2 * STRAP - COMB[0] + 0.40 + index * CODE_PITCH)
-        strap_y.append(snap(base + STRAP))
+            line_y[(upper, net)] = snap(base + 2 * strap - COMB[0] + 0.40 + index * CODE_PITCH)
+        strap_y.append(snap(base + strap))
         pair_fingers = []
         for row, flip_y in ((lower, False), (upper, True)):
             for column in range(columns):
@@ -882,7 +883,7 @@ def draw_varbank(kit, schematic):
                     continue
                 unit = units[tuple(ng for _, ng in contents)]
                 x = snap(half + column * SLOT_PITCH)
-                yb = base + 2 * STRAP if flip_y else base
+                yb = base + 2 * strap if flip_y else base
                 for sign in (-1, 1):
                     place(top, unit.cell, sign * x, yb, flip_x=sign < 0, flip_y=flip_y)
                     for (net, _), dx in zip(contents, unit.drops):

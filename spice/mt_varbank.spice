@@ -11,17 +11,17 @@
 * ------------------------------------------------------------------------------
 * Binary pairs, tune[3:0]
 * ------------------------------------------------------------------------------
-* unit 2.0 um x 0.2 um, 3.0 fF swing per side, Cmax/Cmin 2.5
-* The 2.0 um width gives a tuning ratio of about 1.29, which covers the
+* unit 2.1 um x 0.2 um, 3.15 fF swing per side, Cmax/Cmin 2.5
+* The 2.1 um width gives a tuning ratio of about 1.30, which covers the
 * 5.8 % spread of the centre over the corner crossings.
-xv0p  tune0 tp    tune0 vss  sg13_lv_nmos  w=2u      l=0.2u  ng=1
-xv0n  tune0 tn    tune0 vss  sg13_lv_nmos  w=2u      l=0.2u  ng=1
-xv1p  tune1 tp    tune1 vss  sg13_lv_nmos  w=4u      l=0.2u  ng=2
-xv1n  tune1 tn    tune1 vss  sg13_lv_nmos  w=4u      l=0.2u  ng=2
-xv2p  tune2 tp    tune2 vss  sg13_lv_nmos  w=8u      l=0.2u  ng=4
-xv2n  tune2 tn    tune2 vss  sg13_lv_nmos  w=8u      l=0.2u  ng=4
-xv3p  tune3 tp    tune3 vss  sg13_lv_nmos  w=16u     l=0.2u  ng=8
-xv3n  tune3 tn    tune3 vss  sg13_lv_nmos  w=16u     l=0.2u  ng=8
+xv0p  tune0 tp    tune0 vss  sg13_lv_nmos  w=2.1u    l=0.2u  ng=1
+xv0n  tune0 tn    tune0 vss  sg13_lv_nmos  w=2.1u    l=0.2u  ng=1
+xv1p  tune1 tp    tune1 vss  sg13_lv_nmos  w=4.2u    l=0.2u  ng=2
+xv1n  tune1 tn    tune1 vss  sg13_lv_nmos  w=4.2u    l=0.2u  ng=2
+xv2p  tune2 tp    tune2 vss  sg13_lv_nmos  w=8.4u    l=0.2u  ng=4
+xv2n  tune2 tn    tune2 vss  sg13_lv_nmos  w=8.4u    l=0.2u  ng=4
+xv3p  tune3 tp    tune3 vss  sg13_lv_nmos  w=16.8u   l=0.2u  ng=8
+xv3n  tune3 tn    tune3 vss  sg13_lv_nmos  w=16.8u   l=0.2u  ng=8
 
 * ------------------------------------------------------------------------------
 * Segments, tune[7:4] thermometer coded
@@ -31,36 +31,36 @@ xv3n  tune3 tn    tune3 vss  sg13_lv_nmos  w=16u     l=0.2u  ng=8
 * a single 128-unit bit could step the centre backward at the major carry.
 * Each step now adds exactly one segment against at most 15 units of
 * binary bits, and one segment's error is 0.16 unit (1 sigma).
-xs01p seg1  tp    seg1  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs01n seg1  tn    seg1  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs02p seg2  tp    seg2  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs02n seg2  tn    seg2  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs03p seg3  tp    seg3  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs03n seg3  tn    seg3  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs04p u1    tp    u1    vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs04n u1    tn    u1    vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs05p seg5  tp    seg5  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs05n seg5  tn    seg5  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs06p seg6  tp    seg6  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs06n seg6  tn    seg6  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs07p seg7  tp    seg7  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs07n seg7  tn    seg7  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs08p seg8  tp    seg8  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs08n seg8  tn    seg8  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs09p seg9  tp    seg9  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs09n seg9  tn    seg9  vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs10p seg10 tp    seg10 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs10n seg10 tn    seg10 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs11p seg11 tp    seg11 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs11n seg11 tn    seg11 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs12p u3    tp    u3    vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs12n u3    tn    u3    vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs13p seg13 tp    seg13 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs13n seg13 tn    seg13 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs14p seg14 tp    seg14 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs14n seg14 tn    seg14 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs15p seg15 tp    seg15 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
-xs15n seg15 tn    seg15 vss  sg13_lv_nmos  w=32u     l=0.2u  ng=16
+xs01p seg1  tp    seg1  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs01n seg1  tn    seg1  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs02p seg2  tp    seg2  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs02n seg2  tn    seg2  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs03p seg3  tp    seg3  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs03n seg3  tn    seg3  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs04p u1    tp    u1    vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs04n u1    tn    u1    vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs05p seg5  tp    seg5  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs05n seg5  tn    seg5  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs06p seg6  tp    seg6  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs06n seg6  tn    seg6  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs07p seg7  tp    seg7  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs07n seg7  tn    seg7  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs08p seg8  tp    seg8  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs08n seg8  tn    seg8  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs09p seg9  tp    seg9  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs09n seg9  tn    seg9  vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs10p seg10 tp    seg10 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs10n seg10 tn    seg10 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs11p seg11 tp    seg11 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs11n seg11 tn    seg11 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs12p u3    tp    u3    vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs12n u3    tn    u3    vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs13p seg13 tp    seg13 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs13n seg13 tn    seg13 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs14p seg14 tp    seg14 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs14n seg14 tn    seg14 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs15p seg15 tp    seg15 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
+xs15n seg15 tn    seg15 vss  sg13_lv_nmos  w=33.6u   l=0.2u  ng=16
 
 * ------------------------------------------------------------------------------
 * Thermometer decoder
@@ -182,8 +182,8 @@ xos15p2 seg15 nl3   s15x  vdd  sg13_lv_pmos  w=1.2u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Fixed part
 * ------------------------------------------------------------------------------
-* 0.33 pF per side sets the extracted band to 4.05 to 4.96 GHz at its
-* worst corners and crossings, about 50 MHz inside each edge
-xfixp tp    vss               cap_cmim      w=14.9u   l=14.9u
-xfixn tn    vss               cap_cmim      w=14.9u   l=14.9u
+* 0.31 pF per side sets the extracted band to 4.02 to 4.98 GHz at its
+* worst corners and crossings, about 80 MHz inside each edge
+xfixp tp    vss               cap_cmim      w=14.3u   l=14.3u
+xfixn tn    vss               cap_cmim      w=14.3u   l=14.3u
 .ends mt_varbank

@@ -32,4 +32,4 @@ The qcode and s11 benches gave the next figures.
 
 S11 and gain are as before at both corners, and the threshold code at tt is 102 with damp low, as in the front-end tables (103). The 4.5 GHz code at tt moves from 142 to 150.
 
-Result: kept. Every tank row is met at the four corners and the four crossings, with 48 MHz to spare at the low edge (ss_hot_bcs) and 62 MHz at the high edge (ff_cold_wcs). Not run on this design: the tank's five mismatch samples (tune_step_mismatch), qcode and s11 at the other corners, and the noise, p1db, power, chain, model and agree benches.
+Result: met, and replaced by attempt 3 (crossing_tune_3.md), whose 2.1 um unit adds margin at both edges. Every tank row is met at the four corners and the four crossings, with 48 MHz to spare at the low edge (ss_hot_bcs) and 62 MHz at the high edge (ff_cold_wcs). Not run on this design: the tank's five mismatch samples (tune_step_mismatch), qcode and s11 at the other corners, and the noise, p1db, power, chain, model and agree benches.

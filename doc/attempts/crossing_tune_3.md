@@ -30,4 +30,21 @@ The qcode and s11 benches gave the next figures.
 
 Against attempt 2 the loaded Q at the Q-80 code is 0.4 lower at tt and 0.3 lower at ss_hot_bcs, and the gain is 0.05 dB lower. S11 is unchanged.
 
+The kept bank was then run through the qcode and s11 benches at the other corners and crossings, the qcode bench with five mismatch samples at tt, the noise bench at the four corners, the power bench at tt and the p1db bench at ff_cold. The qcode figures are given in the next table.
+
+| Corner | q_loaded | q_thresh_loaded | q_thresh_next_loaded | decay_db | decay_next_db | osc_code |
+|---|---|---|---|---|---|---|
+| ss_hot | 80.52 | 86.59 | 88.81 | 45.66 | 44.60 | 166 |
+| ss_cold | 79.84 | 85.98 | 87.65 | 45.89 | 45.06 | 142 |
+| ff_cold | 80.66 | 68.58 | 71.29 | 45.50 | 43.51 | 58 |
+| ss_cold_hv | 80.78 | 84.70 | 86.83 | 45.34 | 44.29 | 106 |
+| ff_hot_lv | 80.41 | 69.50 | 71.98 | 45.57 | 43.78 | 100 |
+| ff_cold_wcs | 78.82 | 81.39 | 84.15 | 46.47 | 45.00 | 78 |
+
+Five mismatch samples of the qcode bench at tt read q_loaded 79.36 to 81.48, q_thresh_loaded 76.18 to 78.39, q_thresh_next_loaded 78.34 to 81.48 and decay_next_db at least 43.63 dB.
+
+The worst S11 is -14.49 dB (ss_cold), with -18.17 dB at ss_hot, -17.35 dB at ff_cold, -16.98 dB at ss_cold_hv, -16.09 dB at ff_hot_lv and -16.86 dB at ff_cold_wcs. The noise figure is 4.61 dB at tt, 6.11 dB at ss_hot, 4.48 dB at ss_cold and 3.42 dB at ff_cold, and the power at tt is 5.73 mW. The input-referred 1 dB point at ff_cold is -46.04 dBm (-46.08 dBm before). Against the 1.8 um bank (run G in doc/datasheet.md, and crossing_s11_3.md for the crossings) the loaded Q at the four corners differs by at most 0.4, S11 by at most 0.16 dB and the noise figure by less than 0.01 dB.
+
 Result: kept. Every tank row is met at the four corners and the four crossings, with 81 MHz to spare at the low edge (ss_hot_bcs) and 84 MHz at the high edge (ff_cold_wcs). The largest gap in the band is 6.70 MHz (ff_cold). At tt one code moves the centre by 6.6 MHz at 5.0 GHz, within the 7 MHz budget for the step there, and by 7.04 MHz at the top code (5.10 GHz), outside the band.
+
+Not run on this bank: the chain, model, agree, startup, detsnr, detoff, dacstep, tempspan and slicer benches, p1db at the other corners, and the search bench on new front-end tables. The tables in tests/cases still hold the curves of the 1.8 um bank, because `make frontend` stopped at tt with an unknown subcircuit mt_slicer (signoff/frontend/frontend.toml lists no mt_slicer, while benches/curves/frontend.sp includes the whole core through board.inc). The 4.5 GHz code at tt moves from 142 to 152, and tune_start is still 142.

@@ -15,7 +15,7 @@ module mt_search #(
   parameter int SCAN_STEP     = 64,
   parameter int TRIAL_LEAD    = 0,    // crest to a strong input's trial auto-zero end
   parameter int THR_LEAD      = 2,    // the same for the threshold step
-  parameter logic [7:0] TUNE_RESET = 8'd142   // 4.5 GHz at tt
+  parameter logic [7:0] TUNE_RESET = 8'd152   // 4.5 GHz at tt
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -3,7 +3,7 @@ frontend: tank centre, loss, DAC conductance and swing for the search model
 * frontend.sp   curves for the start-up search front-end model
 * ==============================================================================
 
-.include benches/include/board.inc
+.include benches/include/front.inc
 
 .param tune=0 q=0 tkick=20n
 

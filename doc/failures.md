@@ -42,7 +42,7 @@ The failures below were met when signoff/miktune.toml took the four drawn cells 
 | F20 | mt_varbank, tools/merge_fingers.py | With the drawn cells merged finger by finger into whole devices and the wire estimates of F14 taken out of mt_lna, the extracted tank spanned 4.30 to 5.59 GHz at ss_cold, so tune_low and tune_step failed. | Magic writes as=0 on a finger whose shared diffusion it gave to a neighbour, and the kit's model then puts in its own area estimate, so the finger-by-finger netlist carried about 170 fF per side of junctions that are not drawn (cmin 755 fF against 586 fF in the bank's bench, extracted, tt). F14 and the 150 fF estimate had followed those junctions. | The project's own extracted netlist merges the parallel fingers and keeps the drawn areas (a merged device with none keeps 1e-24 m2), and the fixed capacitor is back to 0.38 pF per side. Extracted band 3.99 to 5.12 GHz, worst 4.029 GHz (ss_hot) and 4.984 GHz (ss_cold). |
 | F21 | dacstep.sp, startup.sp | Both benches placed the detector on the tank nodes without mt_rfamp, from a copy of the top level made before the RF amplifier was added. | A bench that repeats the top level's instances instead of using it. | mt_rfamp and its wire loads added, as in miktune. |
 | F22 | p1db.sp, CI | p1db timed out at 30 minutes at all four corners on the extracted design (`signoff sim`, six runs sharing 8 cores), and the last landing's CI took 79 minutes. | One 4 ps step of the whole chain costs about 5 ms, nearly all of it in the 259 PSP devices, so a transient costs about 1.4 s per ns at tt: 0.68 us for p1db, 1.3 us for the chain. The detector's mismatch samples also repeated the 450 ns transient of detsnr for an operating-point figure. | p1db gets 60 minutes, and the chain, which then ran 55 minutes of its 60 in CI, gets 90. The offset has its own bench, detoff (trim and .op), and the power bench averages 60 to 120 ns instead of 100 to 300 ns. CI still exceeds its 30-minute aim (README section 3). |
-| F23 | mt_varbank, tools/layout.py | At the crossing ss_hot_bcs the extracted tank reached only 4.127 GHz at code 0, and S11 read -8.90 dB there and -9.40 dB at ff_hot_lv (make crossings). | The tuning ratio of about 1.26 leaves no room for the centre's 5.8 % spread when ss transistors meet best-case passives. S11: the MIM and MOS parts of the gate-source capacitor move the same way at those crossings. | Tank, one attempt: varactor units of 1.9 x 0.2 um failed DRC (M1.b at the varactor straps), and 1.8 x 0.21 um stopped the layout script (a slot wider than its pitch). S11: gate coils of 3.5 nH gave -10.00 dB at ss_hot_bcs but -9.85 dB at ss_cold (attempt 1), and a shunt resistor of 330 Ohm per pin met every crossing with 1.1 dB of margin but cost 0.65 dB of noise figure (attempt 2, doc/attempts/crossing_s11_2.md). A parallel tank of 1.3 nH and 0.9 pF at each input pin makes the match double-tuned (attempt 3, doc/attempts/crossing_s11_3.md): worst S11 -14.46 dB (ss_cold) over the four corners and four crossings, noise figure at most 6.11 dB, 0.36 dB less gain from source to tank. The tank's miss stays open in signoff/pending. |
+| F23 | mt_varbank, tools/layout.py | At the crossing ss_hot_bcs the extracted tank reached only 4.127 GHz at code 0, and S11 read -8.90 dB there and -9.40 dB at ff_hot_lv (make crossings). | The tuning ratio of about 1.26 leaves no room for the centre's 5.8 % spread when ss transistors meet best-case passives. S11: the MIM and MOS parts of the gate-source capacitor move the same way at those crossings. | Tank: varactor units of 1.9 x 0.2 um failed DRC (M1.b), because the layout script held the shared gate strap at a fixed 2.13 um, and 1.8 x 0.21 um was wider than its slot. The strap now sits 0.33 um above the finger tops. Units of 2.0 um with a 0.33 pF fixed capacitor met every tank row with 48 and 62 MHz to spare (attempt 2, doc/attempts/crossing_tune_2.md). Units of 2.1 um with 0.31 pF (attempt 3, crossing_tune_3.md) reach 4.019 GHz at ss_hot_bcs and 4.984 GHz at ff_cold_wcs, with steps of at most 6.70 MHz and Q, S11 and noise figure unchanged. S11: gate coils of 3.5 nH gave -10.00 dB at ss_hot_bcs but -9.85 dB at ss_cold (attempt 1), and a shunt resistor of 330 Ohm per pin met every crossing with 1.1 dB of margin but cost 0.65 dB of noise figure (attempt 2, doc/attempts/crossing_s11_2.md). A parallel tank of 1.3 nH and 0.9 pF at each input pin makes the match double-tuned (attempt 3, doc/attempts/crossing_s11_3.md): worst S11 -14.46 dB (ss_cold) over the four corners and four crossings, noise figure at most 6.11 dB, 0.36 dB less gain from source to tank. |
 
 ## 4 Failures met in the slicer and the start-up search
 
@@ -56,7 +56,7 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Four attempts (doc/attempts/slicer_offset_3.md and 4.md). A deck that reads the zero-threshold trip directly showed that the fourth stage's and the latch's own offsets, never stored, set most of the spread, not the charge captured at release. A fifth stage met the row on 160 kOhm loads (3 sigma -0.161 to 0.174 mV) and reached -0.267 to 0.304 mV on 80 kOhm loads, but both stopped a slicer deck at ss_cold with a timestep too small, so the slicer keeps four stages. Next: a latch sized for a lower offset. Listed in signoff/pending. |
 | F28 | slicer.sp | The slicer bench stopped with "timestep too small" at node ibias at ss_cold, in the ramp after the 20 us hold, and took 24 to 27 minutes a corner, so five mismatch samples would have cost over two hours of CI. | One deck held the thresholds, the hold and the offset. | The bench is split: slicer (thresholds and pulses), slicerhold (the hold) and slicoff (codes 0 and 1, for the mismatch samples), sharing benches/include/slicer.inc. |
 | F29 | mt_search | A -30 dBm input stored at its lowest point held the slicer high for a whole period and was called an oscillation at q 16. | The slicer stores the quiet level during az, which a strong input moves. | An oscillation call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep. |
-| F30 | mt_search | At -30 dBm the search landed Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | A check at q 0 against the 32 mV threshold, made twice 8 clocks apart, marks a strong input. Its trials then store their level with damp high, and the found code is held without the lean of F31 (doc/attempts/search_strong_1.md and search_strong_2.md). Q 73.4 (ss_hot) and 65.3 (ff_cold), and every search takes 2.2 us longer. From 11 start points of the sweep one start at ss_cold still gives Q 102.0, which the bench does not hold as a case (signoff/pending). |
+| F30 | mt_search | At -30 dBm the search landed Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | A check at q 0 against the 32 mV threshold, made twice 8 clocks apart, marks a strong input. Its trials then store their level with damp high, and the found code is held without the lean of F31 (doc/attempts/search_strong_1.md and search_strong_2.md). Q 73.4 (ss_hot) and 65.3 (ff_cold), and every search takes 2.2 us longer. From 11 start points of the sweep one start at ss_cold still gave Q 102.0 (F43). |
 | F31 | mt_search | After a 20 K step Q read 55.8 (ff_cold, +20 K) and 100.9 (ss_hot, -20 K) until a cal request. | The DAC reference rises 0.18 %/K (ss_hot) and 0.25 %/K (ff_cold) against a tank loss of 0.32 and 0.47 %/K there. q_temp_span is a row at tt only. | q is held at the threshold code plus (128 - code)/16, rounded down, since a low threshold code marks a cold, strong die that can only warm (doc/attempts/search_temperature_1.md). Q after the step 93.1 (ss_hot) and 64.1 (ff_cold). The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. |
 | F32 | mt_search | Intervals of 14 to 18 clocks, each read to the nearest clock, stopped the search where the true interval was 13.96 clocks (ss_cold, tank outside 4.9 GHz). | Rounding of each interval to a clock. | The search accepts 15 to 17 clocks. |
 | F33 | mt_search | At a sweep edge one merged pulse a period gives no direction, and the search turned out of the band (tune 0 at ff_cold ended at 0). | Equal intervals of a merged pulse. | While the pulses stay merged, tune moves toward the reset code. |
@@ -69,3 +69,5 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F40 | CI, qcode, p1db, tank, s11 | Run G, the fresh-clone CI of commit 122651a with the cuts of F37, still took about two hours on 8 cores. | signoff starts the runs in the order of the rows, so the chain started 25 minutes in and the slicer benches last, and the chain took 48 minutes a corner with every core loaded. | qcode rings only the Q-80 code and one above (the top code's peak is in the front-end record), p1db stops at -38 dBm (9 levels, 0.30 us), tank and s11 run the core without the slicer, and the own rows list the longest benches first. Each changed bench was run once at one corner; CI was not run again. |
 | F41 | detsnr.sp | Moved onto the core without the slicer, detsnr printed no figure at tt: ngspice found no noise vector onoise_n.xdut.xfront.xdet.xrlp.nr1. | In front.inc the core instance is mt_front itself, so the squarer sits at xdut.xdet, one level higher than in the top cell. | The noise path reads xdut.xdet.xrlp. |
 | F42 | miktune/params.py, benches/model/front.sp | The CI of commit 5def126 (5,976 s) did not catch the starved-detector fault: at ss_hot the model stopped with "det_out must rise above the quiet level at every level", and at ss_cold the front deck ran past the bench's 20 minutes, so pulse_snr gave no value at two corners instead of failing. | The parameter check took a squarer whose output does not rise for a garbled file. The front deck ran the whole top cell, and with a tenth of the bias every operating point of the slicer failed gmin and source stepping. | A level that does not rise gives 1 nV (model.DEAD_V), so its pulse is lost in the noise, and the front deck runs the core without the slicer like the tank bench. With the fault applied, the model bench printed snr_db of -1.71 (tt), -1.47 (ss_hot), -1.57 (ss_cold) and -2.07 dB (ff_cold), ss_cold in about 3 minutes. |
+| F43 | mt_search | From 2 of 11 starts of the sweep at -30 dBm at ss_cold the search held q 155 and 157 (Q 106.7 and 111.7). | A strong input's level was stored at a free phase of the sweep. Near a crest it hides an oscillation just past threshold, which both confirming watches must see, and a level stored between crests merged the two crossings at the threshold step. | The level check marks the crest of the input's response from the middle of its first whole pulse, again at every new tune code, and a strong input's trial and threshold-step auto-zero end at the crest plus 0 and plus 2 clocks (doc/attempts/search_strong_3.md). The bench starts the search at 11 phases at -30 and -60 dBm at every corner. The trial lead has one clock of margin each way. |
+| F44 | benches/curves/frontend.sp | `make frontend` stopped at every corner with an unknown subcircuit mt_slicer. | The deck still ran the whole top cell, whose slicer came after the front-end configuration was written. | The deck reads only the tank, so it runs the core without the slicer (benches/include/front.inc), as the tank bench does. |

@@ -85,7 +85,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - With a strong input and the search's low Q, an ordinary pulse keeps the slicer high for about 190 ns, longer than the 125 ns taken as oscillation, so the search stops with Q under 22.
      - serious
      - Oscillation is reported only when the slicer stays high for more than a whole subcarrier period (over 32 clocks). Bench cases with strong inputs and realistic low-Q pulse widths.
-     - Search bench, case "strong input, -30 dBm" at every corner, and the planted fault tests/faults/short_oscillation.patch (8 clocks), which must fail search_bench. The case passes at every corner since the search checks the input level first (doc/failures.md F30). One start phase at ss_cold, outside the bench's cases, still gives Q 102.0 (signoff/pending, search_strong_input).
+     - Search bench, case "strong input, -30 dBm" at every corner, and the planted fault tests/faults/short_oscillation.patch (8 clocks), which must fail search_bench. The case passes at every corner since the search checks the input level first (doc/failures.md F30). The bench also starts the search at 11 phases of the sweep at -30 and -60 dBm at every corner, and a strong input's auto-zero ends at the crest of its response (doc/failures.md F43).
    * - R2
      - One code back-off cannot give Q 60 to 100 at every corner, because a DAC code is worth 29 uS at ff_cold and 12 uS at ss_hot.
      - serious

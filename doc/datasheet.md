@@ -47,7 +47,7 @@ The start-up search mt_search (rtl/mt_search.sv) has the pins in the next table.
 | pulse | in | slicer decision |
 | cal | in | a rising edge re-runs the Q steps at the held tune code |
 | manual | in | hands tune, q and damp back to tune_pin, q_pin and damp_pin |
-| tune_start[7:0] | in | first tune code, tied to 142 (4.5 GHz at tt) |
+| tune_start[7:0] | in | first tune code, tied to 152 (4.5 GHz at tt with the Q-80 code) |
 | tune_pin[7:0], q_pin[7:0], damp_pin | in | codes used while manual is high |
 | tune[7:0], q[7:0], damp | out | to the analog code pins |
 | az, thr[2:0] | out | to the slicer |
@@ -172,7 +172,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | Cell | Function | Current at tt |
 |---|---|---|
 | mt_inpair | cascoded common-source pair, gate-source capacitors of MOS and MIM | 2 x 0.92 mA |
-| mt_varbank | NMOS varactor bank, L 0.2 um, 4 binary bits and 15 thermometer segments with their decoder, fixed cap_cmim of 0.38 pF per side | 0 |
+| mt_varbank | NMOS varactor bank, L 0.2 um, 4 binary bits and 15 thermometer segments of 2.1 um units with their decoder, fixed cap_cmim of 0.31 pF per side | 0 |
 | mt_negr | NMOS crossed pair, 40/0.13 um, 165 Ohm rppd between split tails | in the DAC |
 | mt_qdac | 8-bit binary tail DAC, every mirror steered to its tail or to vdd, 1.28 mA full scale | 1.28 mA, of which 0.56 mA in the tails at the trimmed code |
 | mt_qref | 4.2 kOhm rppd across the tank, a PMOS switch at each end | 0 |
@@ -196,7 +196,7 @@ The next table gives each drawn cell's own row, worst over its corners tt, ss_ho
 |---|---|---|---|---|
 | mt_inpair | inpair_tank_loss (uS) | at most 150 | 12.5 | 2398 |
 | mt_negr | negr_conductance (mS) | at least 1.6 | 1.626 | 246 |
-| mt_varbank | varbank_swing (fF) | at least 452 | 545.7 | 7974 |
+| mt_varbank | varbank_swing (fF) | at least 452 | 636.6 | 8089 |
 | mt_qdac | qdac_full_scale (mA) | at least 0.48 | 0.588 | 9194 |
 
 The drawn cells are shown below (from `python3 tools/layout.py CELL --png doc`).

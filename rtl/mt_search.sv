@@ -299,8 +299,8 @@ module mt_search #(
         // a free phase made the found code depend on where in the sweep the
         // search began (Q 63 to 112 over 11 starts at -30 dBm). The leads
         // count sequencer clocks, pulse and az latency included. The bench
-        // passes every start with TRIAL_LEAD within 1 clock of 0, so it must
-        // be kept there if the slicer's or the DAC's latency changes.
+        // passes every start only with TRIAL_LEAD at -1 or 0, so the lead must
+        // be swept again whenever the slicer's or the DAC's latency changes.
         S_AZ: begin
           q_drive    <= '0;
           damp_drive <= strong_input;

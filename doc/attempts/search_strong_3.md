@@ -34,3 +34,5 @@ Reading: the found code no longer depends on the start phase, but it is not the 
 At ff_cold a -60 dBm input crosses 32 mV at q 0 from 2 of the 11 starts and is marked strong, against the reading of strong attempt 2. Those starts hold q 55 and 56 without the lean (Q 63.0 and 65.3), and the design of strong attempt 2 held the same codes there. The older cases start wherever the cases before them left the sweep, so their figures move when cases are added ahead of them.
 
 Kept.
+
+The front-end tables were then rebuilt for the 2.1 um varactor bank (failures.md F23, F44) and the search started at tune 152. There the bench passed its 139 cases with Q 61.3 to 96.4 (`make logic`, 2026-12-21). With the trial lead at -1 it also passed (Q 61.3 to 98.4), and at -2 and +1 it failed 8 and 9 cases (Q up to 102.8), so the lead keeps no clock of margin toward late.

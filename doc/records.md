@@ -45,6 +45,9 @@ The results follow, with each row's limit. A figure that misses its limit is mar
 | tune_high (GHz) | at least 4.9 | 4.994 | 5.120 | 5.188 | 4.933 |
 | tune_step (MHz) | at most 25 | 5.29 | 5.45 | 26.53, missed | 5.74 |
 | tune_back (MHz) | at most 0 | 0 | 0 | 0 | 0 |
+| tune_low (GHz), 2.1 um bank | at most 4.1 | 3.902 | 3.915 | 4.019 | 3.807 |
+| tune_high (GHz), 2.1 um bank | at least 4.9 | 5.057 | 5.140 | 5.218 | 4.984 |
+| tune_step (MHz), 2.1 um bank | at most 25 | 6.16 | 6.34 | 5.81 | 6.68 |
 | q_loaded | 60 to 100 | 79.7 | 80.2 | 79.6 | 79.1 |
 | q_osc_code | at most 200 | 105 | 101 | 121 | 78 |
 | q_thresh | 60 to 100 | 83.5 | 71.8 | 74.9 | 81.7 |
@@ -55,4 +58,4 @@ The results follow, with each row's limit. A figure that misses its limit is mar
 | power (mW), a tt row | at most 6 at tt | 4.43 | 7.41 | 6.13 | 5.43 |
 | det_snr (dB) | at least 20 | 37.8 | 34.0 | 30.6 | 41.9 |
 
-The rows come from the single-tuned match of that commit, except the second s11 row, which comes from `signoff sim signoff/crossings/crossings.toml s11` at each crossing with the double-tuned match of doc/attempts/crossing_s11_3.md. The single-tuned match missed S11 at both crossings with best-case passives, where the MIM part of the gate-source capacitor no longer moves against the MOS part (doc/failures.md F10), and the double-tuned match meets every crossing with 5 dB to spare. The tank's tuning ratio of about 1.26 does not cover the 5.8 % spread of its centre over the crossings (3.900 GHz at ff_cold_wcs to 4.127 GHz at ss_hot_bcs at code 0), so ss_hot_bcs misses tune_low by 27 MHz and its step row reads the gap to 4.1 GHz. Power is a row at tt only, so its crossings are recorded and not judged.
+The rows come from the single-tuned match and the 1.8 um varactor bank of that commit, except the three rows of the 2.1 um bank, which come from `signoff sim signoff/crossings/crossings.toml tank` at each crossing with the bank of doc/attempts/crossing_tune_3.md, and the second s11 row, which comes from `signoff sim signoff/crossings/crossings.toml s11` at each crossing with the double-tuned match of doc/attempts/crossing_s11_3.md. The single-tuned match missed S11 at both crossings with best-case passives, where the MIM part of the gate-source capacitor no longer moves against the MOS part (doc/failures.md F10), and the double-tuned match meets every crossing with 5 dB to spare. The tank's tuning ratio of about 1.26 does not cover the 5.8 % spread of its centre over the crossings (3.900 GHz at ff_cold_wcs to 4.127 GHz at ss_hot_bcs at code 0), so ss_hot_bcs misses tune_low by 27 MHz and its step row reads the gap to 4.1 GHz. Power is a row at tt only, so its crossings are recorded and not judged.

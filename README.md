@@ -4,7 +4,7 @@ Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the 
 
 The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core. The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
 
-The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. In run G, the fresh-clone CI of commit 122651a, the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate met their limits at every corner on the extracted core, the power was 5.73 mW at tt, the model recovered pulses from -70 to -30 dBm with a worst pulse SNR of 18.9 dB at ss_cold, and the search bench passed all 51 cases. The open items are in signoff/pending and in section 10 of the datasheet.
+The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. In run H, the fresh-clone CI of commit daf5f6b, the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate met their limits at every corner on the extracted core, the power was 5.73 mW at tt, the model recovered pulses from -70 to -30 dBm with a worst pulse SNR of 18.9 dB at ss_cold, the search bench passed all 139 cases and the three planted faults were caught. The tuning range also holds at the four corner crossings (doc/records.md). The open items are in signoff/pending and in section 10 of the datasheet.
 
 ## 2 Use
 
@@ -34,7 +34,7 @@ The project needs these tools:
 | OpenROAD flow scripts under $FLOW_HOME, with yosys, openroad and klayout | the search's flow |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run G, a fresh clone of commit 122651a with an empty HOME on 8 cores (2026-12-21), met 39 of the main configuration's 41 spec items, the other two being on signoff/pending, after 6,811 s of benches, and was still running the planted faults 2 hours 12 minutes after it started, when this README was written, with the four analog configurations still to come. That is over the 7,200 s that a landing allows, and far over the 30 minutes that CI aims at. One 4 ps step of the whole chain costs about 15 ms of a loaded core, nearly all in its PSP devices, so the chain's one subcarrier period took 48 minutes a corner with every core busy. signoff starts the runs in the order of the rows, so the chain started 25 minutes in and the slicer benches last. The commits after 122651a cut qcode, p1db, tank and s11 further and start the longest own benches first (doc/failures.md F40), which run G's bench times put at some 15 minutes saved, but CI was not run again on them. CI cannot reach its aim while the plan asks for the whole chain at 4 ps at every corner (doc/failures.md F22, F37).
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run H, a fresh clone of commit daf5f6b with an empty HOME on 8 cores (2026-12-21), ended with SIGNOFF OPEN on the main configuration (39 of its 41 spec items met, the other two on signoff/pending, and the three faults caught) and SIGNOFF PASS on the four drawn cells, after 2,028 s. That is over the 30 minutes that CI aims at. The benches took 233 core-minutes, so eight cores need 29 minutes for them alone, and the chain and agree benches, the whole top cell at 4 ps at every corner, took 94 of them (doc/failures.md F22, F37, F40). The CI of commit 5def126 on the landing machine took 5,976 s.
 
 ## 3 Documents
 

@@ -87,55 +87,55 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 
 | Run | What was run | Date |
 |---|---|---|
-| G | `bash .ci/run` on a fresh clone of commit 122651a with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending | 2026-12-21 |
+| H | `bash .ci/run` on a fresh clone of commit daf5f6b with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending, 2,028 s | 2026-12-21 |
 | Q | the benches of `make plots` at tt for the curves of section 6, on commit 53b31fa | 2026-12-21 |
 
-The table is written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run G` from run G's own values. The commits after 122651a cut qcode, p1db, tank and s11 further (failures.md F40). Each of those benches was run once at one corner on the later commit (qcode, tank and s11 at tt, p1db at ff_cold), with the same figures as run G at those corners, and CI was not run again.
+The table is written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run H` from run H's own values.
 
 | Row | Limit | Worst value | Where | Source, run |
 |---|---|---|---|---|
-| tune_low | at most 4.1 GHz | 4.029 | ss_hot | extracted core, G |
-| tune_high | at least 4.9 GHz | 4.984 | ss_cold | extracted core, G |
-| tune_step | at most 25 MHz | 5.755 | ff_cold | extracted core, G |
-| tune_step_mismatch | at most 25 MHz | 6.505 | tt sample 5 | extracted core, G |
-| q_loaded | 60 to 100 | 80.56 to 81.02 | ss_hot and ff_cold | extracted core, G |
-| decay | at least 1 dB | 45.39 | ff_cold | extracted core, G |
-| decay_next | at least 1 dB | 43.4 | ff_cold | extracted core, G |
-| q_loaded_mismatch | 60 to 100 | 79.95 to 81.39 | tt sample 1 and tt sample 4 | extracted core, G |
-| decay_next_mismatch | at least 1 dB | 43.53 | tt sample 4 | extracted core, G |
-| s11 | at most -10 dB | -14.46 | ss_cold | extracted core, G |
-| nf | at most 10 dB | 6.111 | ss_hot | extracted core, G |
-| p1db | at least -50 dBm | -46.08 | ff_cold | extracted core, G |
-| power | at most 6 mW | 5.729 | tt | extracted core, G |
-| bias_startup | at most 2 us | 0.001 | tt | extracted core, G |
-| demod_typical | at most 1 % | 0.001564 | tt | extracted core, G |
-| demod | at most 1 % | 0.006541 | ss_hot | extracted core, G |
-| pulse_rate | at most 1 % | 0 | tt | model, G |
-| pulse_snr | at least 10 dB | 18.86 | ss_cold | model, G |
-| pulse_snr_75 | at least 10 dB | 1.637, not met (stretch) | ss_cold | model, G |
-| model_agreement | at most 1.5 dB | 0.2646 | ss_cold | extracted core and model, G |
-| search_bench | at most 0 | 0 | tt | RTL in Icarus, G |
-| search_reset | at most 0 | 0 | tt | RTL in Icarus, G |
-| search_setup | at least 0 ns | 8.977 | tt | routed search block, G |
-| search_hold | at least 0 ns | 0.0645 | tt | routed search block, G |
-| search_route | at most 0 | 0 | tt | routed search block, G |
-| slicer_drift | at most 0.3 mV | 0.04684 | ff_cold | schematic slicer, squarer and filter, G |
-| slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, G |
-| slicer_missed | at most 0 | 0 | tt | schematic slicer, squarer and filter, G |
-| slicer_false | at most 0 | 0 | tt | schematic slicer, squarer and filter, G |
-| det_snr | at least 20 dB | 21.3 | ss_cold | extracted core, estimate from .noise, G |
-| q_dac_settling | at most 20 ns | 10.54 | ss_cold | extracted core, G |
-| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.6558 to 0.4687, not met | tt, 3sigma of 5 samples | schematic slicer, squarer and filter, G |
-| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, G |
-| q_temp_span | at least 40 K | 50 | tt | extracted core, G |
-| q_osc_code | at most 200 | 166 | ss_hot | extracted core, G |
-| q_thresh | 60 to 100 | 68.84 to 86.64 | ff_cold and ss_hot | extracted core, G |
-| q_thresh_next | 60 to 100 | 71.57 to 88.86 | ff_cold and ss_hot | extracted core, G |
-| q_thresh_mismatch | 60 to 100 | 76.65 to 78.32 | tt sample 2 and tt sample 4 | extracted core, G |
-| q_thresh_next_mismatch | 60 to 100 | 78.85 to 81.39 | tt sample 2 and tt sample 4 | extracted core, G |
-| q_dac_step | at most 2 % | 0.9692 | ff_cold | extracted core, G |
-| tune_back | at most 0 MHz | 0 | tt | extracted core, G |
-| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, G |
+| tune_low | at most 4.1 GHz | 3.947 | ss_hot | extracted core, H |
+| tune_high | at least 4.9 GHz | 5.045 | ss_cold | extracted core, H |
+| tune_step | at most 25 MHz | 6.698 | ff_cold | extracted core, H |
+| tune_step_mismatch | at most 25 MHz | 8.648 | tt sample 3 | extracted core, H |
+| q_loaded | 60 to 100 | 79.84 to 80.66 | ss_cold and ff_cold | extracted core, H |
+| decay | at least 1 dB | 45.5 | ff_cold | extracted core, H |
+| decay_next | at least 1 dB | 43.51 | ff_cold | extracted core, H |
+| q_loaded_mismatch | 60 to 100 | 79.35 to 81.48 | tt sample 1 and tt sample 4 | extracted core, H |
+| decay_next_mismatch | at least 1 dB | 43.63 | tt sample 4 | extracted core, H |
+| s11 | at most -10 dB | -14.49 | ss_cold | extracted core, H |
+| nf | at most 10 dB | 6.114 | ss_hot | extracted core, H |
+| p1db | at least -50 dBm | -46.04 | ff_cold | extracted core, H |
+| power | at most 6 mW | 5.729 | tt | extracted core, H |
+| bias_startup | at most 2 us | 0.001 | tt | extracted core, H |
+| demod_typical | at most 1 % | 0.002687 | tt | extracted core, H |
+| demod | at most 1 % | 0.00507 | ss_hot | extracted core, H |
+| pulse_rate | at most 1 % | 0 | tt | model, H |
+| pulse_snr | at least 10 dB | 18.86 | ss_cold | model, H |
+| pulse_snr_75 | at least 10 dB | 1.362, not met (stretch) | ss_cold | model, H |
+| model_agreement | at most 1.5 dB | 0.2868 | ss_cold | extracted core and model, H |
+| search_bench | at most 0 | 0 | tt | RTL in Icarus, H |
+| search_reset | at most 0 | 0 | tt | RTL in Icarus, H |
+| search_setup | at least 0 ns | 9.109 | tt | routed search block, H |
+| search_hold | at least 0 ns | 0.0567 | tt | routed search block, H |
+| search_route | at most 0 | 0 | tt | routed search block, H |
+| slicer_drift | at most 0.3 mV | 0.04684 | ff_cold | schematic slicer, squarer and filter, H |
+| slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, H |
+| slicer_missed | at most 0 | 0 | tt | schematic slicer, squarer and filter, H |
+| slicer_false | at most 0 | 0 | tt | schematic slicer, squarer and filter, H |
+| det_snr | at least 20 dB | 21.19 | ss_cold | extracted core, estimate from .noise, H |
+| q_dac_settling | at most 20 ns | 10.54 | ss_cold | extracted core, H |
+| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.6558 to 0.4687, not met | tt, 3sigma of 5 samples | schematic slicer, squarer and filter, H |
+| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, H |
+| q_temp_span | at least 40 K | 55 | tt | extracted core, H |
+| q_osc_code | at most 200 | 166 | ss_hot | extracted core, H |
+| q_thresh | 60 to 100 | 68.58 to 86.59 | ff_cold and ss_hot | extracted core, H |
+| q_thresh_next | 60 to 100 | 71.29 to 88.81 | ff_cold and ss_hot | extracted core, H |
+| q_thresh_mismatch | 60 to 100 | 76.18 to 78.39 | tt sample 5 and tt sample 4 | extracted core, H |
+| q_thresh_next_mismatch | 60 to 100 | 78.34 to 81.48 | tt sample 5 and tt sample 4 | extracted core, H |
+| q_dac_step | at most 2 % | 0.9682 | ff_cold | extracted core, H |
+| tune_back | at most 0 MHz | 0 | tt | extracted core, H |
+| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, H |
 
 det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9), is recorded by `make frontend` (1.539 V at tt and 1.763 V at ff_cold, doc/records.md). Each drawn cell's own extracted row is in section 8.
 
@@ -182,7 +182,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
 | mt_slicer | four auto-zeroed resistor-loaded stages, a clocked latch and a hold stage, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
 
-The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 10.5 ns at worst (q_dac_settling, ss_cold, extracted core, run G). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
+The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 10.5 ns at worst (q_dac_settling, ss_cold, extracted core, run H). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
 
 ## 8 Drawn core
 
@@ -211,27 +211,27 @@ mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it ho
 
 Before the first trial the search checks the input level. With q at 0 it watches for a rise past the 32 mV code, twice and 8 clocks apart, which adds 2.2 us to every search. A strong input found so holds the tank above the oscillation's own limit near threshold, so its trials store their quiet level with damp high. The check also marks the crest of the input's response in the 32-clock sweep, from the middle of its first whole pulse past 32 mV, and is made again at every new tune code, since the crossings move with tune. A strong input's trials end their auto-zero at that crest, and the threshold step 2 clocks after it, so the stored level neither hides an oscillation just past threshold nor merges the two crossings (failures.md F43). The found code is then held as it is. Otherwise q is held at the threshold code plus (128 - code)/16, rounded down, because a low threshold code marks a cold, strong die whose tank loss will rise faster than the DAC reference as it warms, and a high code a hot die that can only cool. With q at its held code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
 
-The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, 11 start phases of the sweep at -30 and -60 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run G (section 5), RTL around the behavioural front end.
+The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, 11 start phases of the sweep at -30 and -60 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run H (section 5), RTL around the behavioural front end.
 
 | Figure | Value |
 |---|---|
-| Cases | 51, none a listed miss |
+| Cases | 139, none a listed miss |
 | Failures (search_bench) | 0 |
-| Longest search | 123.9 us (q 255 without oscillation, ending in fail) |
-| Final loaded Q | 63.6 to 92.1 |
-| Largest tank lift over vdd | 0.172 V |
+| Longest search | 135.4 us (q 255 without oscillation with 10 % more coil loss at ss_hot, 5 coarse tune steps) |
+| Final loaded Q | 61.3 to 96.4 |
+| Largest tank lift over vdd | 0.176 V |
 | Unknown outputs after reset (search_reset) | 0 |
 
 No case is a listed miss. The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. The crest timing passes every case only with the trial's lead at 0 or -1 clock, so it must be swept again whenever the slicer's or the DAC's latency changes (doc/attempts/search_strong_3.md).
 
-The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run G) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
+The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run H) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 
 | Figure | Value |
 |---|---|
-| Cells | 2184 without fill, 199 flip-flops |
-| Cell area | 30,618 um2, on a die of 86,333 um2 |
-| Setup slack (search_setup) | 8.977 ns, slow corner |
-| Hold slack (search_hold) | 0.0645 ns, fast corner |
+| Cells | 2161 after synthesis, 211 flip-flops |
+| Cell area | 29,419 um2 after synthesis, 34,900 um2 placed, on a die of 307.2 um square |
+| Setup slack (search_setup) | 9.109 ns, slow corner |
+| Hold slack (search_hold) | 0.0567 ns, fast corner |
 | Routing and DRC violations (search_route) | 0 |
 
 The kit deck's density and fill rules are counted apart and not judged on the bare block, since they always fail without the chip's fill (signoff/pending, search_density).

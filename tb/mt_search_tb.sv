@@ -211,7 +211,7 @@ module mt_search_tb;
   // Cases
   // ----------------------------------------------------------------------------
   task automatic plain(input string name, input string corner, input int start,
-                       input real p_dbm, input bit with_input);
+                       input real p_dbm, input bit with_input, input real phase_ns = -1.0);
     real   took;
     bit    finished;
     int    bad;
@@ -219,7 +219,7 @@ module mt_search_tb;
     use_corner(corner);
     fe.p_dbm    = p_dbm;
     fe.input_on = with_input;
-    search(start, took, finished);
+    search(start, took, finished, phase_ns);
     bad = 0;
     why = "";
     check_codes(name, with_input, took, finished, bad, why);
@@ -228,18 +228,8 @@ module mt_search_tb;
 
   // Sweep set to a phase half a clock before reset is released
   task automatic start_phase(input string corner, input int index, input real p_dbm);
-    real   took;
-    bit    finished;
-    int    bad;
-    string why;
-    use_corner(corner);
-    fe.p_dbm    = p_dbm;
-    fe.input_on = 1'b1;
-    search(152, took, finished, SWEEP_NS * index / PHASES);
-    bad = 0;
-    why = "";
-    check_codes("", 1'b1, took, finished, bad, why);
-    book($sformatf("start phase %0d/%0d, %0d dBm", index, PHASES, $rtoi(p_dbm)), corner, bad, why);
+    plain($sformatf("start phase %0d/%0d, %0d dBm", index, PHASES, $rtoi(p_dbm)), corner, 152, p_dbm,
+          1'b1, SWEEP_NS * index / PHASES);
   endtask
 
   // A temperature step after the search, then a cal request

@@ -88,7 +88,7 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 | Run | What was run | Date |
 |---|---|---|
 | H | `bash .ci/run` on a fresh clone of commit daf5f6b with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending, 2,028 s | 2026-12-21 |
-| Q | the benches of `make plots` at tt for the curves of section 6, on commit 53b31fa | 2026-12-21 |
+| R | the benches of `make plots` at tt for the curves of section 6, on commit a6ac64e | 2026-12-21 |
 
 The table is written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run H` from run H's own values.
 
@@ -152,7 +152,7 @@ The carrier benches are cut to fit CI (failures.md F37). Where they depart from 
 
 ## 6 Curves
 
-The curves below come from run Q, the benches of `make plots` at tt on the extracted core (tank, qsweep, band, p1db and model) on commit 53b31fa, with the double-tuned input match and the p1db bench then stepping on to -29 dBm (2026-12-21). `python3 -m miktune.plots` draws them from the run folder.
+The curves below come from run R, the benches of `make plots` at tt on the extracted core (tank, qsweep, band, p1db and model) on commit a6ac64e, with the 2.1 um varactor bank and the double-tuned input match (2026-12-21). `python3 -m miktune.plots` draws them from the run folder.
 
 | Curve | Figure |
 |---|---|

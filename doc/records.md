@@ -20,6 +20,7 @@ Runs too long or too narrow for CI are make targets. Each result below is kept, 
 | Slicer at the corners | `signoff sim` of the slicer benches at tt, ss_hot and ss_cold, and of the single slicer deck before its split at ff_cold | 2026-12-21 | schematic slicer, squarer and filter | threshold error at most 3.6 % (tt), 11.9 % (ss_hot), 12.0 % (ss_cold), 14.7 % (ff_cold), no pulse missed or false, drift 0.0156 mV (one clock of the ramp) at ss_hot and ss_cold. The hold run first stopped with a timestep too small at ss_cold, about 1.5 us into the ramp after the hold, with gear (21.8 us), with trap (20.5 us) and, with a 1 ns step limit, already at 25 ns, so the run now stops at 21.6 us (doc/failures.md F28) |
 | Datasheet curves (run P) | the benches of `make plots` at tt (tank, qsweep, band, p1db, then model) | 2026-12-21 | extracted, model | doc/curve_*.png; noise figure 4.22 to 4.44 dB with the tank at 4.1 to 4.9 GHz, ip1db -44.17 dBm |
 | Datasheet curves (run Q) | the benches of `make plots` at tt on commit 53b31fa (double-tuned match, p1db in 3 dB steps) | 2026-12-21 | extracted, model | doc/curve_*.png; tank 4.008 to 5.057 GHz, noise figure 4.71 dB worst over the five centres, ip1db -43.84 dBm, model snr_db 21.64 dB and P1dB -45.49 dBm |
+| Datasheet curves (run R) | the benches of `make plots` at tt on commit a6ac64e (2.1 um varactor bank) | 2026-12-21 | extracted, model | doc/curve_*.png; tank 3.908 to 5.099 GHz, trimmed codes tune 152 and q 103, noise figure 4.61 dB at 4.5 GHz, ip1db -43.79 dBm, pulse SNR 21.63 dB worst at tt |
 | Chain over 1.3 us, first run | the recipe of `make chain-long` at tt on the circuits of commit 5343e94 (single-tuned match) | 2026-12-21 | extracted | no figure: the run passed the chain bench's 90-minute limit, which the target copied from signoff/miktune.toml, on cores shared with other runs. The target now sets 240 minutes. |
 | Chain over 1.3 us, second run | `make chain-long` at tt on commit 122651a | 2026-12-21 | extracted | no figure: stopped after 40 minutes, so that it did not share the cores of the fresh-clone CI of run G. The last 1.3 us runs with four intervals are run F's chain bench at the four corners on the single-tuned match (rate error at most 0.000506 %, ss_hot). |
 | Chain over 1.3 us, third run | `make chain-long` at tt on commit 23feefc (the circuits of run G with the 1.8 um varactor bank) | 2026-12-21 | extracted | 5 pulses at 50, 300, 550, 800 and 1050 ns, 145.5 mV, rate error 0.00083 % from four intervals, tune code 142, q code 103, 29 minutes of analysis on cores shared with two other runs |

@@ -299,7 +299,7 @@ module mt_search #(
         // a free phase made the found code depend on where in the sweep the
         // search began (Q 63 to 112 over 11 starts at -30 dBm). The leads
         // count sequencer clocks, pulse and az latency included. The bench
-        // passes every start only with TRIAL_LEAD at -1 or 0, so the lead must
+        // passes every start only with TRIAL_LEAD at -1 or 0, so TRIAL_LEAD must
         // be swept again whenever the slicer's or the DAC's latency changes.
         S_AZ: begin
           q_drive    <= '0;

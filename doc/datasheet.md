@@ -222,7 +222,7 @@ The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places t
 | Largest tank lift over vdd | 0.176 V |
 | Unknown outputs after reset (search_reset) | 0 |
 
-No case is a listed miss. The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. The crest timing passes every case only with the trial's lead at 0 or -1 clock, so it must be swept again whenever the slicer's or the DAC's latency changes (doc/attempts/search_strong_3.md).
+No case is a listed miss. The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. The crest timing passes every case only with TRIAL_LEAD (rtl/mt_search.sv) at 0 or -1 clock, so it must be swept again whenever the slicer's or the DAC's latency changes (doc/attempts/search_strong_3.md).
 
 The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run H) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 

@@ -69,6 +69,6 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F40 | CI, qcode, p1db, tank, s11 | Run G, the fresh-clone CI of commit 122651a with the cuts of F37, still took about two hours on 8 cores. | signoff starts the runs in the order of the rows, so the chain started 25 minutes in and the slicer benches last, and the chain took 48 minutes a corner with every core loaded. | qcode rings only the Q-80 code and one above (the top code's peak is in the front-end record), p1db stops at -38 dBm (9 levels, 0.30 us), tank and s11 run the core without the slicer, and the own rows list the longest benches first. Each changed bench was run once at one corner; CI was not run again. |
 | F41 | detsnr.sp | Moved onto the core without the slicer, detsnr printed no figure at tt: ngspice found no noise vector onoise_n.xdut.xfront.xdet.xrlp.nr1. | In front.inc the core instance is mt_front itself, so the squarer sits at xdut.xdet, one level higher than in the top cell. | The noise path reads xdut.xdet.xrlp. |
 | F42 | miktune/params.py, benches/model/front.sp | The CI of commit 5def126 (5,976 s) did not catch the starved-detector fault: at ss_hot the model stopped with "det_out must rise above the quiet level at every level", and at ss_cold the front deck ran past the bench's 20 minutes, so pulse_snr gave no value at two corners instead of failing. | The parameter check took a squarer whose output does not rise for a garbled file. The front deck ran the whole top cell, and with a tenth of the bias every operating point of the slicer failed gmin and source stepping. | A level that does not rise gives 1 nV (model.DEAD_V), so its pulse is lost in the noise, and the front deck runs the core without the slicer like the tank bench. With the fault applied, the model bench printed snr_db of -1.71 (tt), -1.47 (ss_hot), -1.57 (ss_cold) and -2.07 dB (ff_cold), ss_cold in about 3 minutes. |
-| F43 | mt_search | From 2 of 11 starts of the sweep at -30 dBm at ss_cold the search held q 155 and 157 (Q 106.7 and 111.7). | A strong input's level was stored at a free phase of the sweep. Near a crest it hides an oscillation just past threshold, which both confirming watches must see, and a level stored between crests merged the two crossings at the threshold step. | The level check marks the crest of the input's response from the middle of its first whole pulse, again at every new tune code, and a strong input's trial and threshold-step auto-zero end at the crest plus 0 and plus 2 clocks (doc/attempts/search_strong_3.md). The bench starts the search at 11 phases at -30 and -60 dBm at every corner. On the tables of the 2.1 um bank the bench passes with a trial lead of -1 and 0 clocks and fails at -2 (8 cases) and +1 (9 cases, Q up to 102.8), so the kept lead of 0 has no clock of margin toward late. |
+| F43 | mt_search | From 2 of 11 starts of the sweep at -30 dBm at ss_cold the search held q 155 and 157 (Q 106.7 and 111.7). | A strong input's level was stored at a free phase of the sweep. Near a crest it hides an oscillation just past threshold, which both confirming watches must see, and a level stored between crests merged the two crossings at the threshold step. | The level check marks the crest of the input's response from the middle of its first whole pulse, again at every new tune code, and a strong input's trial and threshold-step auto-zero end at the crest plus 0 and plus 2 clocks (doc/attempts/search_strong_3.md). The bench starts the search at 11 phases at -30 and -60 dBm at every corner. On the tables of the 2.1 um bank the bench passes with TRIAL_LEAD at -1 and 0 clocks and fails at -2 (8 cases) and +1 (9 cases, Q up to 102.8), so the kept TRIAL_LEAD of 0 has no clock of margin toward late. |
 | F44 | benches/curves/frontend.sp | `make frontend` stopped at every corner with an unknown subcircuit mt_slicer. | The deck still ran the whole top cell, whose slicer came after the front-end configuration was written. | The deck reads only the tank, so it runs the core without the slicer (benches/include/front.inc), as the tank bench does. |
 | F45 | mt_slicer | Storing the fourth stage on its own outputs during az (xs4p and xs4n tied to o4n and o4p), with a 2/0.3 um cross-coupled NMOS pair in the latch, cut the offset sigma over five samples at tt from 0.187 to about 0.09 mV, but the 3 sigma band stayed near -0.32 to 0.25 mV. One sample, and the slicer deck at tt in the code 4 ramp, stopped with a timestep too small on a rising clock edge. | The latch input pair's own offset (7.1 mV sigma, 1/183 at the input) is left. A wider pair (8/0.3 um) moved three samples by +0.25 to +0.35 mV, cause not found. | Not kept (doc/attempts/slicer_offset_5.md). Next: the latch input pair behind source followers on o4, with the clock-edge stop studied on its own first. |

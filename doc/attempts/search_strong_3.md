@@ -27,7 +27,7 @@ Results are given in the table below.
 | Hold slack, slow and fast | 0.494 ns and 0.057 ns |
 | Routing, KLayout DRC, antenna | 0, 0, 0 |
 
-Leads: over 11 starts at every corner, TRIAL_LEAD from -1 to 1 with THR_LEAD from 0 to 4 gave no failure. TRIAL_LEAD of -2 or 2 held Q above 100 at ss_cold (up to 104.7 and 100.1), and THR_LEAD of 5 left searches unfinished. The margin is one clock on the trial lead, so a change in the slicer's or the DAC's latency must be followed by the same sweep of the leads.
+Leads: over 11 starts at every corner, TRIAL_LEAD from -1 to 1 with THR_LEAD from 0 to 4 gave no failure. TRIAL_LEAD of -2 or 2 held Q above 100 at ss_cold (up to 104.7 and 100.1), and THR_LEAD of 5 left searches unfinished. The margin is one clock on TRIAL_LEAD, so a change in the slicer's or the DAC's latency must be followed by the same sweep of TRIAL_LEAD and THR_LEAD.
 
 Reading: the found code no longer depends on the start phase, but it is not the threshold either. The input's ring holds the slicer high a few codes below threshold at every stored level, so with a strong input the search lands 6 to 9 codes under the threshold at ss_cold and 2 to 3 codes under it at ff_cold. At ff_cold this leaves Q 63.0 at q 55, and q 53 would read 58.7. The crest timing assumes the subcarrier period is exactly 32 clocks, which the quarter-period confirm already assumed.
 
@@ -35,4 +35,4 @@ At ff_cold a -60 dBm input crosses 32 mV at q 0 from 2 of the 11 starts and is m
 
 Kept.
 
-The front-end tables were then rebuilt for the 2.1 um varactor bank (failures.md F23, F44) and the search started at tune 152. There the bench passed its 139 cases with Q 61.3 to 96.4 (`make logic`, 2026-12-21). With the trial lead at -1 it also passed (Q 61.3 to 98.4), and at -2 and +1 it failed 8 and 9 cases (Q up to 102.8), so the lead keeps no clock of margin toward late.
+The front-end tables were then rebuilt for the 2.1 um varactor bank (failures.md F23, F44) and the search started at tune 152. There the bench passed its 139 cases with Q 61.3 to 96.4 (`make logic`, 2026-12-21). With TRIAL_LEAD at -1 it also passed (Q 61.3 to 98.4), and at -2 and +1 it failed 8 and 9 cases (Q up to 102.8), so TRIAL_LEAD keeps no clock of margin toward late.

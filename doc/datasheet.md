@@ -234,7 +234,7 @@ The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make f
 | Hold slack (search_hold) | 0.0567 ns, fast corner |
 | Routing and DRC violations (search_route) | 0 |
 
-The kit deck's density and fill rules are counted apart and not judged on the bare block, since they always fail without the chip's fill (signoff/pending, search_density).
+The kit deck's density and fill rules are counted apart and not judged on the bare block (signoff/pending, search_density). The rows take no Activ or Metal1 fill, so the kit's own filler leaves 8 of the 14 items on this die, and they were met only with a 160 um margin of fill, which makes the die 3.7 times larger. The chip's own fill around the block meets them.
 
 ## 10 Open items
 
@@ -244,6 +244,6 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 |---|---|---|
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
 | slicer_offset_mismatch | not met after five attempts (failures.md F27, F39, F45) | 3 sigma band -0.66 to 0.47 mV against 0.3 mV, tt |
-| Density rules of the search block | not judged on the bare block, one attempt with the kit's metal fill (doc/attempts/search_density_1.md) | 14 density and fill items, 10 with the kit's metal fill |
+| Density rules of the search block | out of reach on the block's own area after three attempts (doc/attempts/search_density_1.md to 3.md), met only with a die 3.7 times larger, which was not kept | 14 density and fill items, 8 with the kit's own filler |
 
 CI aims at 30 minutes and takes about two hours (README section 2). The chain's one subcarrier period at a 4 ps step costs about 48 minutes of a loaded core at each corner, so CI cannot meet its aim without a change to the plan.

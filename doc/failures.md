@@ -72,3 +72,4 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F43 | mt_search | From 2 of 11 starts of the sweep at -30 dBm at ss_cold the search held q 155 and 157 (Q 106.7 and 111.7). | A strong input's level was stored at a free phase of the sweep. Near a crest it hides an oscillation just past threshold, which both confirming watches must see, and a level stored between crests merged the two crossings at the threshold step. | The level check marks the crest of the input's response from the middle of its first whole pulse, again at every new tune code, and a strong input's trial and threshold-step auto-zero end at the crest plus 0 and plus 2 clocks (doc/attempts/search_strong_3.md). The bench starts the search at 11 phases at -30 and -60 dBm at every corner. On the tables of the 2.1 um bank the bench passes with TRIAL_LEAD at -1 and 0 clocks and fails at -2 (8 cases) and +1 (9 cases, Q up to 102.8), so the kept TRIAL_LEAD of 0 has no clock of margin toward late. |
 | F44 | benches/curves/frontend.sp | `make frontend` stopped at every corner with an unknown subcircuit mt_slicer. | The deck still ran the whole top cell, whose slicer came after the front-end configuration was written. | The deck reads only the tank, so it runs the core without the slicer (benches/include/front.inc), as the tank bench does. |
 | F45 | mt_slicer | Storing the fourth stage on its own outputs during az (xs4p and xs4n tied to o4n and o4p), with a 2/0.3 um cross-coupled NMOS pair in the latch, cut the offset sigma over five samples at tt from 0.187 to about 0.09 mV, but the 3 sigma band stayed near -0.32 to 0.25 mV. One sample, and the slicer deck at tt in the code 4 ramp, stopped with a timestep too small on a rising clock edge. | The latch input pair's own offset (7.1 mV sigma, 1/183 at the input) is left. A wider pair (8/0.3 um) moved three samples by +0.25 to +0.35 mV, cause not found. | Not kept (doc/attempts/slicer_offset_5.md). Next: the latch input pair behind source followers on o4, with the clock-edge stop studied on its own first. |
+| F46 | flow, mt_search | With the kit's own filler the routed search block still failed 8 of the deck's 14 density and fill items (Activ 32.1 %, Metal1 to Metal5 20.7 to 33.2 % against 35 %). | Activ fill must keep 1 um from every NWell edge and Metal1 fill meets the rails and the cells' own Metal1, so the rows take neither, and the 18 um margin is too narrow to lift the average. | A 160 um margin of fill met all 14 with a die 3.7 times larger, which was not kept (doc/attempts/search_density_2.md and 3.md). The items stay open in signoff/pending for the chip's own fill. |

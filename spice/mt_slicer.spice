@@ -6,19 +6,20 @@
 
 * The quiet level of outp/outn is stored on the input capacitors while az
 * is high, and each stage's output offset on the coupling capacitors of the
-* next. The stages are released one after the other (az1, then az2, then
-* the threshold), so the charge that a released switch injects is stored by
-* the stage behind it.
+* next. The fourth stage's own offset is stored on its inputs too, since its
+* outputs are fed back to them while az2 is low. The stages are released
+* one after the other (az1, then az2, then the threshold), so the charge
+* that a released switch injects is stored by the stage behind it.
 
 * ------------------------------------------------------------------------------
 * Bias and common-mode reference
 * ------------------------------------------------------------------------------
-* Tails mirror the squarer's ibias diode (20 uA/um at L 0.13). vb is a
-* replica of one load, so every stored gate sits at the preamplifier's own
-* output level.
-xmt1  s1    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
-xmt2  s2    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
-xmtb  vb    ibias vss   vss  sg13_lv_nmos  w=0.25u l=0.13u ng=1    $ 5 uA into the replica
+* Tails mirror the squarer's ibias diode (20 uA/um at L 0.13) through the
+* tail bias filter at the end of the cell. vb is a replica of one load, so
+* every stored gate sits at the preamplifier's own output level.
+xmt1  s1    tail  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
+xmt2  s2    tail  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
+xmtb  vb    tail  vss   vss  sg13_lv_nmos  w=0.25u l=0.13u ng=1    $ 5 uA into the replica
 xrvb  vdd   vb    vss        rppd          w=0.5u  l=153u  b=0     $ 80 kOhm, as a load
 xcvb  vb    vss              cap_cmim      w=10u   l=10u           $ 155 fF
 
@@ -65,6 +66,10 @@ xr2n  vdd   o2n   vss        rppd          w=0.5u  l=153u  b=0
 * decision with the input 0.3 mV below threshold. With three stages the
 * last stage's and the latch's offsets reached 0.3 mV (sigma) at the input,
 * so a fourth stage stores the third's.
+* The fourth stage's gates are tied to its crossed outputs while az2 is low,
+* so what is left of its offset is divided by one plus its gain, about 7.
+* Tied to vb, its 2.3 mV (sigma) reached the input as 0.08 mV through the
+* gain of 29 ahead of it.
 xc3p  o2p   c3p              cap_cmim      w=7.8u  l=7.8u          $ 95 fF
 xc3n  o2n   c3n              cap_cmim      w=7.8u  l=7.8u
 xs3p  c3p   az2b  vb    vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
@@ -73,17 +78,17 @@ xm3p  o3n   c3p   s3    vss  sg13_lv_nmos  w=12u   l=0.5u  ng=2    $ as the firs
 xm3n  o3p   c3n   s3    vss  sg13_lv_nmos  w=12u   l=0.5u  ng=2
 xr3p  vdd   o3p   vss        rppd          w=0.5u  l=153u  b=0
 xr3n  vdd   o3n   vss        rppd          w=0.5u  l=153u  b=0
-xmt3  s3    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
+xmt3  s3    tail  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
 
 xc4p  o3p   c4p              cap_cmim      w=7.8u  l=7.8u          $ 95 fF
 xc4n  o3n   c4n              cap_cmim      w=7.8u  l=7.8u
-xs4p  c4p   az2b  vb    vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
-xs4n  c4n   az2b  vb    vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
+xs4p  c4p   az2b  o4n   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
+xs4n  c4n   az2b  o4p   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
 xm4p  o4n   c4p   s4    vss  sg13_lv_nmos  w=12u   l=0.5u  ng=2    $ as the first stage
 xm4n  o4p   c4n   s4    vss  sg13_lv_nmos  w=12u   l=0.5u  ng=2
 xr4p  vdd   o4p   vss        rppd          w=0.5u  l=153u  b=0
 xr4n  vdd   o4n   vss        rppd          w=0.5u  l=153u  b=0
-xmt4  s4    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
+xmt4  s4    tail  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
 
 * ------------------------------------------------------------------------------
 * Latch
@@ -91,8 +96,8 @@ xmt4  s4    ibias vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ 10 uA
 xl0   st    ck    vss   vss  sg13_lv_nmos  w=1u    l=0.13u ng=1
 xl1   dip   o4p   st    vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
 xl2   din   o4n   st    vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
-xl3   outa  outb  dip   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-xl4   outb  outa  din   vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+xl3   outa  outb  dip   vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1    $ 7 mV sigma for the pair, 22 mV at 0.5/0.13 um
+xl4   outb  outa  din   vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
 xl5   outa  outb  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 xl6   outb  outa  vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 xl7   outa  ck    vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u ng=1
@@ -189,4 +194,13 @@ xm30b m30   thr2  m21   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1
 * The threshold capacitor rests on vss until both stages are released.
 xmda  thrn  azdb  m30   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1
 xmdb  thrn  azd   vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Tail bias filter
+* ------------------------------------------------------------------------------
+* The tail gates are kept off the squarer's diode node. With them on ibias
+* and the latch sized as above, ngspice's gear integration failed to
+* converge at that node on rising clock edges (timestep too small).
+xrtl  ibias tail  vss        rppd          w=0.5u  l=191u  b=0     $ 100 kOhm
+xctl  tail  vss              cap_cmim      w=10u   l=10u           $ 155 fF, corner near 10 MHz
 .ends mt_slicer

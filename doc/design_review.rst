@@ -95,7 +95,7 @@ The plan was reviewed against the requirements before design work. Each finding 
      - The slicer the search reads is no planned cell, and its 1 mV pulses at the search's Q lie below ordinary comparator offset.
      - serious
      - Slicer as a transistor leaf cell with offset cancellation and a stated threshold range, tested with mismatch at the search's q code and lowest input.
-     - mt_slicer, a transistor leaf cell auto-zeroed on the quiet detector level, with the slicer benches of DR20. Its offset under mismatch misses 0.3 mV at 3 sigma and stands in signoff/pending.
+     - mt_slicer, a transistor leaf cell auto-zeroed on the quiet detector level, with the slicer benches of DR20. Its offset under mismatch meets 0.3 mV at 3 sigma once the fourth stage is stored on its own outputs and the latch is enlarged (doc/failures.md F47).
    * - R4
      - At ss_hot a DAC sized only to reach the Q-80 code by 100 may not make the tank oscillate by code 127, so the search has no end.
      - serious

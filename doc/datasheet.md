@@ -180,7 +180,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | mt_envdet | Gilbert squarer, both ports AC coupled from mt_rfamp, rppd loads | 0.15 mA |
 | mt_lpf | two RC sections per side, matched to the 22 ns pulse | 0 |
 | mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
-| mt_slicer | four auto-zeroed resistor-loaded stages, a clocked latch and a hold stage, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
+| mt_slicer | four auto-zeroed resistor-loaded stages, the fourth stored on its own outputs, a clocked latch and a hold stage, tails biased through an RC filter, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
 
 The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 10.5 ns at worst (q_dac_settling, ss_cold, extracted core, run H). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
 
@@ -243,7 +243,6 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 | Item | State | Best figure |
 |---|---|---|
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
-| slicer_offset_mismatch | not met after five attempts (failures.md F27, F39, F45) | 3 sigma band -0.66 to 0.47 mV against 0.3 mV, tt |
 | Density rules of the search block | out of reach on the block's own area after three attempts (doc/attempts/search_density_1.md to 3.md), met only with a die 3.7 times larger, which was not kept | 14 density and fill items, 8 with the kit's own filler |
 
-CI aims at 30 minutes and takes about two hours (README section 2). The chain's one subcarrier period at a 4 ps step costs about 48 minutes of a loaded core at each corner, so CI cannot meet its aim without a change to the plan.
+CI aims at 30 minutes and took 2,028 s in run H on 8 cores (README section 2). The benches take some 233 core-minutes, of which the chain and agree benches, the whole top cell at a 4 ps step at every corner, take 94, so CI cannot meet its aim without a change to the plan.

@@ -53,7 +53,7 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F24 | mt_slicer | With the latch on the coupling-capacitor nodes, the slicer held a high decision for 500 ns after a 17.6 mV pulse. | The latch's kickback left a charge on the floating nodes that depended on its last decision. | A further preamplifier stage drives the latch from resistive nodes. |
 | F25 | mt_slicer | A NAND hold stage on the latch outputs gave about 0.19 mV of hysteresis. | It loaded each latch output according to its own state. | Equal inverters between the latch and a NOR hold stage. The nominal offset fell to 0.0006 mV. |
 | F26 | mt_slicer | Threshold plates of 2.27 um read every threshold 17 % low at tt. | Their ratio to the 150 fF input capacitor is 1/18 in the kit's model, not the drawn area ratio. | Plates of 2.46 um, 3.6 % worst threshold error at tt. |
-| F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Four attempts (doc/attempts/slicer_offset_3.md and 4.md). A deck that reads the zero-threshold trip directly showed that the fourth stage's and the latch's own offsets, never stored, set most of the spread, not the charge captured at release. A fifth stage met the row on 160 kOhm loads (3 sigma -0.161 to 0.174 mV) and reached -0.267 to 0.304 mV on 80 kOhm loads, but both stopped a slicer deck at ss_cold with a timestep too small, so the slicer keeps four stages. Next: a latch sized for a lower offset. Listed in signoff/pending. |
+| F27 | mt_slicer | Offset after auto-zero under mismatch at tt: sigma 0.3 mV with three stages and 0.19 mV with four (samples -0.281, -0.063, -0.250, +0.188 and -0.062 mV), against 0.3 mV at 3 sigma. | Steps of about 1 mV and 7 to 11 mV appear at the third and fourth stage inputs when az2 releases them together, about 0.13 and 0.21 mV referred to the input, most likely kickback captured at the release. | Four attempts (doc/attempts/slicer_offset_3.md and 4.md). A deck that reads the zero-threshold trip directly showed that the fourth stage's and the latch's own offsets, never stored, set most of the spread, not the charge captured at release. A fifth stage met the row on 160 kOhm loads (3 sigma -0.161 to 0.174 mV) and reached -0.267 to 0.304 mV on 80 kOhm loads, but both stopped a slicer deck at ss_cold with a timestep too small, so the slicer keeps four stages. Met by attempt 6 (F47). |
 | F28 | slicer.sp | The slicer bench stopped with "timestep too small" at node ibias at ss_cold, in the ramp after the 20 us hold, and took 24 to 27 minutes a corner, so five mismatch samples would have cost over two hours of CI. | One deck held the thresholds, the hold and the offset. | The bench is split: slicer (thresholds and pulses), slicerhold (the hold) and slicoff (codes 0 and 1, for the mismatch samples), sharing benches/include/slicer.inc. |
 | F29 | mt_search | A -30 dBm input stored at its lowest point held the slicer high for a whole period and was called an oscillation at q 16. | The slicer stores the quiet level during az, which a strong input moves. | An oscillation call must repeat on a second watch whose auto-zero ends 8 clocks later in the sweep. |
 | F30 | mt_search | At -30 dBm the search landed Q at 104.3 (ss_hot) and 117.1 (ff_cold). | Near the threshold code the input holds the tank above the oscillation's own limit, so codes 8 to 13 steps past threshold read quiet. | A check at q 0 against the 32 mV threshold, made twice 8 clocks apart, marks a strong input. Its trials then store their level with damp high, and the found code is held without the lean of F31 (doc/attempts/search_strong_1.md and search_strong_2.md). Q 73.4 (ss_hot) and 65.3 (ff_cold), and every search takes 2.2 us longer. From 11 start points of the sweep one start at ss_cold still gave Q 102.0 (F43). |
@@ -71,5 +71,6 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F42 | miktune/params.py, benches/model/front.sp | The CI of commit 5def126 (5,976 s) did not catch the starved-detector fault: at ss_hot the model stopped with "det_out must rise above the quiet level at every level", and at ss_cold the front deck ran past the bench's 20 minutes, so pulse_snr gave no value at two corners instead of failing. | The parameter check took a squarer whose output does not rise for a garbled file. The front deck ran the whole top cell, and with a tenth of the bias every operating point of the slicer failed gmin and source stepping. | A level that does not rise gives 1 nV (model.DEAD_V), so its pulse is lost in the noise, and the front deck runs the core without the slicer like the tank bench. With the fault applied, the model bench printed snr_db of -1.71 (tt), -1.47 (ss_hot), -1.57 (ss_cold) and -2.07 dB (ff_cold), ss_cold in about 3 minutes. |
 | F43 | mt_search | From 2 of 11 starts of the sweep at -30 dBm at ss_cold the search held q 155 and 157 (Q 106.7 and 111.7). | A strong input's level was stored at a free phase of the sweep. Near a crest it hides an oscillation just past threshold, which both confirming watches must see, and a level stored between crests merged the two crossings at the threshold step. | The level check marks the crest of the input's response from the middle of its first whole pulse, again at every new tune code, and a strong input's trial and threshold-step auto-zero end at the crest plus 0 and plus 2 clocks (doc/attempts/search_strong_3.md). The bench starts the search at 11 phases at -30 and -60 dBm at every corner. On the tables of the 2.1 um bank the bench passes with TRIAL_LEAD at -1 and 0 clocks and fails at -2 (8 cases) and +1 (9 cases, Q up to 102.8), so the kept TRIAL_LEAD of 0 has no clock of margin toward late. |
 | F44 | benches/curves/frontend.sp | `make frontend` stopped at every corner with an unknown subcircuit mt_slicer. | The deck still ran the whole top cell, whose slicer came after the front-end configuration was written. | The deck reads only the tank, so it runs the core without the slicer (benches/include/front.inc), as the tank bench does. |
-| F45 | mt_slicer | Storing the fourth stage on its own outputs during az (xs4p and xs4n tied to o4n and o4p), with a 2/0.3 um cross-coupled NMOS pair in the latch, cut the offset sigma over five samples at tt from 0.187 to about 0.09 mV, but the 3 sigma band stayed near -0.32 to 0.25 mV. One sample, and the slicer deck at tt in the code 4 ramp, stopped with a timestep too small on a rising clock edge. | The latch input pair's own offset (7.1 mV sigma, 1/183 at the input) is left. A wider pair (8/0.3 um) moved three samples by +0.25 to +0.35 mV, cause not found. | Not kept (doc/attempts/slicer_offset_5.md). Next: the latch input pair behind source followers on o4, with the clock-edge stop studied on its own first. |
+| F45 | mt_slicer | Storing the fourth stage on its own outputs during az (xs4p and xs4n tied to o4n and o4p), with a 2/0.3 um cross-coupled NMOS pair in the latch, cut the offset sigma over five samples at tt from 0.187 to about 0.09 mV, but the 3 sigma band stayed near -0.32 to 0.25 mV. One sample, and the slicer deck at tt in the code 4 ramp, stopped with a timestep too small on a rising clock edge. | The latch input pair's own offset (7.1 mV sigma, 1/183 at the input) is left. A wider pair (8/0.3 um) moved three samples by +0.25 to +0.35 mV, cause not found. | Not kept (doc/attempts/slicer_offset_5.md). Kept with the tail filter of F47. |
 | F46 | flow, mt_search | With the kit's own filler the routed search block still failed 8 of the deck's 14 density and fill items (Activ 32.1 %, Metal1 to Metal5 20.7 to 33.2 % against 35 %). | Activ fill must keep 1 um from every NWell edge and Metal1 fill meets the rails and the cells' own Metal1, so the rows take neither, and the 18 um margin is too narrow to lift the average. | A 160 um margin of fill met all 14 with a die 3.7 times larger, which was not kept (doc/attempts/search_density_2.md and 3.md). The items stay open in signoff/pending for the chip's own fill. |
+| F47 | mt_slicer, slicerhold.sp | Design R2 of F45 stopped ngspice with a timestep too small at ibias or xbias.nref exactly on rising clock edges (the slicer deck at tt in the code 4 ramp, one mismatch sample). At tt and ss_hot signoff left slicerhold's drift of 4e-5 mV unjudged as a unit slip. | Gear integration failed to converge on the shared bias node at the clock breakpoint, with no node out of range. Trap integration, or 155 fF on ibias, ran the same ramp through. The hold's trip landed on the same clock before and after the hold. | The tail gates sit behind 100 kOhm and 155 fF (xrtl, xctl), and slicerhold declares drift_mv as printed in mV. slicoff at tt reads -0.261 to 0.186 mV (3 sigma of five samples, mean -0.037, sigma 0.075 mV), and every slicer row is met at the four corners (doc/attempts/slicer_offset_6.md). |

@@ -4,7 +4,7 @@ Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the 
 
 The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core. The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
 
-The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. In run H, the fresh-clone CI of commit daf5f6b, the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate met their limits at every corner on the extracted core, the power was 5.73 mW at tt, the model recovered pulses from -70 to -30 dBm with a worst pulse SNR of 18.9 dB at ss_cold, the search bench passed all 139 cases and the three planted faults were caught. The tuning range also holds at the four corner crossings (doc/records.md). The open items are in signoff/pending and in section 10 of the datasheet.
+The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. In run I, the fresh-clone CI of commit 32b7dd1, the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate met their limits at every corner on the extracted core, the power was 5.73 mW at tt, the model recovered pulses from -70 to -30 dBm with a worst pulse SNR of 18.9 dB at ss_cold, the slicer's offset after auto-zero read -0.26 to 0.19 mV at 3 sigma (schematic slicer), the search bench passed all 139 cases and the three planted faults were caught. The tuning range also holds at the four corner crossings (doc/records.md). Two items stay open as out of reach, in signoff/pending and in section 10 of the datasheet: the squarer's own offset under mismatch, which the slicer stores, and the density rules of the bare search block.
 
 ## 2 Use
 
@@ -34,7 +34,7 @@ The project needs these tools:
 | OpenROAD flow scripts under $FLOW_HOME, with yosys, openroad and klayout | the search's flow |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run H, a fresh clone of commit daf5f6b with an empty HOME on 8 cores (2026-12-21), ended with SIGNOFF OPEN on the main configuration (39 of its 41 spec items met, the other two on signoff/pending, and the three faults caught) and SIGNOFF PASS on the four drawn cells, after 2,028 s. That is over the 30 minutes that CI aims at. The benches took 233 core-minutes, so eight cores need 29 minutes for them alone, and the chain and agree benches, the whole top cell at 4 ps at every corner, took 94 of them (doc/failures.md F22, F37, F40). The CI of commit 5def126 on the landing machine took 5,976 s.
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run I, a fresh clone of commit 32b7dd1 with an empty HOME on 8 cores (2026-12-22), ended with SIGNOFF OPEN on the main configuration (40 of its 41 spec items met, the other on signoff/pending, and the three faults caught) and SIGNOFF PASS on the four drawn cells, after 2,045 s. That is over the 30 minutes that CI aims at. The benches took 232 core-minutes, so eight cores need 29 minutes for them alone, and the chain and agree benches, the whole top cell at 4 ps at every corner, took 93 of them (doc/failures.md F22, F37, F40). The CI of commit 5def126 on the landing machine took 5,976 s.
 
 ## 3 Documents
 

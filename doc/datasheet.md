@@ -87,55 +87,55 @@ The table gives every row of signoff/miktune.toml with its worst value over the 
 
 | Run | What was run | Date |
 |---|---|---|
-| H | `bash .ci/run` on a fresh clone of commit daf5f6b with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending, 2,028 s | 2026-12-21 |
+| I | `bash .ci/run` on a fresh clone of commit 32b7dd1 with an empty HOME, SIGNOFF OPEN with every failed item on signoff/pending, 2,045 s | 2026-12-22 |
 | R | the benches of `make plots` at tt for the curves of section 6, on commit a6ac64e | 2026-12-21 |
 
-The table is written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run H` from run H's own values.
+The table is written by `python3 -m miktune.results build/signoff/miktune/spec/values.csv --run I` from run I's own values.
 
 | Row | Limit | Worst value | Where | Source, run |
 |---|---|---|---|---|
-| tune_low | at most 4.1 GHz | 3.947 | ss_hot | extracted core, H |
-| tune_high | at least 4.9 GHz | 5.045 | ss_cold | extracted core, H |
-| tune_step | at most 25 MHz | 6.698 | ff_cold | extracted core, H |
-| tune_step_mismatch | at most 25 MHz | 8.648 | tt sample 3 | extracted core, H |
-| q_loaded | 60 to 100 | 79.84 to 80.66 | ss_cold and ff_cold | extracted core, H |
-| decay | at least 1 dB | 45.5 | ff_cold | extracted core, H |
-| decay_next | at least 1 dB | 43.51 | ff_cold | extracted core, H |
-| q_loaded_mismatch | 60 to 100 | 79.35 to 81.48 | tt sample 1 and tt sample 4 | extracted core, H |
-| decay_next_mismatch | at least 1 dB | 43.63 | tt sample 4 | extracted core, H |
-| s11 | at most -10 dB | -14.49 | ss_cold | extracted core, H |
-| nf | at most 10 dB | 6.114 | ss_hot | extracted core, H |
-| p1db | at least -50 dBm | -46.04 | ff_cold | extracted core, H |
-| power | at most 6 mW | 5.729 | tt | extracted core, H |
-| bias_startup | at most 2 us | 0.001 | tt | extracted core, H |
-| demod_typical | at most 1 % | 0.002687 | tt | extracted core, H |
-| demod | at most 1 % | 0.00507 | ss_hot | extracted core, H |
-| pulse_rate | at most 1 % | 0 | tt | model, H |
-| pulse_snr | at least 10 dB | 18.86 | ss_cold | model, H |
-| pulse_snr_75 | at least 10 dB | 1.362, not met (stretch) | ss_cold | model, H |
-| model_agreement | at most 1.5 dB | 0.2868 | ss_cold | extracted core and model, H |
-| search_bench | at most 0 | 0 | tt | RTL in Icarus, H |
-| search_reset | at most 0 | 0 | tt | RTL in Icarus, H |
-| search_setup | at least 0 ns | 9.109 | tt | routed search block, H |
-| search_hold | at least 0 ns | 0.0567 | tt | routed search block, H |
-| search_route | at most 0 | 0 | tt | routed search block, H |
-| slicer_drift | at most 0.3 mV | 0.04684 | ff_cold | schematic slicer, squarer and filter, H |
-| slicer_threshold | at most 25 % | 14.7 | ff_cold | schematic slicer, squarer and filter, H |
-| slicer_missed | at most 0 | 0 | tt | schematic slicer, squarer and filter, H |
-| slicer_false | at most 0 | 0 | tt | schematic slicer, squarer and filter, H |
-| det_snr | at least 20 dB | 21.19 | ss_cold | extracted core, estimate from .noise, H |
-| q_dac_settling | at most 20 ns | 10.54 | ss_cold | extracted core, H |
-| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.6558 to 0.4687, not met | tt, 3sigma of 5 samples | schematic slicer, squarer and filter, H |
-| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, H |
-| q_temp_span | at least 40 K | 55 | tt | extracted core, H |
-| q_osc_code | at most 200 | 166 | ss_hot | extracted core, H |
-| q_thresh | 60 to 100 | 68.58 to 86.59 | ff_cold and ss_hot | extracted core, H |
-| q_thresh_next | 60 to 100 | 71.29 to 88.81 | ff_cold and ss_hot | extracted core, H |
-| q_thresh_mismatch | 60 to 100 | 76.18 to 78.39 | tt sample 5 and tt sample 4 | extracted core, H |
-| q_thresh_next_mismatch | 60 to 100 | 78.34 to 81.48 | tt sample 5 and tt sample 4 | extracted core, H |
-| q_dac_step | at most 2 % | 0.9682 | ff_cold | extracted core, H |
-| tune_back | at most 0 MHz | 0 | tt | extracted core, H |
-| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, H |
+| tune_low | at most 4.1 GHz | 3.947 | ss_hot | extracted core, I |
+| tune_high | at least 4.9 GHz | 5.045 | ss_cold | extracted core, I |
+| tune_step | at most 25 MHz | 6.698 | ff_cold | extracted core, I |
+| tune_step_mismatch | at most 25 MHz | 8.648 | tt sample 3 | extracted core, I |
+| q_loaded | 60 to 100 | 79.84 to 80.66 | ss_cold and ff_cold | extracted core, I |
+| decay | at least 1 dB | 45.5 | ff_cold | extracted core, I |
+| decay_next | at least 1 dB | 43.51 | ff_cold | extracted core, I |
+| q_loaded_mismatch | 60 to 100 | 79.35 to 81.48 | tt sample 1 and tt sample 4 | extracted core, I |
+| decay_next_mismatch | at least 1 dB | 43.63 | tt sample 4 | extracted core, I |
+| s11 | at most -10 dB | -14.49 | ss_cold | extracted core, I |
+| nf | at most 10 dB | 6.114 | ss_hot | extracted core, I |
+| p1db | at least -50 dBm | -46.04 | ff_cold | extracted core, I |
+| power | at most 6 mW | 5.733 | tt | extracted core, I |
+| bias_startup | at most 2 us | 0.001 | tt | extracted core, I |
+| demod_typical | at most 1 % | 0.002682 | tt | extracted core, I |
+| demod | at most 1 % | 0.005073 | ss_hot | extracted core, I |
+| pulse_rate | at most 1 % | 0 | tt | model, I |
+| pulse_snr | at least 10 dB | 18.86 | ss_cold | model, I |
+| pulse_snr_75 | at least 10 dB | 1.362, not met (stretch) | ss_cold | model, I |
+| model_agreement | at most 1.5 dB | 0.2869 | ss_cold | extracted core and model, I |
+| search_bench | at most 0 | 0 | tt | RTL in Icarus, I |
+| search_reset | at most 0 | 0 | tt | RTL in Icarus, I |
+| search_setup | at least 0 ns | 9.109 | tt | routed search block, I |
+| search_hold | at least 0 ns | 0.0567 | tt | routed search block, I |
+| search_route | at most 0 | 0 | tt | routed search block, I |
+| slicer_drift | at most 0.3 mV | 0.04689 | ff_cold | schematic slicer, squarer and filter, I |
+| slicer_threshold | at most 25 % | 13.12 | ff_cold | schematic slicer, squarer and filter, I |
+| slicer_missed | at most 0 | 0 | tt | schematic slicer, squarer and filter, I |
+| slicer_false | at most 0 | 0 | tt | schematic slicer, squarer and filter, I |
+| det_snr | at least 20 dB | 21.19 | ss_cold | extracted core, estimate from .noise, I |
+| q_dac_settling | at most 20 ns | 10.54 | ss_cold | extracted core, I |
+| slicer_offset_mismatch | -0.3 to 0.3 mV | -0.2612 to 0.1863 | tt, 3sigma of 5 samples | schematic slicer, squarer and filter, I |
+| det_offset_mismatch | -20 to 20 mV | -34.28 to 37.6, not met | tt sample 1 and tt sample 4 | extracted core, I |
+| q_temp_span | at least 40 K | 55 | tt | extracted core, I |
+| q_osc_code | at most 200 | 166 | ss_hot | extracted core, I |
+| q_thresh | 60 to 100 | 68.58 to 86.59 | ff_cold and ss_hot | extracted core, I |
+| q_thresh_next | 60 to 100 | 71.29 to 88.81 | ff_cold and ss_hot | extracted core, I |
+| q_thresh_mismatch | 60 to 100 | 76.18 to 78.39 | tt sample 5 and tt sample 4 | extracted core, I |
+| q_thresh_next_mismatch | 60 to 100 | 78.34 to 81.48 | tt sample 5 and tt sample 4 | extracted core, I |
+| q_dac_step | at most 2 % | 0.9682 | ff_cold | extracted core, I |
+| tune_back | at most 0 MHz | 0 | tt | extracted core, I |
+| tune_back_mismatch | at most 0 MHz | 0 | tt sample 1 | extracted core, I |
 
 det_offset_mismatch is recorded as out of reach after three attempts (doc/attempts/, failures.md F15). The detector's offset is absorbed by the slicer, which stores the quiet level during az. pulse_snr_75 is a stretch row and gates nothing. The peak tank voltage with damp low at the top q code, which the search keeps clear of (section 9), is recorded by `make frontend` (1.539 V at tt and 1.763 V at ff_cold, doc/records.md). Each drawn cell's own extracted row is in section 8.
 
@@ -182,7 +182,7 @@ The leaf cells are in spice/, one per file. The parents mt_lna and miktune add e
 | mt_bias | beta-multiplier reference with a start-up leg, and a DAC reference that tracks the coil loss | 0.23 mA with the detector bias |
 | mt_slicer | four auto-zeroed resistor-loaded stages, the fourth stored on its own outputs, a clocked latch and a hold stage, tails biased through an RC filter, threshold from an rppd ladder through 9.8 fF on one input | 0.04 mA |
 
-The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 10.5 ns at worst (q_dac_settling, ss_cold, extracted core, run H). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
+The DAC steers every mirror's current to its tail or to vdd, so no mirror drain falls to 0 V on a code change and the tail settles within 10.5 ns at worst (q_dac_settling, ss_cold, extracted core, run I). The cost is the full-scale current at every code, which is why the full scale was cut to 1.28 mA. The DAC reference rises with temperature to follow the coil loss, so codes trimmed at 27 C hold Q 60 to 100 over a wide span.
 
 ## 8 Drawn core
 
@@ -211,7 +211,7 @@ mt_search (rtl/mt_search.sv) runs on the slicer's 64 MHz clock. From reset it ho
 
 Before the first trial the search checks the input level. With q at 0 it watches for a rise past the 32 mV code, twice and 8 clocks apart, which adds 2.2 us to every search. A strong input found so holds the tank above the oscillation's own limit near threshold, so its trials store their quiet level with damp high. The check also marks the crest of the input's response in the 32-clock sweep, from the middle of its first whole pulse past 32 mV, and is made again at every new tune code, since the crossings move with tune. A strong input's trials end their auto-zero at that crest, and the threshold step 2 clocks after it, so the stored level neither hides an oscillation just past threshold nor merges the two crossings (failures.md F43). The found code is then held as it is. Otherwise q is held at the threshold code plus (128 - code)/16, rounded down, because a low threshold code marks a cold, strong die whose tank loss will rise faster than the DAC reference as it warms, and a high code a hot die that can only cool. With q at its held code, damp is raised, which sets the loaded Q from the Q reference. The slicer threshold is lowered from 32 mV until pulses appear, never below 1 mV, and held near half the pulse height. Tune then moves toward equal intervals, and the threshold step is repeated at each new tune code, until both intervals read 15 to 17 clocks (each interval is read to one clock, so this keeps the true interval within 16 plus or minus 2). While the pulses stay merged into one a period (a sweep edge), tune moves toward tune_start. At the last tune code the Q steps are repeated, damp is raised and done is set. A rising edge on cal repeats the Q steps at the held tune code.
 
-The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, 11 start phases of the sweep at -30 and -60 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run H (section 5), RTL around the behavioural front end.
+The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places the RTL around a behavioural front end (tb/mt_frontend.sv) built from each corner's simulated tank centre, loss, DAC and pair curves with damp low and high (tests/cases/frontend_*.txt, written by `make frontend`, tools/frontend_tables.py, from the extracted core). Its cases are the nominal -60 dBm input, -30 dBm, 11 start phases of the sweep at -30 and -60 dBm, tune starting at 0 and at 255, the tank 20 MHz inside and outside 4.1 and 4.9 GHz, no input, a 20 K step after the search with and without a cal request and back-to-back oscillating trials at every corner, q 255 without oscillation and a dead pair at ss_hot, and the manual pins at tt. Each case checks the final loaded Q (60 to 100), the intervals (16 plus or minus 2 clocks), the tank lift of every trial and the 200 us bound. The figures in the next table come from the logic bench of run I (section 5), RTL around the behavioural front end.
 
 | Figure | Value |
 |---|---|
@@ -224,7 +224,7 @@ The search bench (tb/mt_search_tb.sv, run by tb/run_logic.sh in Icarus) places t
 
 No case is a listed miss. The lean rests on the four corners of the front-end tables, and a fast die at 85 C, which no table covers, would lean the wrong way. The crest timing passes every case only with TRIAL_LEAD (rtl/mt_search.sv) at 0 or -1 clock, so it must be swept again whenever the slicer's or the DAC's latency changes (doc/attempts/search_strong_3.md).
 
-The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run H) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
+The search goes through the kit's stock OpenROAD flow (flow/run_flow.sh, `make flow`, the flow bench of run I) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with a 5 % derate. The flow's figures are in the next table.
 
 | Figure | Value |
 |---|---|
@@ -245,4 +245,4 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
 | Density rules of the search block | out of reach on the block's own area after three attempts (doc/attempts/search_density_1.md to 3.md), met only with a die 3.7 times larger, which was not kept | 14 density and fill items, 8 with the kit's own filler |
 
-CI aims at 30 minutes and took 2,028 s in run H on 8 cores (README section 2). The benches take some 233 core-minutes, of which the chain and agree benches, the whole top cell at a 4 ps step at every corner, take 94, so CI cannot meet its aim without a change to the plan.
+CI aims at 30 minutes and took 2,045 s in run I on 8 cores (README section 2). The benches take some 232 core-minutes, of which the chain and agree benches, the whole top cell at a 4 ps step at every corner, take 93, so CI cannot meet its aim without a change to the plan.

@@ -190,7 +190,7 @@ tools/layout.py draws mt_inpair, mt_negr, mt_varbank and mt_qdac with gdstk from
 
 signoff/miktune.toml simulates the four drawn cells from their extraction. `make extracted` runs `signoff extract` on each cell's configuration and then tools/merge_fingers.py, which joins the parallel fingers of Magic's netlist into whole devices (256 fingers of a DAC mirror become one device with ng = 256) and keeps every capacitor. The merged netlist runs about as fast as the schematic; the finger-by-finger one has about eight times the devices and did not fit CI. Merging also drops junctions that are not drawn: Magic gives a shared diffusion to one finger and writes as = 0 on the others, and the kit's model replaces a zero by its own estimate, which added about 170 fF per side to the bank (failures.md F20). signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. Each cell's own configuration of kind analog still simulates signoff's own finger-by-finger extraction. The bank's swing, a difference of two codes, read the same within 0.01 fF on both netlists at tt, ss_hot and ff_cold (2026-12-21).
 
-The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run E (extracted, C only). All four configurations reached SIGNOFF PASS.
+The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run I (extracted, C only). All four configurations reached SIGNOFF PASS.
 
 | Cell | Row | Limit | Worst value | Area (um2) |
 |---|---|---|---|---|

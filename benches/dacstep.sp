@@ -26,7 +26,7 @@ xbank  tp tn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vdd 0 mt_varbank
 xnegr  tp tn tailp tailn 0 mt_negr
 xdac   dacp dacn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 mt_qdac
 xqref  tp tn damp vdd 0 mt_qref
-xamp   tp tn ap an ibias vdd 0 mt_rfamp
+xamp   tp tn ap an lowgain ibias vdd 0 mt_rfamp
 xdet   ap an dp dn ibias vdd 0 mt_envdet
 xlpf   dp dn outp outn 0 mt_lpf
 vprbp  tailp dacp 0
@@ -103,6 +103,7 @@ rq7 q7_drv q7 1k
 
 vdamp  damp_drv 0 dc {vdd}
 rdamp  damp_drv damp 1k
+vlowgain lowgain 0 0
 
 .options method=trap
 

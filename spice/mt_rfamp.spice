@@ -2,7 +2,7 @@
 * mt_rfamp.spice   four-stage RF gain ahead of the squarer
 * ==============================================================================
 
-.subckt mt_rfamp tp tn ap an ibias vdd vss
+.subckt mt_rfamp tp tn ap an lowgain ibias vdd vss
 
 * Every stage is a cascoded pseudo-differential CS pair, AC coupled and
 * biased from the squarer's ibias diode (20 uA/um at L 0.13, gm/ID 10).

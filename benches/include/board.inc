@@ -8,7 +8,7 @@
 
 * core
 xdut vdd 0 gp gn sp sn tp tn outp outn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7
-+ q0 q1 q2 q3 q4 q5 q6 q7 damp clk az thr0 thr1 thr2 pulse miktune
++ q0 q1 q2 q3 q4 q5 q6 q7 damp lowgain clk az thr0 thr1 thr2 pulse miktune
 
 * search input on the slicer decision
 cpulse pulse 0 10f

@@ -5,11 +5,12 @@
 * Before a transient the deck sets code_dc=0 (alterparam, reset): the bits
 * then start low and load at 1 ns with 100 ps edges, as after power-on.
 * With code_dc=1 they hold their level from the operating point on. damp
-* holds its level throughout and is high unless the deck sets damp=0.
+* holds its level throughout and is high unless the deck sets damp=0, and
+* lowgain is low unless the deck sets lowgain=1.
 * The slicer runs on a 64 MHz clock with az low and thr at code 1 (2 mV)
 * unless the deck sets az=1 or another thr.
 
-.param code_dc=1 damp=1 az=0 thr=1
+.param code_dc=1 damp=1 lowgain=0 az=0 thr=1
 
 .func code_bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
@@ -52,6 +53,10 @@ rq7 q7_drv q7 1k
 * damp
 vdamp damp_drv 0 dc {vdd*damp}
 rdamp damp_drv damp 1k
+
+* lowgain
+vlowgain lowgain_drv 0 dc {vdd*lowgain}
+rlowgain lowgain_drv lowgain 1k
 
 * slicer clock, auto-zero and threshold
 vclk  clk_drv  0 dc 0 pulse(0 {vdd} 5n 100p 100p 7.7125n 15.625n)

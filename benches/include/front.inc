@@ -10,4 +10,4 @@
 
 * core
 xdut vdd 0 gp gn sp sn tp tn outp outn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7
-+ q0 q1 q2 q3 q4 q5 q6 q7 damp ibias mt_front
++ q0 q1 q2 q3 q4 q5 q6 q7 damp lowgain ibias mt_front

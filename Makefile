@@ -74,17 +74,17 @@ test: pytest signoff
 # ------------------------------------------------------------------------------
 # Longer runs, outside CI
 # ------------------------------------------------------------------------------
-# p1db at a 2 ps step against the 4 ps of the sign-off deck
+# p1db at a 2 ps step against the 6 ps of the sign-off deck
 p1db-step: extracted
 	@mkdir -p build/step
-	sed 's/tran 4p 300.1n 0 4p/tran 2p 300.1n 0 2p/' benches/p1db.sp > build/step/p1db_2ps.sp
+	sed -e 's/tran 6p 300.1n 0 6p/tran 2p 300.1n 0 2p/' -e 's/let tone_step = 6e-12/let tone_step = 2e-12/' benches/p1db.sp > build/step/p1db_2ps.sp
 	sed 's|benches/p1db.sp|build/step/p1db_2ps.sp|' signoff/miktune.toml > build/step/step.toml
 	signoff sim build/step/step.toml p1db --corner $(CORNER)
 
 # the chain over 1.3 us, rate from four intervals (two whole periods)
 chain-long: extracted
 	@mkdir -p build/long
-	sed 's/tran 4p 580n 0 4p/tran 4p 1.3u 0 4p/' benches/chain.sp > build/long/chain_long.sp
+	sed 's/tran 6p 580n 0 6p/tran 6p 1.3u 0 6p/' benches/chain.sp > build/long/chain_long.sp
 	sed -e 's|benches/chain.sp|build/long/chain_long.sp|' \
 	    -e '/^name    = "chain"/,/^post/s|^minutes = .*|minutes = 240|' \
 	    -e 's|pulses $$SIGNOFF_DIR/chain.dat|pulses $$SIGNOFF_DIR/chain.dat --pulses 5|' \

@@ -49,9 +49,11 @@ else
 * Pulse height, noiseless transient
 * ------------------------------------------------------------------------------
 * The carrier crosses the tank near 50 ns and 300 ns. The baseline is the
-* quiet output midway between the two crossings.
+* quiet output midway between the two crossings. At a 6 ps step the tank
+* sits 0.24 % below its AC centre, which moves each crossing by about 3 ns
+* inside its window.
   save v(outp) v(outn)
-  tran 4p 340n 0 4p
+  tran 6p 340n 0 6p
   let vout = v(outp) - v(outn)
   wrdata detsnr.dat vout
   meas tran ds_peak1 max vout from=20n to=125n

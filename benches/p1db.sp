@@ -23,14 +23,17 @@ rsrcn emfn inn 50
 .control
 echo tune_code = $&trim_tune
 echo q_code = $&trim_q
-let tone_hz = trim_f0_ghz*1e9
+* At a 6 ps step the trapezoidal rule places the tank at
+* (2/h) atan(w0 h/2), 0.24 % below its AC centre, so the tone goes there.
+let tone_step = 6e-12
+let tone_hz = atan(pi*trim_f0_ghz*1e9*tone_step)/(pi*tone_step)
 alterparam ftone = $&tone_hz
 reset
 
 * Codes hold from the operating point, so the sweep starts settled. A code
 * edge here leaves the DAC settling for about 100 ns, into the first levels.
 save v(tp) v(tn)
-tran 4p 300.1n 0 4p
+tran 6p 300.1n 0 6p
 let vtank = v(tp) - v(tn)
 let ftank = 0*vtank + tone_hz
 wrdata p1db.dat vtank ftank

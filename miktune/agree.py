@@ -19,7 +19,7 @@ DURATION_S = 340e-9
 START_S = 20e-9
 PHASE = 0.15
 GRID_S = 20e-12
-CHAIN_STEP_S = 4e-12
+CHAIN_STEP_S = 6e-12
 
 
 def mean_pulse(time, value, start=START_S):
@@ -33,7 +33,7 @@ def mean_pulse(time, value, start=START_S):
 
 
 def model_wave(params, duration=DURATION_S):
-    """Noiseless model output, with the tank moved as a 4 ps trapezoidal run shows it."""
+    """Noiseless model output, with the tank moved as the chain's trapezoidal step shows it."""
     centre = trapezoidal_centre(params.f0_hz, CHAIN_STEP_S)
     time, output, _ = simulate(params, LEVEL_DBM, duration, noise=False, centre_hz=centre,
                                phase=PHASE)

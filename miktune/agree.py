@@ -35,8 +35,8 @@ def mean_pulse(time, value, start=START_S):
 def model_wave(params, duration=DURATION_S):
     """Noiseless model output, with the tank moved as a 4 ps trapezoidal run shows it."""
     centre = trapezoidal_centre(params.f0_hz, CHAIN_STEP_S)
-    time, output, _ = simulate(params, LEVEL_DBM, duration, noise=False, centre_hz=centre,
-                               phase=PHASE)
+    time, output = simulate(params, LEVEL_DBM, duration, noise=False, centre_hz=centre,
+                            phase=PHASE)
     return time, output[:, 0]
 
 
@@ -82,8 +82,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = args.params or run_parameter_decks()
-        params = load_parameters(path)
+        path = args.params or run_parameter_decks(states=("normal",))
+        params = load_parameters(path, states=("normal",)).normal
         chain_path = args.chain
         if chain_path is None:
             directory = Path(os.environ["SIGNOFF_DIR"])

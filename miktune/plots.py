@@ -83,6 +83,24 @@ def snr_curve(log):
     return rows[order, 0], rows[order, 4], rows[order, 5]
 
 
+def ber_curve(path):
+    """Input level (dBm) and bit error rate, the worst state at each level."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such bit error rate file")
+    try:
+        data = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.size < 2 or not {"level_dbm", "ber"} <= set(data.dtype.names or ()):
+        raise MeasureError(f"{path}: expected columns level_dbm and ber on at least 2 rows")
+    levels, rates = np.atleast_1d(data["level_dbm"]).astype(float), np.atleast_1d(data["ber"]).astype(float)
+    if not np.all(np.isfinite(levels)) or not np.all((rates >= 0) & (rates <= 0.5)):
+        raise MeasureError(f"{path}: a level is not a number or a rate lies outside 0 to 0.5")
+    unique = np.unique(levels)
+    return unique, np.array([rates[levels == level].max() for level in unique])
+
+
 def compression_curve(dat):
     """Input level (dBm) and gain change (dB) of the stepped tone."""
     time, (value, frequency) = read_wrdata(dat, columns=2)
@@ -169,6 +187,16 @@ def draw(run, corner, out):
     axes.plot(level, snr, "o-", ms=3, lw=1.2)
     axes.axhline(10, color="k", lw=0.6)
     save(figure, out / "curve_snr.png")
+    # bit error rate against input, subcarrier FSK
+    level, rate = ber_curve(spec / "model" / corner / "model_ber.csv")
+    floor = 1e-12
+    figure, axes = new_axes(plt, "input (dBm)", "bit error rate")
+    axes.semilogy(level, np.maximum(rate, floor), "o-", ms=3, lw=1.2)
+    axes.axhline(1e-3, color="k", lw=0.6)
+    axes.set_ylim(floor / 2, 1)
+    axes.set_title(f"50 kbit/s, rates under {floor:g} drawn at {floor:g}", fontsize=8)
+    save(figure, out / "curve_ber.png")
+
     pulses = spec / "model" / corner / "model.png"
     if not pulses.is_file():
         raise MeasureError(f"{pulses}: the model bench wrote no pulse plot")

@@ -1,9 +1,11 @@
 * ==============================================================================
 * front.sp   model parameters of the front end and tank
 * ==============================================================================
-* Included after the run's header and netlist. Writes the tank's gain from
-* the source EMF and its impedance around the trimmed centre, and prints the
-* noise figure and the tank's noise density at that centre.
+* Included after the run's header and netlist, and before a .param lowgain
+* line that sets the mode. Writes the tank's gain from the source EMF and its
+* impedance around the trimmed centre, and prints the noise figure there.
+* The same three are then taken at q 0 with damp high, where the level
+* check of the start-up search looks at the input.
 
 .param tune=128 q=0
 
@@ -79,4 +81,39 @@ let model_source_noise = sqrt(n_source)
 echo model_nf_db = $&model_nf_db
 echo model_tank_noise = $&model_tank_noise
 echo model_source_noise = $&model_source_noise
+alter vdrive acmag = 0
+
+* ------------------------------------------------------------------------------
+* Level check front end, q 0 and damp high
+* ------------------------------------------------------------------------------
+* The Q reference alone loads the tank here, so the sweep is wider. The
+* noise is written over the sweep and read at the centre that the gain
+* gives.
+foreach bit 0 1 2 3 4 5 6 7
+  alter vq$bit dc = 0
+end
+let f_first = f_centre - 800e6
+let f_last  = f_centre + 800e6
+
+alter vdrive acmag = 1
+ac lin 801 $&f_first $&f_last
+let gain_re = real(v(tp) - v(tn))
+let gain_im = imag(v(tp) - v(tn))
+wrdata front_check_gain.dat gain_re gain_im
+alter vdrive acmag = 0
+
+alter itank acmag = 1
+ac lin 801 $&f_first $&f_last
+let imp_re = real(v(tp) - v(tn))
+let imp_im = imag(v(tp) - v(tn))
+wrdata front_check_impedance.dat imp_re imp_im
+alter itank acmag = 0
+
+alter vdrive acmag = 1
+noise v(tp, tn) vdrive lin 161 $&f_first $&f_last 1
+setplot previous
+let n_total  = onoise_spectrum^2
+let n_source = onoise_rsrcp^2 + onoise_rsrcn^2
+wrdata front_check_noise.dat n_total n_source
+alter vdrive acmag = 0
 .endc

@@ -37,6 +37,7 @@ SEGMENT_S = 5e-6
 LEAD_S = 0.3e-6
 BATCH_COLUMNS = 128
 TANK_BLOCK = 256                   # steps solved at once while the tank is linear
+SEGMENT_TAIL = 64
 DEAD_V = 1e-9                      # output of a level that does not rise
 
 # ------------------------------------------------------------------------------
@@ -351,7 +352,9 @@ def chain_output(params, p_dbm, sweep, duration, step=STEP_S, seed=1, noise=True
 
     The record is cut into segments that run side by side as columns. Each
     starts `lead` ahead of its own part, so the tank and filter have
-    settled on the signal there, and the segments are joined after. The
+    settled on the signal there, and runs SEGMENT_TAIL steps past it,
+    since the filter by FFT leaks a little from the end of a record into
+    its last samples. The segments are then joined. The
     first segment starts from rest at t = 0. Noise is drawn afresh in each
     segment, so it loses its correlation at the joins, which are far apart
     against the filter's memory. Returns the output at every step, or at
@@ -362,7 +365,7 @@ def chain_output(params, p_dbm, sweep, duration, step=STEP_S, seed=1, noise=True
     size = min(int(round(segment / step)), count)
     head = int(round(lead / step))
     segments = -(-count // size)
-    rows = size + head
+    rows = head + size + SEGMENT_TAIL
 
     tank = Tank(params)
     alpha = 2 * np.pi * centre / (2 * params.q_loaded)

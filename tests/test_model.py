@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from miktune import agree, model, params
-from miktune.model import ModelError, Parameters
+from miktune.params import ModelError, Parameters
 from miktune.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -153,12 +153,12 @@ def test_saturated_detector_never_overshoots():
 
 def test_dead_detector_level_gives_no_pulse(tmp_path):
     record = json.loads((CASES / "model_params.json").read_text())
-    record["det_out"][0] = -2e-4
+    record["normal"]["det_out"][0] = -2e-4
     path = tmp_path / "dead.json"
     path.write_text(json.dumps(record))
-    p = params.load_parameters(path)
+    p = params.load_parameters(path).normal
     assert model.detector_output(p, p.det_amp[0]) == pytest.approx(model.DEAD_V)
-    assert model.detector_output(p, p.det_amp[-1]) == pytest.approx(record["det_out"][-1])
+    assert model.detector_output(p, p.det_amp[-1]) == pytest.approx(record["normal"]["det_out"][-1])
 
 
 def test_filter_step_follows_two_real_poles():
@@ -193,52 +193,114 @@ def test_tank_noise_follows_the_noise_figure():
 
 
 # ------------------------------------------------------------------------------
-# Pulse recovery and figures
+# Chain
 # ------------------------------------------------------------------------------
 
-def pulse_train(centres, height=1.0, width=5e-9, stop=2.5e-6, step=0.5e-9):
-    time = np.arange(0, stop, step)
-    value = np.zeros_like(time)
-    for centre in centres:
-        value += height * np.exp(-0.5 * ((time - centre) / width) ** 2)
-    return time, value
+def test_block_solution_matches_step_by_step():
+    p = linear_params()
+    tank = model.Tank(p)
+    step = 200e-12
+    time = np.arange(3000) * step
+    detune = 2 * np.pi * (4.5e9 - model.carrier_frequency(time[:, None] + np.array([0.0, 1e-7])))
+    drive = np.array([0.01, 0.02], dtype=complex)
+    alpha = 2 * np.pi * 4.5e9 / 160
+    blocks = model.integrate_tank(tank, step, alpha, detune, drive, keep_phase=True)
+    steps = model.integrate_tank(tank, step, alpha, detune, drive, keep_phase=True, block=1)
+    assert np.max(np.abs(blocks - steps)) < 1e-9 * np.max(np.abs(steps))
+    assert np.max(np.abs(steps)) > 0.005
 
 
-def test_recovery_finds_half_height_on_rising_edges():
-    centres = 125e-9 + 250e-9 * np.arange(10)
-    time, value = pulse_train(centres)
-    crossings = model.recover_pulses(time, value)
-    expected = centres - 5e-9 * np.sqrt(2 * np.log(2))
-    assert crossings.size == 10
-    # the running peak has relaxed by about 12 % over one interval
-    assert crossings == pytest.approx(expected - 0.4e-9, abs=0.4e-9)
+def test_compressing_tank_falls_back_to_steps():
+    voltage = np.linspace(-1.6, 1.6, 3201)
+    p = linear_params(pair_v=voltage, pair_i=-1e-3 * voltage + 0.05 * voltage ** 3)
+    tank = model.Tank(p)
+    step = 200e-12
+    detune = np.zeros((2000, 1))
+    alpha = 2 * np.pi * 4.5e9 / 160
+    drive = np.array([0.3 + 0j])
+    blocks = model.integrate_tank(tank, step, alpha, detune, drive)
+    steps = model.integrate_tank(tank, step, alpha, detune, drive, block=1)
+    assert blocks == pytest.approx(steps, rel=1e-9)
+    assert blocks[-1, 0] == pytest.approx(tank.steady_amplitude(0.3), rel=2e-3)
+    assert blocks[-1, 0] < 0.3 * 10 ** (-1 / 20)
 
 
-def test_recovery_of_dips_fires_on_their_trailing_edge():
-    centres = 125e-9 + 250e-9 * np.arange(10)
-    time, value = pulse_train(centres, height=-1.0)
-    crossings = model.recover_pulses(time, value)
-    assert np.all(crossings[1:] - centres[1:crossings.size] > 0)
+def test_joined_segments_match_one_record():
+    p = linear_params()
+    whole = model.chain_output(p, [-60.0, -50.0], model.Sweep(phase=0.1), 3e-6, noise=False,
+                               segment=5e-6)
+    joined = model.chain_output(p, [-60.0, -50.0], model.Sweep(phase=0.1), 3e-6, noise=False,
+                                segment=0.7e-6, lead=0.3e-6)
+    assert np.max(np.abs(joined - whole)) < 1e-6 * np.max(whole)
+    assert np.max(whole[:, 1]) / np.max(whole[:, 0]) == pytest.approx(10.0, rel=0.02)
 
 
-def test_snr_of_known_spread():
-    peaks = np.array([1.1, 0.9, 1.1, 0.9])
-    baselines = np.array([0.1, -0.1, 0.1, -0.1])
-    assert model.pulse_snr_db(peaks, baselines) == pytest.approx(20.0, abs=1e-9)
-    assert model.pulse_snr_db(peaks, baselines * 3) == pytest.approx(
-        20 * np.log10(1 / np.sqrt(0.5 * (0.01 + 0.09))), abs=1e-9)
+def test_output_at_clocks_matches_the_full_record():
+    p = linear_params()
+    clocks = model.clock_times(2e-6)
+    full = model.chain_output(p, [-60.0], model.Sweep(), 2e-6, noise=False, segment=0.5e-6)
+    sampled = model.chain_output(p, [-60.0], model.Sweep(), 2e-6, noise=False, segment=0.5e-6,
+                                 clocks=clocks)
+    time = np.arange(full.shape[0]) * model.STEP_S
+    assert sampled[:, 0] == pytest.approx(np.interp(clocks, time, full[:, 0]), abs=1e-12)
 
 
-def test_snr_refuses_pulses_below_baseline():
+def test_noise_is_the_seed_s_own():
+    p = linear_params()
+    first = model.chain_output(p, [-70.0], model.Sweep(), 1e-6, seed=3)
+    again = model.chain_output(p, [-70.0], model.Sweep(), 1e-6, seed=3)
+    other = model.chain_output(p, [-70.0], model.Sweep(), 1e-6, seed=4)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_noiseless_model_counts_every_pulse():
+    p = linear_params()
+    time, output, clocks, found = model.run_levels(p, [-60.0], "normal", periods=12)
+    result = found[0]
+    assert result.error == 0.0
+    assert result.count == pytest.approx(result.expected)
+    assert result.amplitude > 0
+
+
+def test_agree_reads_pulse_amplitude():
+    centres = 125e-9 + 250e-9 * np.arange(3)
+    time = np.arange(0, 0.7e-6, 20e-12)
+    value = sum(0.15 * np.exp(-0.5 * ((time - c) / 5e-9) ** 2) for c in centres)
+    amplitude, crossings, _ = agree.mean_pulse(time, value - 0.02)
+    assert amplitude == pytest.approx(0.15, rel=1e-3)
+    assert crossings.size == 3
+
+
+# ------------------------------------------------------------------------------
+# Level check
+# ------------------------------------------------------------------------------
+
+def test_level_check_selects_where_the_pulse_passes_the_top_code():
+    p = linear_params(gain=4.0, q_loaded=12.0, r_tank=700.0)
+    reference = -60.0
+    time, output = model.simulate(p, reference, 1.5e-6, noise=False)
+    settled = output[time > 0.5e-6, 0]
+    # square law, so the rise over the gap goes as the input power
+    rise = np.max(settled) - np.min(settled)
+    crossing = reference + 10 * np.log10(model.THRESHOLDS_V[model.THR_TOP] / rise)
+    levels = np.arange(crossing - 3.0, crossing + 3.01, 0.25)
+    selects = model.level_check(p, levels)
+    lowest = model.lowest_selected(levels, selects)
+    assert crossing - 0.3 <= lowest <= crossing + 0.75
+    assert not selects[0].any() and selects[-1].all()
+
+
+def test_lowest_selected_and_states():
+    levels = np.array([-60.0, -55.0, -50.0, -45.0])
+    selects = np.array([[0, 0], [0, 1], [1, 1], [1, 1]], dtype=bool)
+    assert model.lowest_selected(levels, selects) == -55.0
+    assert model.lowest_selected(levels, np.zeros((4, 2), bool)) is None
+    assert model.states_at(levels, selects, -60.0) == ("normal",)
+    assert model.states_at(levels, selects, -55.0) == ("normal", "lowgain")
+    assert model.states_at(levels, selects, -45.0) == ("lowgain",)
     with pytest.raises(MeasureError):
-        model.pulse_snr_db(np.array([0.0, 0.1]), np.array([1.0, 1.1]))
-
-
-def test_rate_error_counts_missed_pulses():
-    assert model.rate_error_pct(198, 200) == pytest.approx(1.0)
-    assert model.rate_error_pct(203, 200) == pytest.approx(1.5)
-    with pytest.raises(MeasureError):
-        model.rate_error_pct(0, 0)
+        model.states_at(levels, selects, -52.0)
 
 
 def test_worst_level_in_either_order():
@@ -246,33 +308,10 @@ def test_worst_level_in_either_order():
     assert model.worst([low, high]) == (2.0, 12.0)
     assert model.worst([high, low]) == (2.0, 12.0)
     assert model.worst([(0.5, 12.0), (2.0, 25.0)]) == (2.0, 12.0)
+    assert model.worst([(0.5, None), (0.0, 25.0)]) == (0.5, None)
+    assert model.worst([(0.0, 25.0), (0.5, None)]) == (0.5, None)
     with pytest.raises(MeasureError):
         model.worst([])
-
-
-def test_too_few_pulses_fail():
-    time, value = pulse_train([125e-9])
-    with pytest.raises(MeasureError):
-        model.pulse_samples(time, value, np.array([120e-9]))
-
-
-def test_noiseless_model_counts_every_pulse():
-    p = linear_params()
-    periods = 6
-    time, output, _ = model.simulate(p, -60.0, periods * model.SUBCARRIER_S, noise=False)
-    error, snr, amplitude, counted = model.level_figures(time, output[:, 0],
-                                                         2 * model.SUBCARRIER_S, 3)
-    assert error == 0.0
-    assert counted.size == 6
-    assert amplitude > 0
-
-
-def test_agree_reads_pulse_amplitude():
-    centres = 125e-9 + 250e-9 * np.arange(3)
-    time, value = pulse_train(centres, height=0.15, stop=0.7e-6, step=20e-12)
-    amplitude, crossings, _ = agree.mean_pulse(time, value - 0.02)
-    assert amplitude == pytest.approx(0.15, rel=1e-3)
-    assert crossings.size == 3
 
 
 # ------------------------------------------------------------------------------
@@ -280,35 +319,67 @@ def test_agree_reads_pulse_amplitude():
 # ------------------------------------------------------------------------------
 
 def test_parameter_file_loads():
-    p = params.load_parameters(CASES / "model_params.json")
-    assert p.q_loaded == 80.0
-    assert p.det_amp.size == p.det_out.size == 7
+    pset = params.load_parameters(CASES / "model_params.json")
+    assert pset.normal.q_loaded == 80.0
+    assert pset.check.q_loaded == 12.0
+    assert pset.lowgain.gain == 2.5
+    assert pset.normal.det_amp.size == pset.normal.det_out.size == 7
+    assert pset.state("lowgain") is pset.lowgain
 
 
 def test_parameters_survive_a_round_trip(tmp_path):
-    p = params.load_parameters(CASES / "model_params.json")
+    pset = params.load_parameters(CASES / "model_params.json")
     path = tmp_path / "again.json"
-    params.save_parameters(vars(p), path)
+    params.save_parameters(vars(pset), path, codes={"normal": (152, 103)})
     again = params.load_parameters(path)
-    assert again.r_tank == p.r_tank
-    assert again.pair_i == pytest.approx(p.pair_i)
+    assert again.check.r_tank == pset.check.r_tank
+    assert again.lowgain.det_out == pytest.approx(pset.lowgain.det_out)
+    assert json.loads(path.read_text())["codes"]["normal"] == {"tune": 152, "q": 103}
+
+
+def test_normal_state_alone_loads(tmp_path):
+    pset = params.load_parameters(CASES / "model_params.json")
+    path = tmp_path / "normal.json"
+    params.save_parameters({"normal": pset.normal}, path)
+    alone = params.load_parameters(path, states=("normal",))
+    assert alone.normal.gain == pset.normal.gain
+    with pytest.raises(ModelError):
+        alone.state("lowgain")
+    with pytest.raises(ModelError):
+        params.load_parameters(path)
 
 
 @pytest.mark.parametrize("name", ["model_params_missing.json", "model_params_garbled.json",
                                   "model_params_unsorted.json", "model_params_text.json",
-                                  "model_params_absent.json"])
+                                  "model_params_nostate.json", "model_params_absent.json"])
 def test_bad_parameter_file_fails(name):
     with pytest.raises(ModelError):
         params.load_parameters(CASES / name)
 
 
-def test_negative_gain_fails(tmp_path):
+@pytest.mark.parametrize("state", params.STATES)
+def test_negative_gain_fails(tmp_path, state):
     record = json.loads((CASES / "model_params.json").read_text())
-    record["gain"] = -25.0
+    record[state]["gain"] = -25.0
     path = tmp_path / "negative.json"
     path.write_text(json.dumps(record))
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match=state):
         params.load_parameters(path)
+
+
+def test_noise_figure_at_the_centre(tmp_path):
+    frequency = np.linspace(4.0e9, 5.0e9, 11)
+    source = np.full(11, 1e-18)
+    total = source * np.where(frequency < 4.45e9, 2.0, 4.0)
+    path = tmp_path / "noise.dat"
+    np.savetxt(path, np.column_stack([frequency, total, frequency, source]))
+    assert params.noise_figure_at(path, 4.3e9) == pytest.approx(10 * np.log10(2))
+    assert params.noise_figure_at(path, 4.8e9) == pytest.approx(10 * np.log10(4))
+    with pytest.raises(ModelError):
+        params.noise_figure_at(path, 5.2e9)
+    np.savetxt(path, np.column_stack([frequency, source / 2, frequency, source]))
+    with pytest.raises(ModelError):
+        params.noise_figure_at(path, 4.3e9)
 
 
 def test_resonance_of_a_known_tank():
@@ -370,3 +441,22 @@ def test_failing_deck_fails(tmp_path):
     empty.write_text("* no cells\n")
     with pytest.raises(ModelError):
         params.run_deck("broken", tmp_path, empty, empty, root)
+
+
+def test_deck_without_its_output_fails(tmp_path):
+    root = CASES / "model_quiet_deck"
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cells\n")
+    with pytest.raises(ModelError, match="pair_dc"):
+        params.run_deck("pair", tmp_path, empty, empty, root, tag="q0")
+
+
+def test_parameters_after_the_deck_override_its_own(tmp_path):
+    root = CASES / "model_quiet_deck"
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no cells\n")
+    assert params.run_deck("mode", tmp_path, empty, empty, root)["model_lowgain"] == 0
+    figures = params.run_deck("mode", tmp_path, empty, empty, root, params=".param lowgain=1\n",
+                              tag="lowgain")
+    assert figures["model_lowgain"] == 1
+    assert (tmp_path / "mode_lowgain.log").is_file()

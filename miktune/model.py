@@ -354,11 +354,11 @@ def chain_output(params, p_dbm, sweep, duration, step=STEP_S, seed=1, noise=True
     starts `lead` ahead of its own part, so the tank and filter have
     settled on the signal there, and runs SEGMENT_TAIL steps past it,
     since the filter by FFT leaks a little from the end of a record into
-    its last samples. The segments are then joined. The
-    first segment starts from rest at t = 0. Noise is drawn afresh in each
-    segment, so it loses its correlation at the joins, which are far apart
-    against the filter's memory. Returns the output at every step, or at
-    the instants `clocks` if they are given."""
+    its last samples. The segments are then joined. The first segment
+    starts from rest at t = 0. Noise is drawn afresh in each segment, so it
+    loses its correlation at the joins, which are far apart against the
+    filter's memory. Returns the output at every step, or at the instants
+    `clocks` if they are given."""
     levels = np.atleast_1d(np.asarray(p_dbm, dtype=float))
     centre = params.f0_hz if centre_hz is None else centre_hz
     count = int(round(duration / step))
@@ -402,8 +402,9 @@ def chain_output(params, p_dbm, sweep, duration, step=STEP_S, seed=1, noise=True
                 result[start:stop, level] = kept
             else:
                 inside = slice(*np.searchsorted(clocks, [start * step, stop * step]))
-                result[inside, level] = np.interp(clocks[inside], np.arange(start, stop) * step,
-                                                  kept)
+                reach = output[head:head + stop - start + 1, column]
+                result[inside, level] = np.interp(clocks[inside],
+                                                  np.arange(start, stop + 1) * step, reach)
     return result
 
 

@@ -128,6 +128,17 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
+def draw_ber(plt, path, png, floor=1e-12):
+    """Bit error rate against input level, subcarrier FSK at 50 kbit/s."""
+    level, rate = ber_curve(path)
+    figure, axes = new_axes(plt, "input (dBm)", "bit error rate")
+    axes.semilogy(level, np.maximum(rate, floor), "o-", ms=3, lw=1.2)
+    axes.axhline(1e-3, color="k", lw=0.6)
+    axes.set_ylim(floor / 2, 1)
+    axes.set_title(f"rates under {floor:g} drawn at {floor:g}", fontsize=8)
+    save(figure, png)
+
+
 def draw(run, corner, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -187,15 +198,9 @@ def draw(run, corner, out):
     axes.plot(level, snr, "o-", ms=3, lw=1.2)
     axes.axhline(10, color="k", lw=0.6)
     save(figure, out / "curve_snr.png")
-    # bit error rate against input, subcarrier FSK
-    level, rate = ber_curve(spec / "model" / corner / "model_ber.csv")
-    floor = 1e-12
-    figure, axes = new_axes(plt, "input (dBm)", "bit error rate")
-    axes.semilogy(level, np.maximum(rate, floor), "o-", ms=3, lw=1.2)
-    axes.axhline(1e-3, color="k", lw=0.6)
-    axes.set_ylim(floor / 2, 1)
-    axes.set_title(f"50 kbit/s, rates under {floor:g} drawn at {floor:g}", fontsize=8)
-    save(figure, out / "curve_ber.png")
+
+    # bit error rate against input
+    draw_ber(plt, spec / "model" / corner / "model_ber.csv", out / "curve_ber.png")
 
     pulses = spec / "model" / corner / "model.png"
     if not pulses.is_file():

@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from miktune.params import ModelError, ParameterSet, Parameters  # noqa: F401
+from miktune.params import ModelError
 from miktune.waveform import MeasureError
 
 SOURCE_OHM = 100.0

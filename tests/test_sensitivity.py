@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from miktune import model
+from miktune import model, params
 from miktune.model import BIT_S, Recovery
 from miktune.plots import ber_curve
 from miktune.waveform import MeasureError
@@ -147,12 +147,12 @@ def test_sensitivity_of_a_small_chain():
     # a linear chain whose pulses ride far over the noise decides every bit
     amplitude = 1e-3 * 2.0 ** np.arange(8)
     voltage = np.linspace(-1.6, 1.6, 33)
-    normal = model.Parameters(f0_hz=4.5e9, q_loaded=80.0, gain=25.0, r_tank=4600.0, nf_db=4.0,
-                              pair_v=voltage, pair_i=-1e-3 * voltage,
-                              det_amp=amplitude, det_out=400.0 * amplitude ** 2,
-                              filter_a=7.85e-9, filter_b=3.19e-18,
-                              noise_hz=np.array([1e5, 1e9]), noise_density=np.array([3e-8, 3e-8]))
-    pset = model.ParameterSet(normal=normal)
+    normal = params.Parameters(f0_hz=4.5e9, q_loaded=80.0, gain=25.0, r_tank=4600.0, nf_db=4.0,
+                               pair_v=voltage, pair_i=-1e-3 * voltage,
+                               det_amp=amplitude, det_out=400.0 * amplitude ** 2,
+                               filter_a=7.85e-9, filter_b=3.19e-18,
+                               noise_hz=np.array([1e5, 1e9]), noise_density=np.array([3e-8, 3e-8]))
+    pset = params.ParameterSet(normal=normal)
     bits = np.array([0, 1] * 3)
     results = model.sensitivity(pset, [-60.0], lambda level: ("normal",), bits=bits)
     result = results[0]

@@ -21,7 +21,7 @@ rsrcp  inp 0 50
 rsrcn  inn 0 50
 
 xbias  vbn vcas iref ibias vdd 0 mt_bias
-xpair  gp gn sp sn tp tn vbn vcas vdd 0 mt_inpair
+xpair  gp gn sp sn tp tn lowgain vbn vcas vdd 0 mt_inpair
 xbank  tp tn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vdd 0 mt_varbank
 xnegr  tp tn tailp tailn 0 mt_negr
 xdac   dacp dacn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 mt_qdac

@@ -38,11 +38,24 @@ esrcn   srcn   port   drive 0 -0.5
 rportp  srcp   tp     50
 rportn  srcn   tn     50
 
-xdut gp gn sp sn tp tn vbn vcas vdd 0 mt_inpair
+* ------------------------------------------------------------------------------
+* Gain step pin, low unless the run below raises it
+* ------------------------------------------------------------------------------
+vlowgain lowgain_drv 0 dc 0
+rlowgain lowgain_drv lowgain 1k
+
+xdut gp gn sp sn tp tn lowgain vbn vcas vdd 0 mt_inpair
 
 .control
 ac lin 21 4e9 5e9
 let ip_g = real(((v(srcp) - v(tp)) - (v(srcn) - v(tn)))/100/(v(tp) - v(tn)))*1e6
 meas ac gout_us find ip_g at=4.5e9
+
+* the same with lowgain high, for the tank's loss in that mode
+let ip_vdd = @vsup[dc]
+alter vlowgain dc = $&ip_vdd
+ac lin 21 4e9 5e9
+let ip_g = real(((v(srcp) - v(tp)) - (v(srcn) - v(tn)))/100/(v(tp) - v(tn)))*1e6
+meas ac gout_low_us find ip_g at=4.5e9
 .endc
 .end

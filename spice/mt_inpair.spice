@@ -1,8 +1,8 @@
 * ==============================================================================
-* mt_inpair.spice   cascoded common-source input pair
+* mt_inpair.spice   cascoded common-source input pair with gain step
 * ==============================================================================
 
-.subckt mt_inpair gp gn sp sn tp tn vbn vcas vdd vss
+.subckt mt_inpair gp gn sp sn tp tn lowgain vbn vcas vdd vss
 
 * ------------------------------------------------------------------------------
 * Input devices
@@ -15,11 +15,20 @@ xmn   dn   gn    sn   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
-* 70 um for a low Vgs, so the input device keeps its Vds at ss_cold, where
-* the constant-gm reference gives only 0.52 mA, and for a low source
+* 70 um in all for a low Vgs, so the input device keeps its Vds at ss_cold,
+* where the constant-gm reference gives only 0.52 mA, and for a low source
 * impedance, so a tank trimmed to 4.9 GHz adds little Miller capacitance.
-xcp   tp   vcas  dp   vss  sg13_lv_nmos  w=70u  l=0.13u  ng=35
-xcn   tn   vcas  dn   vss  sg13_lv_nmos  w=70u  l=0.13u  ng=35
+* The 70 um are split at one current density (13 uA/um, gm/ID 9), so the
+* signal current divides by width. With lowgain high the large tank device
+* hands over to an equal one into vdd, and only 7.2 of the 70.2 um feed the
+* tank. The input drain sees the same cascode in both states, so the match
+* stays as it is.
+xcap  tp   vcas  dp   vss  sg13_lv_nmos  w=7.2u l=0.13u  ng=4     $ always on, a tenth of the current
+xcan  tn   vcas  dn   vss  sg13_lv_nmos  w=7.2u l=0.13u  ng=4
+xcnp  tp   casn  dp   vss  sg13_lv_nmos  w=63u  l=0.13u  ng=35    $ normal mode, same 1.8 um fingers
+xcnn  tn   casn  dn   vss  sg13_lv_nmos  w=63u  l=0.13u  ng=35
+xclp  vdd  casl  dp   vss  sg13_lv_nmos  w=63u  l=0.13u  ng=35    $ lowgain, into vdd
+xcln  vdd  casl  dn   vss  sg13_lv_nmos  w=63u  l=0.13u  ng=35
 
 * ------------------------------------------------------------------------------
 * Gate-source capacitors
@@ -39,5 +48,21 @@ xcmn  sn   gn              cap_cmim      w=7.3u l=7.3u
 * 20 kOhm, 0.3 % of the output noise
 xrbp  vbn  gp    vss  rppd  w=0.5u  l=38u  b=0
 xrbn  vbn  gn    vss  rppd  w=0.5u  l=38u  b=0
+
+* ------------------------------------------------------------------------------
+* Cascode gate switches
+* ------------------------------------------------------------------------------
+* Each switched gate is an inverter that runs from vcas, so it sits at vcas
+* or at vss. Both sides share a gate node, on which their signals cancel.
+xinvn lgb  lowgain vss  vss  sg13_lv_nmos  w=0.3u l=0.13u  ng=1     $ minimum, drives two small gates
+xinvp lgb  lowgain vdd  vdd  sg13_lv_pmos  w=0.6u l=0.13u  ng=1
+xsnp  casn lowgain vcas vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1     $ 5 kOhm at Vsg 0.9 V, 3 ns into its gate
+xsnn  casn lowgain vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
+xslp  casl lgb     vcas vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
+xsln  casl lgb     vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
+
+* Local RF ground on each switched gate, in inversion while the gate is on
+xkn   vss  casn  vss  vss  sg13_lv_nmos  w=40u  l=1u     ng=8     $ 0.4 pF, 9.8 fF/um2 at L 1 um
+xkl   vss  casl  vss  vss  sg13_lv_nmos  w=40u  l=1u     ng=8
 
 .ends mt_inpair

@@ -4,7 +4,7 @@
 
 .subckt mt_lna gp gn sp sn tp tn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7
 + q0 q1 q2 q3 q4 q5 q6 q7 damp lowgain vbn vcas iref vdd vss
-xpair gp gn sp sn tp tn vbn vcas vdd vss mt_inpair
+xpair gp gn sp sn tp tn lowgain vbn vcas vdd vss mt_inpair
 xbank tp tn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vdd vss mt_varbank
 xnegr tp tn tailp tailn vss mt_negr
 xdac tailp tailn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd vss mt_qdac

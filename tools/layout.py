@@ -1412,8 +1412,12 @@ def draw_qdac(kit, schematic):
 
 
 # ==============================================================================
-# mt_inpair: cross quads side by side, buses above, bias resistors below
+# mt_inpair: cross quads side by side, buses above, bias resistors below and
+# the cascode gate switches on top
 # ==============================================================================
+COMPANION_GAP = 0.6
+
+
 def halves(device):
     """Splits a device into two halves of whole fingers (w, ng)."""
     w, ng = value_um(device["params"]["w"]), int(device["params"]["ng"])
@@ -1424,9 +1428,12 @@ def halves(device):
 class Quad:
     """Two matched devices as a cross quad: the first device top left and
     bottom right, the second top right and bottom left, a tied dummy at the
-    outer end of each row, and a Metal3 trunk in each column for every net."""
+    outer end of each row, and a Metal3 trunk in each column for every net.
+    A companion pair, smaller devices with the same drains and sources and a
+    gate of their own, sits on the outer side of the units with the same
+    fingers, its source and drain straps joined to theirs."""
 
-    def __init__(self, kit, cell, first, second, x, row_gap=0.8, centre_gap=1.6):
+    def __init__(self, kit, cell, first, second, x, companion=None, row_gap=0.8, centre_gap=1.6):
         l = value_um(first["params"]["l"])
         big, small = halves(first)
         if halves(second) != (big, small) or value_um(second["params"]["l"]) != l:
@@ -1448,8 +1455,26 @@ class Quad:
             if net not in order:
                 order.append(net)
 
+        # Companion units, one half beside each unit
+        outer, cunits, cgate = 0.0, None, None
+        if companion:
+            names = f"{companion[0]['name']} and {companion[1]['name']}"
+            chalves = halves(companion[0])
+            if halves(companion[1]) != chalves or value_um(companion[1]["params"]["l"]) != l:
+                raise SystemExit(f"layout: companions {names} differ from each other or from their host")
+            cunits = [Mos(kit, chalves[0][0], l, chalves[0][1]), Mos(kit, chalves[1][0], l, chalves[1][1])]
+            if any(abs(unit.finger - units[0].finger) > 0.001 for unit in cunits):
+                raise SystemExit(f"layout: companions {names} need the fingers of {first['name']}")
+            for host, guest in zip((first, second), companion):
+                if [host["nodes"][k] for k in (0, 2)] != [guest["nodes"][k] for k in (0, 2)]:
+                    raise SystemExit(f"layout: {guest['name']} does not share the drain and source of {host['name']}")
+            cgate = companion[0]["nodes"][1]
+            if companion[1]["nodes"][1] != cgate or cgate in order:
+                raise SystemExit(f"layout: companions {names} need one gate net of their own")
+            outer = max(unit.width for unit in cunits) + COMPANION_GAP
+
         width = max(unit.width for unit in units)
-        left = x + dummy.width + 0.3
+        left = x + dummy.width + 0.3 + outer
         centre = left + width + centre_gap / 2
         self.trunks = {}
         narrow = min(unit.width for unit in units)
@@ -1457,6 +1482,10 @@ class Quad:
             xl = snap(centre - centre_gap / 2 - narrow + narrow * (k + 0.5) / len(order))
             self.trunks.setdefault(net, []).append(xl)
             self.trunks.setdefault(swap[net], []).append(snap(2 * centre - xl))
+        if companion:
+            inner = centre - centre_gap / 2 - width - COMPANION_GAP
+            xl = snap(inner - cunits[0].width / 2)
+            self.trunks[cgate] = [xl, snap(2 * centre - xl)]
 
         # Rows: (which device, unit, column side, flipped)
         placed = [(0, units[0], -1, False), (1, units[0], -1, True),
@@ -1478,8 +1507,33 @@ class Quad:
             low = min(low, -row_gap / 2 - unit.gate[1])
             high = max(high, row_gap / 2 + unit.gate[1])
 
+            # Companion half beyond the unit, its source and drain straps
+            # bridged to the unit's on Metal2 and its gate on its own trunk
+            if companion:
+                guest = cunits[0] if side < 0 else cunits[1]
+                edge = centre - centre_gap / 2 - width - COMPANION_GAP
+                if side < 0:
+                    gx = edge - guest.width
+                    place(cell, guest.cell, gx, y, flip_y=flip_y)
+                else:
+                    gx = 2 * centre - edge + guest.width
+                    place(cell, guest.cell, gx, y, flip_x=True, flip_y=flip_y)
+                for t in "sd":
+                    y0, y1 = unit.strap(t)
+                    ends = []
+                    for owner, origin in ((unit, ux), (guest, gx)):
+                        box = transform((owner.span[0], y0, owner.span[1], y1), origin, y,
+                                        flip_x=side > 0, flip_y=flip_y)
+                        ends += [box[0], box[2]]
+                    yb0, yb1 = sorted((y - y0, y - y1) if flip_y else (y + y0, y + y1))
+                    rect(cell, METAL2, min(ends), yb0, max(ends), yb1)
+                y0, y1 = guest.strap("g")
+                yc = y - (y0 + y1) / 2 if flip_y else y + (y0 + y1) / 2
+                xt = [value for value in self.trunks[cgate] if (value - centre) * side > 0][0]
+                via(cell, 2, xt, yc)
+
             # Dummy at the outer end, tied to the strip beside it
-            dx = centre - centre_gap / 2 - width - 0.3 - dummy.width
+            dx = x
             if side < 0:
                 place(cell, dummy.cell, dx, y, flip_y=flip_y)
             else:
@@ -1493,24 +1547,65 @@ class Quad:
         self.right = 2 * centre - x
 
 
+def switch_groups(logic, pmos):
+    """Groups the switch devices for one pair of rows: each PMOS above the
+    NMOS that shares its drain, and the gate capacitors alone below."""
+    groups, used = [], []
+    for p in pmos:
+        partners = [d for d in logic if d not in pmos and d["nodes"][0] == p["nodes"][0]]
+        if len(partners) != 1:
+            raise SystemExit(f"layout: mt_inpair switch {p['name']} needs exactly one NMOS on its drain")
+        groups.append((partners, [p]))
+        used += partners
+    rest = [d for d in logic if d not in pmos and d not in used]
+    if rest:
+        groups.append((rest, []))
+    return groups
+
+
 def draw_inpair(kit, schematic):
     ports, devices = read_subckt(schematic, "mt_inpair")
     nmos = [d for d in devices if d["model"] == "sg13_lv_nmos"]
+    pmos = [d for d in devices if d["model"] == "sg13_lv_pmos"]
     resistors = [d for d in devices if d["model"] == "rppd"]
     caps = [d for d in devices if d["model"] == "cap_cmim"]
-    foreign = [d["name"] for d in devices if d not in nmos + resistors + caps]
-    if foreign or len(nmos) % 2:
-        raise SystemExit(f"layout: mt_inpair needs nmos pairs, rppd and cap_cmim only: {foreign}")
+    foreign = [d["name"] for d in devices if d not in nmos + pmos + resistors + caps]
     ground = nmos[0]["nodes"][3]
+
+    # Switches: every PMOS, the NMOS on a PMOS drain, and NMOS gate
+    # capacitors to ground. The rest pair up into quads.
+    logic = pmos + [d for d in nmos if d["nodes"][2] == ground
+                    or any(p["nodes"][0] == d["nodes"][0] for p in pmos)]
+    paired = [d for d in nmos if d not in logic]
+    if foreign or len(paired) % 2:
+        raise SystemExit(f"layout: mt_inpair needs nmos pairs, switches, rppd and cap_cmim only: {foreign}")
+    pairs = list(zip(paired[0::2], paired[1::2]))
+    supply = pmos[0]["nodes"][3] if pmos else None
+
+    # A pair with the drains and sources of a larger pair is its companion
+    def ends(pair):
+        return [device["nodes"][k] for device in pair for k in (0, 2)]
+
+    guests = {}
+    for index, pair in enumerate(pairs):
+        hosts = [k for k, other in enumerate(pairs) if k != index and ends(other) == ends(pair)
+                 and int(other[0]["params"]["ng"]) > int(pair[0]["params"]["ng"])]
+        if hosts:
+            guests[hosts[0]] = pair
+    if len(set(id(pair) for pair in guests.values())) != len(guests):
+        raise SystemExit("layout: mt_inpair has a pair with two hosts")
+    hosted = [pairs[k] for k in range(len(pairs)) if pairs[k] not in guests.values()]
     top = gdstk.Cell("mt_inpair")
 
     # Quads side by side, with a substrate strip between each two
     x = 0.0
     quads = []
     strip_x = []
-    for first, second in zip(nmos[0::2], nmos[1::2]):
+    for index, (first, second) in enumerate(pairs):
+        if (first, second) not in hosted:
+            continue
         strip_x.append(x)
-        quad = Quad(kit, top, first, second, x + 0.78 + 0.9)
+        quad = Quad(kit, top, first, second, x + 0.78 + 0.9, companion=guests.get(index))
         quads.append(quad)
         x = quad.right + 0.9
     strip_x.append(x)
@@ -1519,14 +1614,14 @@ def draw_inpair(kit, schematic):
 
     # One Metal4 bus per net above the quads. The order keeps the tank
     # nodes away from the inputs: the input gates and sources first, then
-    # the inner drains, then bias nets, then the outputs.
+    # the inner drains and switched gates, then bias nets, then the outputs.
     used = {net for quad in quads for net in quad.trunks}
     used |= {net for device in resistors + caps for net in device["nodes"][:2]}
     outer = [net for net in ports if net in used and net != ground]
-    entry = [d for d in nmos if d["nodes"][0] not in ports]
+    entry = [d for d in paired if d["nodes"][0] not in ports]
     inputs = [net for k in (1, 2) for net in outer if any(d["nodes"][k] == net for d in entry)]
     inputs = list(dict.fromkeys(inputs))
-    outputs = [net for net in outer if net not in inputs and any(d["nodes"][0] == net for d in nmos)]
+    outputs = [net for net in outer if net not in inputs and any(d["nodes"][0] == net for d in paired)]
     quiet = [net for net in outer if net not in inputs + outputs]
     nets = inputs + sorted(used - set(ports)) + quiet + outputs
     bus_y = {net: snap(high + 1.2 + LINK / 2 + k * (LINK + 0.8)) for k, net in enumerate(nets)}
@@ -1562,7 +1657,7 @@ def draw_inpair(kit, schematic):
 
     # Nets of the first device of each pair leave on the left
     side_of = {}
-    for first, second in zip(nmos[0::2], nmos[1::2]):
+    for first, second in pairs:
         for a, b in zip(first["nodes"][:3], second["nodes"][:3]):
             if a != b:
                 side_of.setdefault(a, -1)
@@ -1592,14 +1687,54 @@ def draw_inpair(kit, schematic):
         risers.setdefault(bottom, []).append(x + (mx0 if left else mx1))
         risers.setdefault(plate, []).append(xc)
 
-    # Ring and strips, each strip joined to the ring's top side, then the
-    # buses out to the edge
+    # Cascode gate switches above the buses, in one pair of rows. Their
+    # columns to the buses stand right of the resistor risers and drop to
+    # their buses on Metal3, under the Metal4 buses they cross.
+    block_y = None
+    pins = []
+    if logic:
+        engine = Rows(kit, ground, supply)
+        lower, upper = engine.pack(switch_groups(logic, pmos), 0.0, 1)
+        logic_nets = {net for d in logic for net in d["nodes"][:3]}
+        exits = [net for net in nets if net in logic_nets]
+        pins = [net for net in ports if net in logic_nets and net not in bus_y and net != ground]
+        trunks = {net: "left" for net in [ground] + pins}
+        trunks.update({net: "right" for net in exits})
+        block = gdstk.Cell("mt_inpair_switches")
+        drawn, strips, (_, _, _, block_top) = engine.draw(block, [(lower, upper)], trunks, 0.0)
+        first = snap(strip_x[-1] + 0.78 + 1.2 + 0.8 * len(resistors))
+        block_x = snap(first - min(drawn[net][0] for net in exits))
+        block_y = snap(max(bus_y.values()) + LINK / 2 + 2.0)
+        place(top, block, block_x, block_y)
+        drop = block_y - 0.7
+        for net in exits:
+            xc, y0, _ = drawn[net]
+            xc = snap(xc + block_x)
+            rect(top, METAL4, xc - TRACK_WIDTH / 2, drop - 0.25, xc + TRACK_WIDTH / 2, block_y + y0 + 0.2)
+            via(top, 3, xc, drop)
+            rect(top, METAL3, xc - TRACK_WIDTH / 2, bus_y[net] - 0.25, xc + TRACK_WIDTH / 2, drop + 0.25)
+            via(top, 3, xc, bus_y[net])
+            risers.setdefault(net, []).append(xc)
+        roof = snap(block_y + block_top + 0.3)
+        for net in pins:
+            xc, _, y1 = drawn[net]
+            xc = snap(xc + block_x)
+            rect(top, METAL4, xc - TRACK_WIDTH / 2, block_y + y1 - 0.2, xc + TRACK_WIDTH / 2, roof + 0.6)
+            port(top, net, METAL4, xc - TRACK_WIDTH / 2, roof, xc + TRACK_WIDTH / 2, roof + 0.6)
+
+    # Ring and strips. The strips rise to the ring's top side, or to a bar
+    # under the switches that joins the ring's sides.
     (bx0, by0), (bx1, by1) = top.bounding_box()
     ring = ptap_ring(kit, top, bx0 - 0.6, by0 - 0.6, bx1 + 0.6, by1 + 0.6)
     strip = kit.device("ptap1", w="0.78u", l=f"{snap(high - low + 1.6):g}u")
+    reach = ring[3] - 0.14 if block_y is None else block_y + PTAP_HEIGHT - 0.14
     for xs in strip_x:
         place(top, strip, xs, low - 0.8)
-        rect(top, METAL1, xs + 0.14, low - 0.6, xs + 0.64, ring[3] - 0.14)
+        rect(top, METAL1, xs + 0.14, low - 0.6, xs + 0.64, reach)
+    if block_y is not None:
+        rect(top, METAL1, ring[0] + 0.14, block_y + 0.14, ring[2] - 0.14, block_y + PTAP_HEIGHT - 0.14)
+
+    # Buses out to the edge
     for net, yb in bus_y.items():
         xs = [xt for quad in quads for xt in quad.trunks.get(net, [])] + risers.get(net, [])
         y0, y1 = yb - LINK / 2, yb + LINK / 2
@@ -1610,7 +1745,7 @@ def draw_inpair(kit, schematic):
             rect(top, METAL4, min(xs) - 0.3, y0, ring[2], y1)
             port(top, net, METAL4, ring[2] - 1.0, y0, ring[2], y1)
     port(top, ground, METAL1, ring[0] + 0.14, ring[1] + 1.0, ring[0] + 0.64, ring[3] - 1.0)
-    for k, net in enumerate(net for net in ports if net not in bus_y and net != ground):
+    for k, net in enumerate(net for net in ports if net not in bus_y and net not in pins and net != ground):
         xp = ring[2] - 3.0 - k * 1.0
         rect(top, METAL3, xp - 0.2, ring[3] - 1.6, xp + 0.2, ring[3] - 1.0)
         port(top, net, METAL3, xp - 0.2, ring[3] - 1.6, xp + 0.2, ring[3] - 1.0)

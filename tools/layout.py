@@ -1612,9 +1612,19 @@ def draw_inpair(kit, schematic):
     low = min(quad.low for quad in quads)
     high = max(quad.high for quad in quads)
 
+    # Nets of the first device of each pair leave on the left
+    side_of = {}
+    for first, second in pairs:
+        for a, b in zip(first["nodes"][:3], second["nodes"][:3]):
+            if a != b:
+                side_of.setdefault(a, -1)
+                side_of.setdefault(b, 1)
+
     # One Metal4 bus per net above the quads. The order keeps the tank
     # nodes away from the inputs: the input gates and sources first, then
-    # the inner drains and switched gates, then bias nets, then the outputs.
+    # the inner drains, then bias nets, then the outputs. The switched gates
+    # sit between the two inner drains, which would otherwise couple across
+    # the pair.
     used = {net for quad in quads for net in quad.trunks}
     used |= {net for device in resistors + caps for net in device["nodes"][:2]}
     outer = [net for net in ports if net in used and net != ground]
@@ -1623,7 +1633,8 @@ def draw_inpair(kit, schematic):
     inputs = list(dict.fromkeys(inputs))
     outputs = [net for net in outer if net not in inputs and any(d["nodes"][0] == net for d in paired)]
     quiet = [net for net in outer if net not in inputs + outputs]
-    nets = inputs + sorted(used - set(ports)) + quiet + outputs
+    inner = sorted(used - set(ports), key=lambda net: (-side_of.get(net, 0), net))
+    nets = inputs + inner + quiet + outputs
     bus_y = {net: snap(high + 1.2 + LINK / 2 + k * (LINK + 0.8)) for k, net in enumerate(nets)}
     for quad in quads:
         for net, xs in quad.trunks.items():
@@ -1654,14 +1665,6 @@ def draw_inpair(kit, schematic):
             via(top, 3, xr, bus_y[net])
             risers.setdefault(net, []).append(xr)
         y = snap(oy + ry0 - 1.0)
-
-    # Nets of the first device of each pair leave on the left
-    side_of = {}
-    for first, second in pairs:
-        for a, b in zip(first["nodes"][:3], second["nodes"][:3]):
-            if a != b:
-                side_of.setdefault(a, -1)
-                side_of.setdefault(b, 1)
 
     # MIMs beside the quads. The bottom plate lands on its own bus, and the
     # top plate reaches a bus higher up through an island of Metal5.

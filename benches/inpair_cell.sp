@@ -51,9 +51,12 @@ ac lin 21 4e9 5e9
 let ip_g = real(((v(srcp) - v(tp)) - (v(srcn) - v(tn)))/100/(v(tp) - v(tn)))*1e6
 meas ac gout_us find ip_g at=4.5e9
 
-* the same with lowgain high, for the tank's loss in that mode
-let ip_vdd = @vsup[dc]
+* the same with lowgain high, for the tank's loss in that mode, with the
+* port lifted by a tenth of the stage current
+let ip_vdd  = @vsup[dc]
+let ip_port = ip_vdd + 50*0.107m
 alter vlowgain dc = $&ip_vdd
+alter vport dc = $&ip_port
 ac lin 21 4e9 5e9
 let ip_g = real(((v(srcp) - v(tp)) - (v(srcn) - v(tn)))/100/(v(tp) - v(tn)))*1e6
 meas ac gout_low_us find ip_g at=4.5e9

@@ -1,6 +1,6 @@
-s11 bench: differential input match over the band at three tank trims
+s11 bench: differential input match at three tank trims, normal and lowgain
 * ==============================================================================
-* s11.sp   input match with the tank at 4.1, 4.5 and 4.9 GHz
+* s11.sp   input match with the tank at 4.1, 4.5 and 4.9 GHz, both modes
 * ==============================================================================
 
 .param tune=128 q=0

@@ -18,7 +18,7 @@ xmn   dn   gn    sn   vss  sg13_lv_nmos  w=46u  l=0.13u  ng=23
 * 70 um in all for a low Vgs, so the input device keeps its Vds at ss_cold,
 * where the constant-gm reference gives only 0.52 mA, and for a low source
 * impedance, so a tank trimmed to 4.9 GHz adds little Miller capacitance.
-* The 70 um are split at one current density (13 uA/um, gm/ID 9), so the
+* The 70 um are split at one current density (13 uA/um, gm/ID 12), so the
 * signal current divides by width. With lowgain high the large tank device
 * hands over to an equal one into vdd, and only 7.2 of the 70.2 um feed the
 * tank. The input drain sees the same cascode in both states, so the match
@@ -54,9 +54,11 @@ xrbn  vbn  gn    vss  rppd  w=0.5u  l=38u  b=0
 * ------------------------------------------------------------------------------
 * Each switched gate is an inverter that runs from vcas, so it sits at vcas
 * or at vss. Both sides share a gate node, on which their signals cancel.
+* A mode change charges a gate from vcas, which dips to 0.72 V, so the
+* tank current takes about 0.1 us to settle at tt.
 xinvn lgb  lowgain vss  vss  sg13_lv_nmos  w=0.3u l=0.13u  ng=1     $ minimum, drives two small gates
 xinvp lgb  lowgain vdd  vdd  sg13_lv_pmos  w=0.6u l=0.13u  ng=1
-xsnp  casn lowgain vcas vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1     $ 5 kOhm at Vsg 0.9 V, 3 ns into its gate
+xsnp  casn lowgain vcas vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1     $ 8 kOhm at Vsg 0.9 V, 5 ns into its gate
 xsnn  casn lowgain vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 xslp  casl lgb     vcas vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
 xsln  casl lgb     vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1

@@ -22,10 +22,12 @@ echo tune_code = $&trim_tune
 echo q_code = $&trim_q
 
 * power-on codes, then the carrier
+* A 6 ps step places the tank 0.24 % (about 11 MHz) below its AC centre,
+* which moves the crossings by some 3 ns but not the rate.
 alterparam code_dc = 0
 reset
 save v(outp) v(outn)
-tran 4p 580n 0 4p
+tran 6p 580n 0 6p
 let vout = v(outp) - v(outn)
 wrdata chain_strong.dat vout
 .endc

@@ -23,6 +23,7 @@ SOURCES = {
     "slicer": "schematic slicer, squarer and filter",
     "slicerhold": "schematic slicer, squarer and filter",
     "slicoff": "schematic slicer, squarer and filter",
+    "detgain": "schematic RF amplifier, squarer and filter",
 }
 CORE = "extracted core"
 
@@ -84,10 +85,18 @@ def holds(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def table(config, values_csv, run):
+def table(config, values_csv, run, only=None):
+    """The results table, of every row or of the rows named in `only`."""
     values = values_of(values_csv)
+    rows = rows_of(config)
+    if only is not None:
+        names = {row["name"] for row in rows}
+        unknown = [name for name in only if name not in names]
+        if unknown:
+            raise MeasureError(f"{config}: no row named {', '.join(unknown)}")
+        rows = [row for row in rows if row["name"] in only]
     lines = ["| Row | Limit | Worst value | Where | Source, run |", "|---|---|---|---|---|"]
-    for row in rows_of(config):
+    for row in rows:
         name = row["name"]
         found = values.get(name)
         if not found:
@@ -110,9 +119,11 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default="signoff/miktune.toml")
     parser.add_argument("--run", required=True, help="name of the run in the datasheet")
+    parser.add_argument("--rows", help="only these rows, with commas between them")
     args = parser.parse_args(argv)
+    only = args.rows.split(",") if args.rows else None
     try:
-        print(table(args.config, args.values, args.run))
+        print(table(args.config, args.values, args.run, only))
     except MeasureError as error:
         sys.exit(f"results: {error}")
 

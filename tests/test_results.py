@@ -46,3 +46,11 @@ def test_missing_or_garbled_input_fails(tmp_path):
         values_of(write_values(tmp_path / "bad.csv", ["gain,tt,high,dB,schematic"]))
     with pytest.raises(MeasureError):
         table(tmp_path / "absent.toml", write_values(tmp_path / "ok.csv", ["gain,tt,33,dB,x"]), "F")
+
+
+def test_named_rows_keep_the_configuration_order(tmp_path):
+    values = write_values(tmp_path / "values.csv", ["gain,tt,33,dB,schematic", "snr,tt,12,dB,schematic"])
+    lines = table(ROWS, values, "F", only=["snr", "gain"]).splitlines()
+    assert [line.split(" | ")[0] for line in lines[2:]] == ["| gain", "| snr"]
+    with pytest.raises(MeasureError):
+        table(ROWS, values, "F", only=["gain", "absent"])

@@ -104,6 +104,8 @@ crossings: extracted
 # datasheet curves at tt from the benches, PNGs into doc/
 plots: extracted
 	signoff sim signoff/plots/plots.toml tank qsweep band p1db model --corner tt --samples 0 -j 5 --out build/plots
+	$(PYTHON) -m miktune.model --params build/plots/spec/model/tt/model_params.json --sens-grid \
+	  --ber build/plots/spec/model/tt/model_ber.csv > build/plots/model_grid.log
 	$(PYTHON) -m miktune.plots build/plots --out doc
 
 clean:

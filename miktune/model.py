@@ -74,6 +74,7 @@ BITS_EACH = 100
 PREAMBLE_S = 10e-6
 BER_LIMIT = 1e-3
 SENS_DBM = np.arange(-92.0, -67.9, 2.0)
+SENS_START_DBM = -78.0             # the walk starts at the row's limit
 INTERVAL_KEEP = (0.75, 1.25)       # intervals kept by the bit decision, over the nominal
 
 
@@ -890,6 +891,28 @@ def sensitivity(pset, levels, states, seed=1, bits=None):
     return results
 
 
+def walk_levels(run, start=SENS_START_DBM, grid=SENS_DBM, limit=BER_LIMIT):
+    """Levels of `grid` run from `start` until the rate crosses `limit`.
+
+    run(level) gives the worst rate at a level. From a level that meets the
+    limit the walk steps down, and from one that misses it steps up, until
+    the rate crosses or the grid ends, so the crossing is bracketed by two
+    neighbouring levels. Returns {level: rate}."""
+    grid = np.sort(np.asarray(grid, dtype=float))
+    k = int(np.argmin(np.abs(grid - start)))
+    rates = {float(grid[k]): run(float(grid[k]))}
+    meets = rates[float(grid[k])] <= limit
+    step = -1 if meets else 1
+    k += step
+    while 0 <= k < grid.size:
+        rate = run(float(grid[k]))
+        rates[float(grid[k])] = rate
+        if (rate <= limit) != meets:
+            break
+        k += step
+    return rates
+
+
 def write_ber(results, path):
     with open(path, "w") as stream:
         stream.write("level_dbm,state,ber,mean0_ns,spread0_ns,mean1_ns,spread1_ns,"
@@ -940,7 +963,7 @@ def level_line(result):
     return head + f"pulse {1e3 * result.amplitude:9.3f} mV   SNR {result.snr:6.2f} dB   " + tail
 
 
-def bench(pset, seed=1, plot=None, ber_path=None, sens_levels=SENS_DBM):
+def bench(pset, seed=1, plot=None, ber_path=None, sens_levels=None):
     """Figures of the model bench, printed as name = value."""
 
     # level check
@@ -1019,8 +1042,19 @@ def bench(pset, seed=1, plot=None, ber_path=None, sens_levels=SENS_DBM):
         point = -10.0
     print(f"p1db_model_dbm = {point:.4g}")
 
-    # sensitivity
-    bits = sensitivity(pset, sens_levels, states, seed=seed)
+    # sensitivity, walked from the row's limit unless levels are given
+    if sens_levels is None:
+        bits = []
+
+        def worst_at(level):
+            found = sensitivity(pset, [level], states, seed=seed)
+            bits.extend(found)
+            return max(r.ber for r in found)
+
+        walk_levels(worst_at)
+        bits.sort(key=lambda r: r.level)
+    else:
+        bits = sensitivity(pset, sens_levels, states, seed=seed)
     for r in bits:
         line = f"ber {r.level:6.1f} dBm   {r.state}   rate {r.ber:.3e}   "
         if r.note:
@@ -1098,13 +1132,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--plot", help="write a PNG of the model output here")
     parser.add_argument("--ber", help="write the bit error rate against input level here (CSV)")
+    parser.add_argument("--sens-grid", action="store_true",
+                        help="run the sensitivity at every level of the grid, for the curve")
     args = parser.parse_args(argv)
 
     try:
         path = args.params or run_parameter_decks()
         pset = load_parameters(path)
         describe(pset)
-        bench(pset, seed=args.seed, plot=args.plot, ber_path=args.ber)
+        bench(pset, seed=args.seed, plot=args.plot, ber_path=args.ber,
+              sens_levels=SENS_DBM if args.sens_grid else None)
     except MeasureError as error:
         sys.exit(f"model: {error}")
 

@@ -143,6 +143,28 @@ def test_sensitivity_at_the_ends_of_the_sweep():
         model.sensitivity_level([], [])
 
 
+def rate_of(edge_dbm):
+    # a rate that falls a decade a dB above edge_dbm
+    return lambda level: min(0.5, 1e-3 * 10.0 ** (edge_dbm - level))
+
+
+@pytest.mark.parametrize("edge", [-81.3, -74.6])
+def test_walk_brackets_the_crossing_from_either_side(edge):
+    rates = model.walk_levels(rate_of(edge), start=-78.0, grid=np.arange(-92.0, -67.9, 2.0))
+    passing = [level for level, rate in rates.items() if rate <= 1e-3]
+    failing = [level for level, rate in rates.items() if rate > 1e-3]
+    assert min(passing) - max(failing) == 2.0
+    assert max(failing) < edge < min(passing)
+    level, _ = model.sensitivity_level(list(rates), list(rates.values()))
+    assert level == pytest.approx(edge, abs=1e-9)
+
+
+def test_walk_stops_at_the_ends_of_its_grid():
+    grid = np.arange(-92.0, -67.9, 2.0)
+    assert min(model.walk_levels(rate_of(-120.0), grid=grid)) == -92.0
+    assert max(model.walk_levels(rate_of(-40.0), grid=grid)) == -68.0
+
+
 def test_sensitivity_of_a_small_chain():
     # a linear chain whose pulses ride far over the noise decides every bit
     amplitude = 1e-3 * 2.0 ** np.arange(8)

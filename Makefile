@@ -97,7 +97,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
 crossings: extracted
 	@mkdir -p build
 	@status=0; \
-	signoff sim signoff/crossings/crossings.toml s11 tank qcode dacstep detsnr startup power \
+	signoff sim signoff/crossings/crossings.toml s11 tank qcode dacstep detsnr detgain startup power \
 	  --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings > build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; exit $$status
 

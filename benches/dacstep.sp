@@ -20,13 +20,13 @@ xmatch inp inn gp gn sp sn mt_match
 rsrcp  inp 0 50
 rsrcn  inn 0 50
 
-xbias  vbn vcas iref ibias vdd 0 mt_bias
+xbias  vbn vcas iref ibias vrf vrfc vdd 0 mt_bias
 xpair  gp gn sp sn tp tn vbn vcas vdd 0 mt_inpair
 xbank  tp tn tune0 tune1 tune2 tune3 tune4 tune5 tune6 tune7 vdd 0 mt_varbank
 xnegr  tp tn tailp tailn 0 mt_negr
 xdac   dacp dacn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 mt_qdac
 xqref  tp tn damp vdd 0 mt_qref
-xamp   tp tn ap an lowgain ibias vdd 0 mt_rfamp
+xamp   tp tn ap an lowgain vrf vrfc vdd 0 mt_rfamp
 xdet   ap an dp dn ibias vdd 0 mt_envdet
 xlpf   dp dn outp outn 0 mt_lpf
 vprbp  tailp dacp 0

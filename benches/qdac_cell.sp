@@ -14,7 +14,7 @@ vsup    vdd    0      {vdd}
 * ------------------------------------------------------------------------------
 * The bias block sets the reference at every corner and temperature, as on
 * the chip. Its detector leg is loaded with the detector's own mirror diode.
-xbias   vbn    vcas   iref   ibias  vdd    0      mt_bias
+xbias   vbn    vcas   iref   ibias  vrf    vrfc   vdd    0      mt_bias
 xdload  ibias  ibias  0      0      sg13_lv_nmos  w=1u  l=0.13u ng=1
 vtailp  tailp  0      dc {vtail}
 vtailn  tailn  0      dc {vtail}

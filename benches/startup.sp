@@ -19,11 +19,11 @@ vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * ------------------------------------------------------------------------------
 * The Q code is 0, so the crossed pair carries no current and the tank stays
 * quiet while the DAC's diode still loads iref.
-xbias  vbn vcas iref ibias vdd 0 mt_bias
+xbias  vbn vcas iref ibias vrf vrfc vdd 0 mt_bias
 xpair  gp gn sp sn tp tn vbn vcas vdd 0 mt_inpair
 xdac   tailp tailn iref 0 0 0 0 0 0 0 0 vdd 0 mt_qdac
 xnegr  tp tn tailp tailn 0 mt_negr
-xamp   tp tn ap an lowgain ibias vdd 0 mt_rfamp
+xamp   tp tn ap an lowgain vrf vrfc vdd 0 mt_rfamp
 vlowgain lowgain 0 0
 xdet   ap an dp dn ibias vdd 0 mt_envdet
 xlpf   dp dn outp outn 0 mt_lpf

@@ -2,7 +2,7 @@
 * mt_bias.spice   constant-gm reference and bias outputs
 * ==============================================================================
 
-.subckt mt_bias vbn vcas iref ibias vdd vss
+.subckt mt_bias vbn vcas iref ibias vrf vrfc vdd vss
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
@@ -46,9 +46,71 @@ xrc   ncas  vss   vss        rppd          w=0.5u  l=25u   b=0     $ 13 kOhm
 xcc   vcas  vss              cap_cmim      w=26u   l=26u           $ 1 pF decoupling
 
 * ------------------------------------------------------------------------------
-* Detector tail
+* RF gm reference
 * ------------------------------------------------------------------------------
-xmpb  ibias pref  vdd   vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2    $ 2 units, 20 uA to the detector
+* The RF stages' gm is set here, as a ratio of rppd. xmb sits delta above
+* xma on the string from vt to vg, both carry the injected currents' step
+* between them, and the loop through the PMOS mirror holds that step, so the
+* secant gm of a unit at the mid tap vrf is (1 + 40 uA/10 uA)/10.6 kOhm. The
+* units are the RF devices themselves (2 um fingers, L 0.13, their density)
+* and sit on cascodes at vrfc as the stages do, so the drains match too.
+* xmpb's current sets the scale, so a starved detector leg starves this too.
+xmpb  vg    pref  vdd   vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2    $ 2 units, 20 uA to the detector
+xmpe  vg    pref  vdd   vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2    $ 2 units, 20 uA
+xmpd  vt    pref  vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ 1 unit, 10 uA, delta 106 mV
+xmb   nsb   vt    vss   vss  sg13_lv_nmos  w=2u    l=0.13u ng=1    $ RF unit, 43 uA/um at tt
+xkb   vg    vrfc  nsb   vss  sg13_lv_nmos  w=2.5u  l=0.13u ng=1    $ RF cascode unit, 1.25 x
+xma   nsa   vg    vss   vss  sg13_lv_nmos  w=2u    l=0.13u ng=1    $ RF unit, 18 uA/um at tt
+xka   ny    vrfc  nsa   vss  sg13_lv_nmos  w=2.5u  l=0.13u ng=1
+
+* The string is cut into minimum segments, so their contact heads, which
+* follow neither the sheet corner nor its temperature, carry a third of it.
+* gm then follows the rppd corner by two thirds only, which takes up the
+* part of the loads' corner that the stages' load pole leaves, and it rises
+* about 3 % from 27 to 85 C, against the squarer's fall with temperature.
+xrd100 vt    nd101 vss        rppd          w=0.5u  l=0.52u b=0     $ 410 Ohm, 35 % heads
+xrd101 nd101 nd102 vss        rppd          w=0.5u  l=0.52u b=0
+xrd102 nd102 nd103 vss        rppd          w=0.5u  l=0.52u b=0
+xrd103 nd103 nd104 vss        rppd          w=0.5u  l=0.52u b=0
+xrd104 nd104 nd105 vss        rppd          w=0.5u  l=0.52u b=0
+xrd105 nd105 nd106 vss        rppd          w=0.5u  l=0.52u b=0
+xrd106 nd106 nd107 vss        rppd          w=0.5u  l=0.52u b=0
+xrd107 nd107 nd108 vss        rppd          w=0.5u  l=0.52u b=0
+xrd108 nd108 nd109 vss        rppd          w=0.5u  l=0.52u b=0
+xrd109 nd109 nd110 vss        rppd          w=0.5u  l=0.52u b=0
+xrd110 nd110 nd111 vss        rppd          w=0.5u  l=0.52u b=0
+xrd111 nd111 nd112 vss        rppd          w=0.5u  l=0.52u b=0
+xrd112 nd112 vrf   vss        rppd          w=0.5u  l=0.52u b=0
+xrd200 vrf   nd201 vss        rppd          w=0.5u  l=0.52u b=0
+xrd201 nd201 nd202 vss        rppd          w=0.5u  l=0.52u b=0
+xrd202 nd202 nd203 vss        rppd          w=0.5u  l=0.52u b=0
+xrd203 nd203 nd204 vss        rppd          w=0.5u  l=0.52u b=0
+xrd204 nd204 nd205 vss        rppd          w=0.5u  l=0.52u b=0
+xrd205 nd205 nd206 vss        rppd          w=0.5u  l=0.52u b=0
+xrd206 nd206 nd207 vss        rppd          w=0.5u  l=0.52u b=0
+xrd207 nd207 nd208 vss        rppd          w=0.5u  l=0.52u b=0
+xrd208 nd208 nd209 vss        rppd          w=0.5u  l=0.52u b=0
+xrd209 nd209 nd210 vss        rppd          w=0.5u  l=0.52u b=0
+xrd210 nd210 nd211 vss        rppd          w=0.5u  l=0.52u b=0
+xrd211 nd211 nd212 vss        rppd          w=0.5u  l=0.52u b=0
+xrd212 nd212 vg    vss        rppd          w=0.5u  l=0.52u b=0
+
+* The mirror drains differ by up to 0.3 V at the supply corners, so the
+* PMOS run at L 8 um, where that costs under 1 % of the step.
+xpa   ny    ny    vdd   vdd  sg13_lv_pmos  w=120u  l=8u    ng=8    $ gm/ID 14, low Vsg for xka
+xpb   vg    ny    vdd   vdd  sg13_lv_pmos  w=120u  l=8u    ng=8
+
+* ------------------------------------------------------------------------------
+* Detector tail and RF cascode gate
+* ------------------------------------------------------------------------------
+* ibias is a copy of the reference's own current. vrfc is a cascode unit's
+* Vgs over xrx, so every unit drain and RF main drain sits near 0.3 V.
+xpi   ibias ny    vdd   vdd  sg13_lv_pmos  w=64u   l=8u    ng=4    $ 20 uA to the detector
+xpx   vrfc  ny    vdd   vdd  sg13_lv_pmos  w=30u   l=8u    ng=2    $ 9 uA
+xkx   vrfc  vrfc  nx    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ cascode density
+xrx   nx    vss   vss        rppd          w=0.5u  l=73.7u b=0     $ 38 kOhm, 0.33 V
+xcrf  vrf   vss              cap_cmim      w=18u   l=18u           $ 0.49 pF decoupling
+xcrc  vrfc  vss              cap_cmim      w=18u   l=18u
 
 * ------------------------------------------------------------------------------
 * Q DAC reference
@@ -67,6 +129,8 @@ xrt   nvr   vss   vss        rppd          w=0.5u  l=42u   b=0     $ 22 kOhm, 14
 xmtd  nvd   nvd   vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ PMOS unit
 xmtm  nvn   nvd   vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1
 xmtn  nvn   nvn   vss   vss  sg13_lv_nmos  w=2u    l=1u    ng=1    $ as xmn1
-xmts  iref  nvn   vss   vss  sg13_lv_nmos  w=4u    l=1u    ng=2    $ 2 units, 28 uA off iref
-xmpi  iref  pref  vdd   vdd  sg13_lv_pmos  w=35u   l=0.5u  ng=7    $ 7 units, 70 uA, 42 uA net at tt
+* Both legs run at 0.89 of their units, which cuts the DAC's full scale to
+* 1.14 mA with the same temperature coefficient.
+xmts  iref  nvn   vss   vss  sg13_lv_nmos  w=3.56u l=1u    ng=2    $ 25 uA off iref
+xmpi  iref  pref  vdd   vdd  sg13_lv_pmos  w=31.2u l=0.5u  ng=7    $ 62 uA, 37 uA net at tt
 .ends mt_bias

@@ -17,7 +17,7 @@
 * ------------------------------------------------------------------------------
 vsup  vdd  0  {vdd}
 
-xbias vbn vcas iref ibias vdd 0 mt_bias
+xbias vbn vcas iref ibias vrf vrfc vdd 0 mt_bias
 rapp  vdd ap 2k
 rapn  vdd an 2k
 xdet  ap an dp dn ibias vdd 0 mt_envdet

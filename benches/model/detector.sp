@@ -12,8 +12,8 @@ vsup vdd 0 dc {vdd} ac 0
 vlowgain lowgain 0 dc {vdd*lowgain}
 
 * iref is left open, since its mirror leg does not move ibias
-xbias vbn  vcas  iref  ibias vdd 0 mt_bias
-xamp  tp   tn    ap    an    lowgain ibias vdd 0 mt_rfamp
+xbias vbn  vcas  iref  ibias vrf vrfc vdd 0 mt_bias
+xamp  tp   tn    ap    an    lowgain vrf vrfc vdd 0 mt_rfamp
 xdet  ap   an    dp    dn    ibias vdd 0 mt_envdet
 xlpf  dp   dn    outp  outn  0 mt_lpf
 

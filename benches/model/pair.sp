@@ -10,7 +10,7 @@
 
 vsup vdd 0 {vdd}
 
-xbias vbn  vcas  iref  ibias vdd 0 mt_bias
+xbias vbn  vcas  iref  ibias vrf vrfc vdd 0 mt_bias
 xdac  tailp tailn iref q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 mt_qdac
 xnegr tp   tn    tailp tailn 0 mt_negr
 

@@ -8,9 +8,10 @@
 * coupled. The gates rest on vrf and the cascodes on vrfc from the gm
 * reference in mt_bias, whose units are these 2 um fingers at the same
 * density and drain voltage, so each gm is a fixed multiple of 1/R of the
-* loads' own rppd. The load pole sits near 5.7 GHz (x = 0.8 at 4.5 GHz),
-* which is as low as the current allows, and what is left of the rppd
-* corner through it is taken up by the reference (mt_bias).
+* loads' own rppd. Each load pole sits at 4.5 to 4.9 GHz, as far out as the
+* current allows, so half of the rppd corner still reaches each stage's
+* gain. The reference follows the corner a third less than the loads, and
+* the squarer's conversion follows it too, which takes up most of the rest.
 
 * ------------------------------------------------------------------------------
 * First stage, on the tank

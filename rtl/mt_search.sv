@@ -1,5 +1,5 @@
 // ==============================================================================
-// mt_search.sv   start-up search of tune, q and damp
+// mt_search.sv   start-up search of tune, q, damp and lowgain
 // ==============================================================================
 
 module mt_search #(
@@ -10,11 +10,16 @@ module mt_search #(
   parameter int THR_CLOCKS    = 64,   // two subcarrier periods
   parameter int IV_CLOCKS     = 100,
   parameter int WALK_STEP     = 16,
+  parameter int CHECK_CLOCKS  = 64,   // level check watch, two periods
+  parameter int CONFIRM_CLOCKS = 8,   // confirming auto-zero, a quarter period on
+  parameter int REFRESH_CLOCKS = 512, // refresh due 8 us after the last auto-zero
+  parameter int LIMIT_CLOCKS  = 640,  // and forced at 10 us
+  parameter int GAP_CLOCKS    = 8,    // refresh auto-zero end after a pulse's middle
+  parameter int INTERVAL_CLOCKS = 16, // nominal pulse interval
+  parameter int PROBE_CLOCKS  = 32,   // one subcarrier period
   parameter int COARSE_STEP   = 16,
   parameter int MAX_VISITS    = 10,
   parameter int SCAN_STEP     = 64,
-  parameter int TRIAL_LEAD    = 0,    // crest to a strong input's trial auto-zero end
-  parameter int THR_LEAD      = 2,    // the same for the threshold step
   parameter logic [7:0] TUNE_RESET = 8'd152   // 4.5 GHz at tt
 ) (
   input  logic       clk,
@@ -26,11 +31,14 @@ module mt_search #(
   input  logic [7:0] tune_pin,
   input  logic [7:0] q_pin,
   input  logic       damp_pin,
+  input  logic       lowgain_pin,
   output logic [7:0] tune,
   output logic [7:0] q,
   output logic       damp,
+  output logic       lowgain,
   output logic       az,
   output logic [2:0] thr,
+  output logic       blank,
   output logic       done,
   output logic       tuned,
   output logic       fail
@@ -54,6 +62,10 @@ module mt_search #(
   typedef enum logic [2:0] {
     P_WALK, P_FIRST, P_UP, P_DOWN, P_BISECT
   } phase_t;
+
+  typedef enum logic [2:0] {
+    R_RUN, R_GAP, R_AZ, R_PROBE_UP, R_PROBE_DOWN
+  } refresh_t;
 
   // ----------------------------------------------------------------------------
   // Input synchronisers
@@ -83,25 +95,26 @@ module mt_search #(
   wire manual_on = manual_sync[1];
   wire cal_rise  = cal_sync[1] & ~cal_last;
   wire pulse_up  = pulse_now & ~pulse_last;
+  wire pulse_end = pulse_last & ~pulse_now;
 
   // ----------------------------------------------------------------------------
   // State
   // ----------------------------------------------------------------------------
   state_t     state;
   phase_t     phase;
+  refresh_t   refresh;
   logic [7:0] timer;
   logic [5:0] run;
   logic       osc, confirm;
   logic       cal_mode;
-  logic       strong_input, level_again;
-  logic [4:0] sweep_phase, az_phase, rise_phase, crest;
-  logic       rose, crest_found;
+  logic       strong_input;
+  logic [4:0] sweep_phase, az_phase;
 
   logic [7:0] tune_code, q_drive, probe, q_lo, q_hi, q_thresh;
   logic [6:0] step;
-  logic       damp_drive, az_drive;
+  logic       damp_drive, az_drive, lowgain_drive;
   logic [2:0] thr_drive, thr_hold;
-  logic       done_r, tuned_r, fail_r;
+  logic       done_r, tuned_r, fail_r, blank_r;
 
   logic [1:0] edges;
   logic [7:0] edge2;
@@ -113,6 +126,11 @@ module mt_search #(
   logic       dir_up, flipped, last_visit, seen;
   logic [2:0] shrink;
   logic [3:0] visits;
+
+  logic [9:0] since;
+  logic       risen;
+  logic [5:0] width;
+  logic [6:0] wait_count;
 
   // ----------------------------------------------------------------------------
   // Interval and tune step arithmetic
@@ -154,60 +172,79 @@ module mt_search #(
   endfunction
 
   // ----------------------------------------------------------------------------
+  // Refresh placement
+  // ----------------------------------------------------------------------------
+  // Clocks from a pulse's falling edge to the start of the refresh auto-zero,
+  // which ends GAP_CLOCKS after the pulse's middle, or a whole interval
+  // later while it would start before the falling edge.
+  function automatic logic [6:0] gap_wait(input logic [5:0] w);
+    int d;
+    d = GAP_CLOCKS - ((int'(w) + 1) >> 1);
+    for (int k = 0; k < 4; k++) if (d < AZ_CLOCKS) d += INTERVAL_CLOCKS;
+    return 7'(d - AZ_CLOCKS);
+  endfunction
+
+  wire [2:0] probe_high = (thr_hold + 3'd2 <= THR_TOP) ? thr_hold + 3'd2 : thr_hold + 3'd1;
+
+  // ----------------------------------------------------------------------------
   // Sequencer
   // ----------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= S_START;
-      phase      <= P_WALK;
-      timer      <= '0;
-      run        <= '0;
-      osc        <= 1'b0;
-      confirm    <= 1'b0;
-      cal_mode   <= 1'b0;
+      state         <= S_START;
+      phase         <= P_WALK;
+      refresh       <= R_RUN;
+      timer         <= '0;
+      run           <= '0;
+      osc           <= 1'b0;
+      confirm       <= 1'b0;
+      cal_mode      <= 1'b0;
       strong_input <= 1'b0;
-      level_again  <= 1'b0;
-      sweep_phase <= '0;
-      az_phase   <= '0;
-      rise_phase <= '0;
-      crest      <= '0;
-      rose       <= 1'b0;
-      crest_found <= 1'b0;
-      tune_code  <= TUNE_RESET;
-      q_drive    <= '0;
-      probe      <= '0;
-      q_lo       <= '0;
-      q_hi       <= '0;
-      q_thresh   <= '0;
-      step       <= '0;
-      damp_drive <= 1'b1;
-      az_drive   <= 1'b0;
-      thr_drive  <= THR_TOP;
-      thr_hold   <= THR_TOP;
-      done_r     <= 1'b0;
-      tuned_r    <= 1'b0;
-      fail_r     <= 1'b0;
-      edges      <= '0;
-      edge2      <= '0;
-      interval_a <= '0;
-      interval_b <= '0;
-      lost       <= 1'b0;
-      best_tune  <= '0;
-      best_error <= NO_ERROR;
-      dir_up     <= 1'b1;
-      flipped    <= 1'b0;
-      last_visit <= 1'b0;
-      seen       <= 1'b0;
-      shrink     <= '0;
-      visits     <= '0;
+      sweep_phase   <= '0;
+      az_phase      <= '0;
+      tune_code     <= TUNE_RESET;
+      q_drive       <= '0;
+      probe         <= '0;
+      q_lo          <= '0;
+      q_hi          <= '0;
+      q_thresh      <= '0;
+      step          <= '0;
+      damp_drive    <= 1'b1;
+      az_drive      <= 1'b0;
+      lowgain_drive <= 1'b0;
+      thr_drive     <= THR_TOP;
+      thr_hold      <= THR_TOP;
+      done_r        <= 1'b0;
+      tuned_r       <= 1'b0;
+      fail_r        <= 1'b0;
+      blank_r       <= 1'b1;
+      edges         <= '0;
+      edge2         <= '0;
+      interval_a    <= '0;
+      interval_b    <= '0;
+      lost          <= 1'b0;
+      best_tune     <= '0;
+      best_error    <= NO_ERROR;
+      dir_up        <= 1'b1;
+      flipped       <= 1'b0;
+      last_visit    <= 1'b0;
+      seen          <= 1'b0;
+      shrink        <= '0;
+      visits        <= '0;
+      since         <= '0;
+      risen         <= 1'b0;
+      width         <= '0;
+      wait_count    <= '0;
     end else if (manual_on) begin
-      state      <= S_IDLE;
-      q_drive    <= '0;
-      damp_drive <= 1'b1;
-      az_drive   <= 1'b0;
-      done_r     <= 1'b0;
-      tuned_r    <= 1'b0;
-      fail_r     <= 1'b0;
+      state         <= S_IDLE;
+      q_drive       <= '0;
+      damp_drive    <= 1'b1;
+      az_drive      <= 1'b0;
+      lowgain_drive <= 1'b0;
+      done_r        <= 1'b0;
+      tuned_r       <= 1'b0;
+      fail_r        <= 1'b0;
+      blank_r       <= 1'b1;
     end else begin
       timer       <= timer + 8'd1;
       sweep_phase <= sweep_phase + 5'd1;
@@ -218,48 +255,46 @@ module mt_search #(
         S_IDLE: state <= S_START;
 
         S_START: begin
-          tune_code  <= tune_start;
-          q_drive    <= '0;
-          damp_drive <= 1'b1;
-          thr_drive  <= THR_TOP;
-          done_r     <= 1'b0;
-          tuned_r    <= 1'b0;
-          fail_r     <= 1'b0;
-          cal_mode   <= 1'b0;
-          best_error <= NO_ERROR;
-          dir_up     <= 1'b1;
-          flipped    <= 1'b0;
-          last_visit <= 1'b0;
-          seen       <= 1'b0;
-          shrink     <= '0;
-          visits     <= '0;
-          phase      <= P_WALK;
-          q_lo       <= '0;
-          probe      <= 8'(WALK_STEP);
-          timer      <= '0;
+          tune_code     <= tune_start;
+          q_drive       <= '0;
+          damp_drive    <= 1'b1;
+          lowgain_drive <= 1'b0;
+          thr_drive     <= THR_TOP;
+          done_r        <= 1'b0;
+          tuned_r       <= 1'b0;
+          fail_r        <= 1'b0;
+          blank_r       <= 1'b1;
+          cal_mode      <= 1'b0;
           strong_input <= 1'b0;
-          level_again  <= 1'b0;
-          crest_found  <= 1'b0;
-          state        <= S_LEVEL_AZ;
+          best_error    <= NO_ERROR;
+          dir_up        <= 1'b1;
+          flipped       <= 1'b0;
+          last_visit    <= 1'b0;
+          seen          <= 1'b0;
+          shrink        <= '0;
+          visits        <= '0;
+          phase         <= P_WALK;
+          q_lo          <= '0;
+          probe         <= 8'(WALK_STEP);
+          timer         <= '0;
+          state         <= S_LEVEL_AZ;
         end
 
         // ------------------------------------------------------------------------
-        // Input level with q 0, damp low and the top threshold
+        // Input level with q 0, damp high and the top threshold
         // ------------------------------------------------------------------------
-        // An input that crosses 32 mV with the tank at its own Q is strong.
-        // The level is watched twice, with the second auto-zero a quarter
-        // period later, because a stored level taken at a crossing can hide
-        // the other crossing. The middle of the first whole pulse marks the
-        // crest of the input's response in the sweep. The check is repeated
-        // at every new tune code, because the crossings move with tune.
+        // The level is stored with lowgain high and watched with lowgain low,
+        // so an input that holds the squarer at its ceiling through the whole
+        // sweep still rises past 32 mV from the stored level. lowgain falls a
+        // clock after az, so the stored level is always the lowgain one. The
+        // check is repeated at every new tune code until lowgain is selected.
         S_LEVEL_AZ: begin
-          q_drive    <= '0;
-          damp_drive <= 1'b0;
-          az_drive   <= 1'b1;
-          thr_drive  <= THR_TOP;
-          rose       <= 1'b0;
-          if (timer >= 8'(AZ_CLOCKS - 1) && (!level_again || sweep_phase == az_phase + 5'd8)) begin
-            if (!level_again) az_phase <= sweep_phase;
+          q_drive       <= '0;
+          damp_drive    <= 1'b1;
+          lowgain_drive <= 1'b1;
+          az_drive      <= 1'b1;
+          thr_drive     <= THR_TOP;
+          if (timer >= 8'(AZ_CLOCKS - 1)) begin
             az_drive <= 1'b0;
             timer    <= '0;
             state    <= S_LEVEL_WATCH;
@@ -267,22 +302,11 @@ module mt_search #(
         end
 
         S_LEVEL_WATCH: begin
-          if (pulse_up) begin
-            strong_input <= 1'b1;
-            if (!rose) begin
-              rose       <= 1'b1;
-              rise_phase <= sweep_phase;
-            end
-          end
-          if (rose && !crest_found && pulse_last && !pulse_now) begin
-            crest_found <= 1'b1;
-            crest       <= rise_phase + ((sweep_phase - rise_phase) >> 1);
-          end
-          if (timer >= 8'(THR_CLOCKS - 1)) begin
-            timer       <= '0;
-            level_again <= 1'b1;
-            if (level_again) state <= S_AZ;
-            else             state <= S_LEVEL_AZ;
+          lowgain_drive <= 1'b0;
+          if (pulse_now) strong_input <= 1'b1;
+          if (timer >= 8'(CHECK_CLOCKS - 1)) begin
+            timer <= '0;
+            state <= S_AZ;
           end
         end
 
@@ -290,25 +314,18 @@ module mt_search #(
         // One q trial, damp low
         // ------------------------------------------------------------------------
         // A call is confirmed by a second watch whose stored level is taken a
-        // quarter period later in the sweep. A strong input that ended the first
+        // quarter period later in the sweep. An input that ended the first
         // auto-zero at its lowest point can hold the slicer high for a whole
         // period, while an oscillation is high for any stored level.
-        // With a strong input the stored level is taken with damp high, which
-        // lowers the part of the input that it carries, and at a fixed
-        // distance from the crest found by the level check. A level stored at
-        // a free phase made the found code depend on where in the sweep the
-        // search began (Q 63 to 112 over 11 starts at -30 dBm). The leads
-        // count sequencer clocks, pulse and az latency included. The bench
-        // passes every start only with TRIAL_LEAD at -1 or 0, so TRIAL_LEAD must
-        // be swept again whenever the slicer's or the DAC's latency changes.
         S_AZ: begin
-          q_drive    <= '0;
-          damp_drive <= strong_input;
-          az_drive   <= 1'b1;
-          thr_drive  <= THR_TRIAL;
-          done_r     <= 1'b0;
-          if (timer >= 8'(AZ_CLOCKS - 1) && (confirm ? sweep_phase == az_phase + 5'd8
-                                                     : !crest_found || sweep_phase == crest + 5'(TRIAL_LEAD))) begin
+          q_drive       <= '0;
+          damp_drive    <= 1'b0;
+          lowgain_drive <= strong_input;
+          az_drive      <= 1'b1;
+          thr_drive     <= THR_TRIAL;
+          done_r        <= 1'b0;
+          blank_r       <= 1'b1;
+          if (timer >= 8'(AZ_CLOCKS - 1) && (!confirm || sweep_phase == az_phase + 5'(CONFIRM_CLOCKS))) begin
             if (!confirm) az_phase <= sweep_phase;
             timer <= '0;
             state <= S_SETTLE;
@@ -317,7 +334,6 @@ module mt_search #(
 
         S_SETTLE: begin
           az_drive   <= 1'b0;
-          damp_drive <= 1'b0;
           q_drive    <= probe;
           run        <= '0;
           if (timer >= 8'(SETTLE_CLOCKS - 1)) begin
@@ -408,17 +424,11 @@ module mt_search #(
           if (phase != P_BISECT) begin
             state <= S_AZ;
           end else if (q_hi - q_lo <= 8'd1) begin
-            // A strong input already lands the search past the threshold,
-            // so the found code is held without the lean.
             q_thresh   <= q_hi;
-            q_drive    <= strong_input ? q_hi : lean(q_hi);
+            q_drive    <= lean(q_hi);
             damp_drive <= 1'b1;
-            if (cal_mode || last_visit) begin
-              state <= S_FINAL;
-            end else begin
-              thr_drive <= THR_TOP;
-              state     <= S_THR_AZ;
-            end
+            thr_drive  <= THR_TOP;
+            state      <= S_THR_AZ;
           end else begin
             probe <= 8'(({1'b0, q_lo} + {1'b0, q_hi}) >> 1);
             state <= S_AZ;
@@ -435,22 +445,19 @@ module mt_search #(
             tune_code <= (tune_code > 8'(255 - COARSE_STEP)) ? 8'd255 : tune_code + 8'(COARSE_STEP);
             phase     <= P_FIRST;
             probe     <= 8'(255 - COARSE_STEP);
-            level_again <= 1'b0;
-            crest_found <= 1'b0;
-            if (strong_input) state <= S_LEVEL_AZ;
-            else              state <= S_AZ;
+            if (strong_input) state <= S_AZ;
+            else              state <= S_LEVEL_AZ;
           end
         end
 
         // ------------------------------------------------------------------------
         // Slicer threshold, lowered from the top code until pulses appear
         // ------------------------------------------------------------------------
-        // A strong input's level is stored off its crest, or one of the two
-        // crossings can stay above the threshold and the pulses merge.
+        // A cal request or the last tune code ends here, with tune held.
         S_THR_AZ: begin
           az_drive <= 1'b1;
           edges    <= '0;
-          if (timer >= 8'(AZ_CLOCKS - 1) && (!crest_found || sweep_phase == crest + 5'(THR_LEAD))) begin
+          if (timer >= 8'(AZ_CLOCKS - 1)) begin
             az_drive <= 1'b0;
             timer    <= '0;
             state    <= S_THR_WATCH;
@@ -465,14 +472,20 @@ module mt_search #(
             if (edges >= 2'd2) begin
               thr_drive <= (thr_drive == 3'd0) ? 3'd0 : thr_drive - 3'd1;
               thr_hold  <= (thr_drive == 3'd0) ? 3'd0 : thr_drive - 3'd1;
-              state     <= S_IV;
+              if (cal_mode || last_visit) state <= S_FINAL;
+              else                        state <= S_IV;
             end else if (thr_drive == 3'd0) begin
               thr_hold <= 3'd0;
-              state    <= S_NOPULSE;
+              if (cal_mode || last_visit) state <= S_FINAL;
+              else                        state <= S_NOPULSE;
             end else begin
               thr_drive <= thr_drive - 3'd1;
               state     <= S_THR_AZ;
             end
+            // a refresh is due as soon as the codes are held
+            since   <= 10'(REFRESH_CLOCKS);
+            refresh <= R_RUN;
+            risen   <= 1'b0;
           end
         end
 
@@ -531,10 +544,8 @@ module mt_search #(
           timer <= '0;
           phase <= P_FIRST;
           probe <= q_thresh;
-          level_again <= 1'b0;
-          crest_found <= 1'b0;
-          if (strong_input) state <= S_LEVEL_AZ;
-          else              state <= S_AZ;
+          if (strong_input) state <= S_AZ;
+          else              state <= S_LEVEL_AZ;
           if (visits >= 4'(MAX_VISITS)) begin
             tune_code  <= best_tune;
             last_visit <= 1'b1;
@@ -556,50 +567,132 @@ module mt_search #(
             visits    <= visits + 4'd1;
             phase     <= P_FIRST;
             probe     <= q_thresh;
-            level_again <= 1'b0;
-            crest_found <= 1'b0;
-            if (strong_input) state <= S_LEVEL_AZ;
-            else              state <= S_AZ;
+            if (strong_input) state <= S_AZ;
+            else              state <= S_LEVEL_AZ;
           end else if (tune_code > TUNE_MID + 8'(SCAN_STEP) && !last_visit) begin
             tune_code <= tune_code - 8'(SCAN_STEP);
             visits    <= visits + 4'd1;
             phase     <= P_FIRST;
             probe     <= q_thresh;
-            level_again <= 1'b0;
-            crest_found <= 1'b0;
-            if (strong_input) state <= S_LEVEL_AZ;
-            else              state <= S_AZ;
+            if (strong_input) state <= S_AZ;
+            else              state <= S_LEVEL_AZ;
           end else begin
             state <= S_FINAL;
           end
         end
 
         // ------------------------------------------------------------------------
-        // Held codes
+        // Held codes, refresh and threshold follow
         // ------------------------------------------------------------------------
+        // A refresh is due REFRESH_CLOCKS after the last auto-zero. Its
+        // auto-zero is placed in the gap after the next pulse and is forced at
+        // LIMIT_CLOCKS. A probe two codes up then raises the threshold by one
+        // on two edges in PROBE_CLOCKS, or else a probe one code up lowers it
+        // by one on fewer than two. blank marks the auto-zero and probe clocks.
         S_FINAL: begin
-          q_drive    <= strong_input ? q_thresh : lean(q_thresh);
-          damp_drive <= 1'b1;
-          az_drive   <= 1'b0;
-          thr_drive  <= thr_hold;
-          done_r     <= 1'b1;
-          cal_mode   <= 1'b0;
+          q_drive       <= lean(q_thresh);
+          damp_drive    <= 1'b1;
+          lowgain_drive <= strong_input;
+          done_r        <= 1'b1;
+          cal_mode      <= 1'b0;
+          since         <= (since == 10'h3ff) ? since : since + 10'd1;
+
+          case (refresh)
+            R_RUN: begin
+              az_drive  <= 1'b0;
+              thr_drive <= thr_hold;
+              blank_r   <= 1'b0;
+              width     <= (width == 6'h3f) ? width : width + 6'd1;
+              if (pulse_up && !risen && since >= 10'(REFRESH_CLOCKS)) begin
+                risen <= 1'b1;
+                width <= 6'd1;
+              end
+              if (pulse_end && risen) begin
+                risen <= 1'b0;
+                if (gap_wait(width) == 7'd0) begin
+                  az_drive <= 1'b1;
+                  blank_r  <= 1'b1;
+                  timer    <= '0;
+                  refresh  <= R_AZ;
+                end else begin
+                  wait_count <= gap_wait(width);
+                  refresh    <= R_GAP;
+                end
+              end else if (since >= 10'(LIMIT_CLOCKS - AZ_CLOCKS)) begin
+                risen    <= 1'b0;
+                az_drive <= 1'b1;
+                blank_r  <= 1'b1;
+                timer    <= '0;
+                refresh  <= R_AZ;
+              end
+            end
+
+            R_GAP: begin
+              if (wait_count <= 7'd1) begin
+                az_drive <= 1'b1;
+                blank_r  <= 1'b1;
+                timer    <= '0;
+                refresh  <= R_AZ;
+              end else begin
+                wait_count <= wait_count - 7'd1;
+              end
+            end
+
+            R_AZ: begin
+              if (timer >= 8'(AZ_CLOCKS - 1)) begin
+                az_drive  <= 1'b0;
+                since     <= '0;
+                timer     <= '0;
+                edges     <= '0;
+                thr_drive <= probe_high;
+                if (probe_high == thr_hold + 3'd2) refresh <= R_PROBE_UP;
+                else                               refresh <= R_PROBE_DOWN;
+              end
+            end
+
+            R_PROBE_UP, R_PROBE_DOWN: begin
+              if (pulse_up && edges != 2'd3) edges <= edges + 2'd1;
+              if (timer >= 8'(PROBE_CLOCKS - 1)) begin
+                timer <= '0;
+                edges <= '0;
+                if (refresh == R_PROBE_UP && edges >= 2'd2) begin
+                  thr_hold <= thr_hold + 3'd1;
+                  refresh  <= R_RUN;
+                end else if (refresh == R_PROBE_UP) begin
+                  thr_drive <= thr_hold + 3'd1;
+                  refresh   <= R_PROBE_DOWN;
+                end else begin
+                  if (edges < 2'd2 && thr_hold != 3'd0) thr_hold <= thr_hold - 3'd1;
+                  refresh <= R_RUN;
+                end
+              end
+            end
+
+            default: refresh <= R_RUN;
+          endcase
+
+          // cal repeats the level check and the Q steps at the held tune code
           if (cal_rise) begin
-            done_r   <= 1'b0;
-            cal_mode <= 1'b1;
-            phase    <= P_FIRST;
-            probe    <= q_thresh;
-            timer    <= '0;
-            state    <= S_AZ;
+            done_r     <= 1'b0;
+            blank_r    <= 1'b1;
+            az_drive   <= 1'b0;
+            cal_mode   <= 1'b1;
+            strong_input <= 1'b0;
+            refresh    <= R_RUN;
+            phase      <= P_FIRST;
+            probe      <= q_thresh;
+            timer      <= '0;
+            state      <= S_LEVEL_AZ;
           end
         end
 
         S_FAIL: begin
-          q_drive    <= '0;
-          damp_drive <= 1'b1;
-          az_drive   <= 1'b0;
-          fail_r     <= 1'b1;
-          done_r     <= 1'b1;
+          q_drive       <= '0;
+          damp_drive    <= 1'b1;
+          az_drive      <= 1'b0;
+          lowgain_drive <= 1'b0;
+          fail_r        <= 1'b1;
+          done_r        <= 1'b1;
         end
 
         default: state <= S_START;
@@ -631,23 +724,27 @@ module mt_search #(
   // ----------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tune  <= TUNE_RESET;
-      q     <= '0;
-      damp  <= 1'b1;
-      az    <= 1'b0;
-      thr   <= THR_TOP;
-      done  <= 1'b0;
-      tuned <= 1'b0;
-      fail  <= 1'b0;
+      tune    <= TUNE_RESET;
+      q       <= '0;
+      damp    <= 1'b1;
+      lowgain <= 1'b0;
+      az      <= 1'b0;
+      thr     <= THR_TOP;
+      blank   <= 1'b1;
+      done    <= 1'b0;
+      tuned   <= 1'b0;
+      fail    <= 1'b0;
     end else begin
-      tune  <= manual_on ? tune_pin : tune_code;
-      q     <= manual_on ? q_pin    : q_drive;
-      damp  <= manual_on ? damp_pin : damp_drive;
-      az    <= az_drive & ~manual_on;
-      thr   <= thr_drive;
-      done  <= done_r & ~manual_on;
-      tuned <= tuned_r & ~manual_on;
-      fail  <= fail_r & ~manual_on;
+      tune    <= manual_on ? tune_pin    : tune_code;
+      q       <= manual_on ? q_pin       : q_drive;
+      damp    <= manual_on ? damp_pin    : damp_drive;
+      lowgain <= manual_on ? lowgain_pin : lowgain_drive;
+      az      <= az_drive & ~manual_on;
+      thr     <= thr_drive;
+      blank   <= blank_r | manual_on;
+      done    <= done_r & ~manual_on;
+      tuned   <= tuned_r & ~manual_on;
+      fail    <= fail_r & ~manual_on;
     end
   end
 

@@ -17,8 +17,9 @@ module mt_search_reset_tb;
   logic [7:0] tune_pin = 8'd0;
   logic [7:0] q_pin = 8'd0;
   logic       damp_pin = 1'b0;
+  logic       lowgain_pin = 1'b0;
   logic [7:0] tune, q;
-  logic       damp, az, done, tuned, fail;
+  logic       damp, lowgain, az, blank, done, tuned, fail;
   logic [2:0] thr;
 
   int unknowns = 0;
@@ -27,15 +28,15 @@ module mt_search_reset_tb;
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   mt_search dut (
-    .clk, .rst_n, .pulse, .cal, .manual, .tune_start, .tune_pin, .q_pin, .damp_pin,
-    .tune, .q, .damp, .az, .thr, .done, .tuned, .fail
+    .clk, .rst_n, .pulse, .cal, .manual, .tune_start, .tune_pin, .q_pin, .damp_pin, .lowgain_pin,
+    .tune, .q, .damp, .lowgain, .az, .thr, .blank, .done, .tuned, .fail
   );
 
   // Every output bit that is X or Z counts once per sample
   task automatic sample(input string when);
-    logic [24:0] outputs;
+    logic [26:0] outputs;
     int          bad;
-    outputs = {tune, q, damp, az, thr, done, tuned, fail};
+    outputs = {tune, q, damp, lowgain, az, thr, blank, done, tuned, fail};
     bad = 0;
     foreach (outputs[k]) if ($isunknown(outputs[k])) bad++;
     if (bad != 0) $display("unknown outputs %b %s", outputs, when);

@@ -19,6 +19,13 @@ module mt_search_tb;
   localparam real IV_MAX     = 18.0;
   localparam real SWEEP_NS   = 500.0;  // subcarrier period
   localparam int  PHASES     = 11;
+  localparam real CHECK_V    = 32.3e-3;  // the level check's code and the residue after az
+  localparam real HOLD_NS    = 1e6;
+  // The threshold follows one code per refresh, so pulses lost while it
+  // walks down after a 10 dB step are not counted for four refreshes.
+  localparam real FOLLOW_NS  = 40e3;
+  localparam int  EARLY      = 3;      // clocks of a slicer edge before and after
+  localparam int  LATE       = 6;      // the carrier's crossing of the tank
 
   // ----------------------------------------------------------------------------
   // Search and front end
@@ -31,18 +38,19 @@ module mt_search_tb;
   logic [7:0] tune_pin = 8'd0;
   logic [7:0] q_pin = 8'd0;
   logic       damp_pin = 1'b0;
+  logic       lowgain_pin = 1'b0;
   logic [7:0] tune, q;
-  logic       damp, az, pulse, done, tuned, fail;
+  logic       damp, lowgain, az, blank, pulse, done, tuned, fail;
   logic [2:0] thr;
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   mt_search dut (
-    .clk, .rst_n, .pulse, .cal, .manual, .tune_start, .tune_pin, .q_pin, .damp_pin,
-    .tune, .q, .damp, .az, .thr, .done, .tuned, .fail
+    .clk, .rst_n, .pulse, .cal, .manual, .tune_start, .tune_pin, .q_pin, .damp_pin, .lowgain_pin,
+    .tune, .q, .damp, .lowgain, .az, .thr, .blank, .done, .tuned, .fail
   );
 
-  mt_frontend fe (.clk, .tune, .q, .damp, .az, .thr, .pulse);
+  mt_frontend fe (.clk, .tune, .q, .damp, .lowgain, .az, .thr, .pulse);
 
   // ----------------------------------------------------------------------------
   // Bookkeeping
@@ -58,15 +66,6 @@ module mt_search_tb;
   // None is listed at present.
   function automatic string listed_miss(input string name);
     return "";
-  endfunction
-
-  function automatic real pulse_height(input string corner);
-    if (corner == "tt")      return 157.5e-3;
-    if (corner == "ss_hot")  return 48.7e-3;
-    if (corner == "ss_cold") return 19.7e-3;
-    if (corner == "ff_cold") return 346.8e-3;
-    $display("ERROR unknown corner %s", corner);
-    $fatal(1);
   endfunction
 
   // Detector output offsets at the extremes seen under mismatch
@@ -86,7 +85,22 @@ module mt_search_tb;
     fe.dac_scale  = 1.0;
     fe.delta_temp = 0.0;
     fe.det_offset = offset_of(corner);
-    fe.calibrate(pulse_height(corner));
+  endtask
+
+  // Input level at which the normal output's peak over the sweep stands at
+  // the level check's code over the lowest lowgain output, q 0 and damp high
+  task automatic check_dbm(input int start, output real level);
+    real lo, hi, mid, top, bottom, high_top, high_bottom;
+    lo = -90.0;
+    hi = -10.0;
+    repeat (24) begin
+      mid = (lo + hi) / 2.0;
+      fe.sweep_span(start, 0, 1'b1, 1'b0, mid, top, bottom);
+      fe.sweep_span(start, 0, 1'b1, 1'b1, mid, high_top, high_bottom);
+      if (top - high_bottom > CHECK_V) hi = mid;
+      else                                            lo = mid;
+    end
+    level = (lo + hi) / 2.0;
   endtask
 
   // Tune code whose damp-high centre is nearest the given frequency
@@ -152,7 +166,7 @@ module mt_search_tb;
                              input bit finished, inout int bad, inout string why);
     real ql, first, second;
     int  count;
-    ql = fe.loaded_q(tune, q, damp);
+    ql = fe.loaded_q(tune, q, damp, lowgain);
     if (!finished) begin
       bad++;
       why = {why, " not done"};
@@ -184,8 +198,9 @@ module mt_search_tb;
         why = {why, " not tuned"};
       end
     end
-    $display("      tune %0d (%.3f GHz)  q %0d  damp %0d  thr %0d  Q %.1f  lift %.3f V  %.1f us",
-             tune, fe.centre(tune, q, damp) / 1e9, q, damp, thr, ql, fe.peak_over_v, took_ns / 1e3);
+    $display("      tune %0d (%.3f GHz)  q %0d  damp %0d  lowgain %0d  thr %0d  Q %.1f  lift %.3f V  %.1f us",
+             tune, fe.centre(tune, q, damp, lowgain) / 1e9, q, damp, lowgain, thr, ql, fe.peak_over_v,
+             took_ns / 1e3);
   endtask
 
   task automatic book(input string name, input string corner, input int bad, input string why);
@@ -210,8 +225,18 @@ module mt_search_tb;
   // ----------------------------------------------------------------------------
   // Cases
   // ----------------------------------------------------------------------------
+  // want is the mode that the level check must leave: 0 normal, 1 lowgain,
+  // -1 either
+  task automatic check_mode(input int want, inout int bad, inout string why);
+    if (want >= 0 && lowgain != want[0]) begin
+      bad++;
+      why = {why, $sformatf(" lowgain %0d where %0d is wanted", lowgain, want)};
+    end
+  endtask
+
   task automatic plain(input string name, input string corner, input int start,
-                       input real p_dbm, input bit with_input, input real phase_ns = -1.0);
+                       input real p_dbm, input bit with_input, input real phase_ns = -1.0,
+                       input int want = -1);
     real   took;
     bit    finished;
     int    bad;
@@ -222,14 +247,187 @@ module mt_search_tb;
     search(start, took, finished, phase_ns);
     bad = 0;
     why = "";
+    check_mode(want, bad, why);
     check_codes(name, with_input, took, finished, bad, why);
     book(name, corner, bad, why);
+  endtask
+
+  // A step of the input across the level check's threshold after the
+  // search, then a cal request, which must leave the mode of the new level
+  task automatic level_step(input string corner, input real from_dbm, input real to_dbm,
+                            input int want_before, input int want_after);
+    real   took, t0;
+    bit    finished;
+    int    bad, start_tune;
+    string why;
+    use_corner(corner);
+    fe.p_dbm    = from_dbm;
+    fe.input_on = 1'b1;
+    search(152, took, finished);
+    bad = 0;
+    why = "";
+    check_mode(want_before, bad, why);
+    start_tune = tune;
+    fe.p_dbm = to_dbm;
+    repeat (64) @(posedge clk);
+    @(negedge clk);
+    cal = 1'b1;
+    repeat (4) @(posedge clk);
+    cal = 1'b0;
+    t0 = $realtime;
+    while (done && $realtime - t0 < 1e3) @(posedge clk);
+    while (!done && $realtime - t0 < TIMEOUT_NS) @(posedge clk);
+    finished = done;
+    took = $realtime - t0;
+    if (tune != start_tune) begin
+      bad++;
+      why = {why, $sformatf(" cal moved tune from %0d to %0d", start_tune, tune)};
+    end
+    check_mode(want_after, bad, why);
+    check_codes("", 1'b1, took, finished, bad, why);
+    book($sformatf("step from %.1f to %.1f dBm after the search, then cal", from_dbm, to_dbm),
+         corner, bad, why);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Held codes over a long record
+  // ----------------------------------------------------------------------------
+  // Each crossing of the tank by the carrier makes one pulse. A slicer edge
+  // from EARLY clocks before to LATE clocks after a crossing is its pulse.
+  // Crossings and edges on blanked clocks are left out, and a crossing under
+  // a refresh auto-zero is counted on its own, since the auto-zero must sit
+  // in a gap. Pulses are not counted for FOLLOW_NS after the step.
+  // kept static, since Icarus fails on queues in automatic tasks
+  bit blanked[];
+  bit az_at[];
+  int crossings[$];
+  int edges_at[$];
+
+  task automatic hold(input string corner, input real search_dbm, input real hold_dbm);
+    real   took, t0, f_now, f_last, centre_hz;
+    bit    finished;
+    int    bad, n, clocks, missed, added, under_az, follow_missed, refreshes, longest, since_az;
+    int    first, k, j, matched;
+    string why;
+    bit    pulse_last, blank_last, az_last;
+    int    codes[8];
+    use_corner(corner);
+    fe.p_dbm    = search_dbm;
+    fe.input_on = 1'b1;
+    search(152, took, finished);
+    bad = 0;
+    why = "";
+    if (!finished) begin
+      bad++;
+      why = {why, " search not done"};
+    end
+    fe.p_dbm = hold_dbm;
+    clocks  = int'(HOLD_NS / CLOCK_NS);
+    first   = int'(FOLLOW_NS / CLOCK_NS);
+    blanked = new[clocks];
+    az_at   = new[clocks];
+    crossings.delete();
+    edges_at.delete();
+    foreach (codes[c]) codes[c] = 0;
+    refreshes  = 0;
+    longest    = 0;
+    since_az   = 0;
+    pulse_last = fe.pulse;
+    blank_last = blank;
+    az_last    = az;
+    f_last     = fe.carrier_hz(fe.t_ns);
+    for (n = 0; n < clocks; n++) begin
+      @(negedge clk);
+      centre_hz = fe.centre(tune, q, damp, lowgain);
+      f_now = fe.carrier_hz(fe.t_ns);
+      if ((f_last - centre_hz) * (f_now - centre_hz) <= 0.0 && f_last != f_now) crossings.push_back(n);
+      f_last = f_now;
+      // the slicer's decision on this clock used the previous clock's codes
+      blanked[n] = blank_last;
+      az_at[n]   = az_last;
+      if (fe.pulse && !pulse_last) edges_at.push_back(n);
+      pulse_last = fe.pulse;
+      if (az_last && !az) begin
+        refreshes++;
+        if (since_az > longest) longest = since_az;
+        since_az = 0;
+      end else begin
+        since_az++;
+      end
+      if (!blank_last) codes[thr]++;
+      blank_last = blank;
+      az_last    = az;
+      if (!done) begin
+        bad++;
+        why = {why, " done fell"};
+        break;
+      end
+    end
+
+    missed = 0;
+    added = 0;
+    under_az = 0;
+    follow_missed = 0;
+    j = 0;
+    foreach (crossings[c]) begin
+      bit skip, under;
+      skip  = 1'b0;
+      under = 1'b0;
+      for (k = crossings[c] - EARLY; k <= crossings[c] + LATE; k++) begin
+        if (k >= 0 && k < clocks && blanked[k]) skip = 1'b1;
+        if (k >= crossings[c] - 1 && k <= crossings[c] + 2 && k >= 0 && k < clocks && az_at[k]) under = 1'b1;
+      end
+      if (under && crossings[c] >= first) under_az++;
+      while (j < edges_at.size() && edges_at[j] < crossings[c] - EARLY) j++;
+      matched = 0;
+      k = j;
+      while (k < edges_at.size() && edges_at[k] <= crossings[c] + LATE) begin
+        matched++;
+        k++;
+      end
+      if (skip) continue;
+      if (crossings[c] < first) begin
+        if (matched == 0) follow_missed++;
+        continue;
+      end
+      if (matched == 0) missed++;
+      if (matched > 1)  added += matched - 1;
+    end
+    // edges far from every crossing
+    j = 0;
+    foreach (edges_at[e]) begin
+      bit near;
+      if (edges_at[e] < first || blanked[edges_at[e]]) continue;
+      near = 1'b0;
+      while (j < crossings.size() && crossings[j] < edges_at[e] - LATE) j++;
+      if (j < crossings.size() && crossings[j] <= edges_at[e] + EARLY) near = 1'b1;
+      if (!near) added++;
+    end
+
+    if (missed != 0 || added != 0) begin
+      bad++;
+      why = {why, $sformatf(" %0d pulses missed and %0d added", missed, added)};
+    end
+    if (under_az != 0) begin
+      bad++;
+      why = {why, $sformatf(" %0d pulses under a refresh auto-zero", under_az)};
+    end
+    if (longest > dut.LIMIT_CLOCKS) begin
+      bad++;
+      why = {why, $sformatf(" %0d clocks between refreshes", longest)};
+    end
+    $display("      %0d crossings, %0d slicer edges, %0d refreshes at most %0d clocks apart, %0d missed while the threshold followed",
+             crossings.size(), edges_at.size(), refreshes, longest, follow_missed);
+    $display("      running clocks at codes 0 to 5: %0d %0d %0d %0d %0d %0d",
+             codes[0], codes[1], codes[2], codes[3], codes[4], codes[5]);
+    book($sformatf("%0d dBm held 1 ms after a search at %0d dBm", $rtoi(hold_dbm), $rtoi(search_dbm)),
+         corner, bad, why);
   endtask
 
   // Sweep set to a phase half a clock before reset is released
   task automatic start_phase(input string corner, input int index, input real p_dbm);
     plain($sformatf("start phase %0d/%0d, %0d dBm", index, PHASES, $rtoi(p_dbm)), corner, 152, p_dbm,
-          1'b1, SWEEP_NS * index / PHASES);
+          1'b1, SWEEP_NS * index / PHASES, (p_dbm > -45.0) ? 1 : 0);
   endtask
 
   // A temperature step after the search, then a cal request
@@ -391,16 +589,19 @@ module mt_search_tb;
     search(152, took, finished);
     bad = 0;
     why = "";
-    tune_pin = 8'd77;
-    q_pin    = 8'd33;
-    damp_pin = 1'b0;
-    manual   = 1'b1;
+    tune_pin    = 8'd77;
+    q_pin       = 8'd33;
+    damp_pin    = 1'b0;
+    lowgain_pin = 1'b1;
+    manual      = 1'b1;
     repeat (4) @(posedge clk);
-    if (!(tune == 8'd77 && q == 8'd33 && damp == 1'b0 && !done)) begin
+    if (!(tune == 8'd77 && q == 8'd33 && damp == 1'b0 && lowgain == 1'b1 && !done)) begin
       bad++;
-      why = $sformatf(" manual gave tune %0d q %0d damp %0d done %0d", tune, q, damp, done);
+      why = $sformatf(" manual gave tune %0d q %0d damp %0d lowgain %0d done %0d",
+                      tune, q, damp, lowgain, done);
     end
-    damp_pin = 1'b1;
+    damp_pin    = 1'b1;
+    lowgain_pin = 1'b0;
     fe.restart($realtime);
     @(negedge clk);
     manual = 1'b0;
@@ -419,6 +620,7 @@ module mt_search_tb;
 
   initial begin
     string only;
+    real   check;
     if (!$value$plusargs("tables=%s", table_dir)) table_dir = "tests/cases";
     if (!$value$plusargs("corner=%s", only)) only = "";
 
@@ -428,8 +630,17 @@ module mt_search_tb;
       if (only != "" && only != c) continue;
       $display("corner %s", c);
       use_corner(c);
-      plain("nominal, -60 dBm",          c, 152, -60.0, 1'b1);
-      plain("strong input, -30 dBm",     c, 152, -30.0, 1'b1);
+      check_dbm(152, check);
+      $display("      level check threshold %.2f dBm", check);
+      plain("nominal, -60 dBm",          c, 152, -60.0, 1'b1, -1.0, 0);
+      plain("strong input, -30 dBm",     c, 152, -30.0, 1'b1, -1.0, 1);
+      plain("strong input, -20 dBm",     c, 152, -20.0, 1'b1, -1.0, 1);
+      plain("level check threshold less 2 dB", c, 152, check - 2.0, 1'b1, -1.0, 0);
+      plain("level check threshold",           c, 152, check,       1'b1, -1.0, -1);
+      plain("level check threshold plus 2 dB", c, 152, check + 2.0, 1'b1, -1.0, 1);
+      level_step(c, check - 3.0, check + 3.0, 0, 1);
+      level_step(c, check + 3.0, check - 3.0, 1, 0);
+      hold(c, -60.0, -70.0);
       plain("tune from 0",               c, 0,   -60.0, 1'b1);
       plain("tune from 255",             c, 255, -60.0, 1'b1);
       use_corner(c);

@@ -2,6 +2,9 @@
 # test_search_frontend.py   front-end curves for the search bench
 # ==============================================================================
 
+import math
+
+import numpy as np
 import pytest
 
 from miktune import frontend
@@ -12,6 +15,7 @@ def curve_log(loss=(1.0e-3, 1.08e-3, 0.92e-3), thresh=(-2e-6, 0.0, -4e-6),
               damp=(1.24e-3, 1.336e-3, 1.144e-3), drop=None, extra=""):
     lines = ["Note: vq0: dc value used for op",
              "curve vdd_v 1.2", "curve temp_c 27", "curve tune_ref 128", "curve osc_code 100",
+             "curve tone_hz 4.49e9",
              "curve temp_loss_s %g %g %g" % loss,
              "curve temp_thresh_s %g %g %g" % thresh,
              "curve temp_damp_s %g %g %g" % damp,
@@ -21,6 +25,9 @@ def curve_log(loss=(1.0e-3, 1.08e-3, 0.92e-3), thresh=(-2e-6, 0.0, -4e-6),
         lines.append(f"curve tune {code} {f_low:.6E} 0.001 {f_low - 10e6:.6E} 0.00124")
     for code in range(256):
         lines.append(f"curve q {code} {4.5e9 - code * 1e5:.6E} {0.995e-3 - code * 1e-5:g}")
+    for code in frontend.LOWGAIN_CODES:
+        f_low = 4.0e9 + code * 4e6 + 2e6
+        lines.append(f"curve tunelg {code} {f_low:.6E} 0.00105 {f_low - 10e6:.6E} 0.00129")
     lines.append(extra)
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
@@ -59,8 +66,17 @@ def test_dac_tracking_sign():
     assert falling["loss_tc"] == pytest.approx(-0.004)
 
 
+def waves():
+    frequency = np.linspace(3.8e9, 5.2e9, 57)
+    levels = np.geomspace(1e-3, 0.5, 15)
+    return {"transfer": {0: (frequency, np.full(57, 5e-3)), 1: (frequency, np.full(57, 5e-4))},
+            "compress": {0: np.linspace(1.0, 0.9, 9), 1: np.ones(9)},
+            "conversion": {0: (levels, 470.0 * levels ** 2), 1: (levels, 47.0 * levels ** 2)},
+            "filter_tau": (7.4e-9, 0.43e-9)}
+
+
 def test_table_file_round_trip(tmp_path):
-    derived = frontend.derive(frontend.parse_log(curve_log()))
+    derived = frontend.derive(frontend.parse_log(curve_log()), waves())
     path = tmp_path / "frontend_tt.txt"
     frontend.write_table(path, "tt", derived, "extracted core")
     text = path.read_text().splitlines()
@@ -70,6 +86,12 @@ def test_table_file_round_trip(tmp_path):
     assert sum(line.startswith("q ") for line in text) == 256
     assert text[-1] == "end"
     assert "osc_code    100" in text
+    assert sum(line.startswith("tunelg ") for line in text) == 9
+    assert sum(line.startswith("transfer ") for line in text) == 57
+    assert sum(line.startswith("compress ") for line in text) == 9
+    assert sum(line.startswith("conversion 1 ") for line in text) == 15
+    assert "transfer 3.8000  5  0.5" in text
+    assert any(line.startswith("filter_tau1_ns 7.4") for line in text)
 
 
 # missing or garbled input
@@ -107,3 +129,129 @@ def test_threshold_code_must_match_q_curve():
 def test_zero_loss_fails():
     with pytest.raises(MeasureError, match="zero"):
         frontend.derive(frontend.parse_log(curve_log(loss=(0.0, 1e-3, 1e-3))))
+
+
+def test_lowgain_rows():
+    derived = frontend.derive(frontend.parse_log(curve_log()))
+    code, f_low, g_low, f_high, g_high = derived["tunelg"][2]
+    assert code == 64
+    assert f_low == pytest.approx(4.0 + 64 * 4e-3 + 2e-3)
+    assert g_low == pytest.approx(1050.0)
+    assert g_high == pytest.approx(1290.0)
+
+
+def test_missing_lowgain_row_fails():
+    with pytest.raises(MeasureError, match="tunelg"):
+        frontend.parse_log(curve_log(drop="curve tunelg 96 "))
+
+
+def test_table_needs_the_waveforms(tmp_path):
+    derived = frontend.derive(frontend.parse_log(curve_log()))
+    with pytest.raises(MeasureError, match="transfer"):
+        frontend.write_table(tmp_path / "frontend_tt.txt", "tt", derived, "extracted core")
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def write_columns(path, scale, *vectors):
+    """A wrdata file: the scale before every vector."""
+    columns = []
+    for vector in vectors:
+        columns += [scale, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_emf_of_minus_60_dbm():
+    # 1 nW into 100 ohm matched: EMF peak = sqrt(8 R P)
+    assert frontend.emf_peak(-60.0) == pytest.approx(math.sqrt(8e-7))
+
+
+def test_transfer_is_gain_over_impedance(tmp_path):
+    frequency = np.linspace(3.8e9, 5.2e9, 57)
+    gain = np.full(57, 3.0) * (1 + 0.5j)
+    impedance = np.full(57, 600.0) * (1 + 0.5j)
+    write_columns(tmp_path / "transfer_gain_1.dat", frequency, gain.real, gain.imag)
+    write_columns(tmp_path / "transfer_impedance_1.dat", frequency, impedance.real, impedance.imag)
+    scale, admittance = frontend.transfer(tmp_path, 1)
+    assert scale[0] == pytest.approx(3.8e9)
+    assert admittance == pytest.approx(np.full(57, 5e-3))
+
+
+def test_transfer_sweeps_must_agree(tmp_path):
+    frequency = np.linspace(3.8e9, 5.2e9, 57)
+    write_columns(tmp_path / "transfer_gain_0.dat", frequency, np.ones(57), np.zeros(57))
+    write_columns(tmp_path / "transfer_impedance_0.dat", frequency[:-1], np.ones(56), np.zeros(56))
+    with pytest.raises(MeasureError, match="differ"):
+        frontend.transfer(tmp_path, 0)
+
+
+def stepped_tone(path, gains, frequency=4.4e9, step=4e-12):
+    """Tank voltage of a tone whose gain over the EMF is `gains` per level."""
+    time = np.arange(0, 80.1e-9, step)
+    amplitude = np.zeros_like(time)
+    for k, level in enumerate(frontend.TONE_DBM):
+        inside = (time >= (k + 1) * frontend.TONE_DWELL_S) & (time < (k + 2) * frontend.TONE_DWELL_S)
+        amplitude[inside] = gains[k] * frontend.emf_peak(level)
+    # a repeated breakpoint, as ngspice writes
+    time = np.insert(time, 100, time[100])
+    amplitude = np.insert(amplitude, 100, amplitude[100])
+    write_columns(path, time, amplitude * np.sin(2 * np.pi * frequency * time))
+
+
+def test_tone_gain_per_level(tmp_path):
+    gains = np.linspace(3.0, 2.4, len(frontend.TONE_DBM))
+    stepped_tone(tmp_path / "tone_0.dat", gains)
+    assert frontend.tone_gain(tmp_path, 0, 4.4e9) == pytest.approx(gains, rel=1e-3)
+
+
+def test_tone_run_cut_short_fails(tmp_path):
+    time = np.arange(0, 40e-9, 4e-12)
+    write_columns(tmp_path / "tone_1.dat", time, np.sin(2 * np.pi * 4.4e9 * time))
+    with pytest.raises(MeasureError, match="not in the run"):
+        frontend.tone_gain(tmp_path, 1, 4.4e9)
+
+
+def conversion_run(path, law, offset=0.02):
+    time = np.arange(0, 640.004e-9, 8e-12)
+    amplitude = np.zeros_like(time)
+    levels = [1e-3 * 2 ** (k / 2) for k in range(15)]
+    for k, level in enumerate(levels):
+        amplitude[(time >= (k + 1) * 40e-9) & (time < (k + 2) * 40e-9)] = level
+    tank = amplitude * np.sin(2 * np.pi * 4.5e9 * time)
+    write_columns(path, time, tank, offset + law(amplitude))
+    return np.array(levels)
+
+
+def test_conversion_above_the_quiet_level(tmp_path):
+    levels = conversion_run(tmp_path / "conversion_0.dat", lambda a: 470.0 * a * a)
+    amplitude, rise = frontend.conversion(tmp_path, 0)
+    assert amplitude == pytest.approx(levels, rel=1e-3)
+    assert rise == pytest.approx(470.0 * levels ** 2, rel=1e-3)
+
+
+def test_conversion_that_does_not_rise_fails(tmp_path):
+    conversion_run(tmp_path / "conversion_1.dat", lambda a: -3.0 * a)
+    with pytest.raises(MeasureError, match="does not rise"):
+        frontend.conversion(tmp_path, 1)
+
+
+def test_filter_time_constants(tmp_path):
+    frequency = np.logspace(5, np.log10(3e9), 200)
+    s = 2j * np.pi * frequency
+    tau1, tau2 = 7.4e-9, 0.43e-9
+    response = 0.9 / ((1 + tau1 * s) * (1 + tau2 * s))
+    write_columns(tmp_path / "conversion_filter.dat", frequency, response.real, response.imag)
+    found = frontend.filter_taus(tmp_path)
+    assert found[0] == pytest.approx(tau1, rel=5e-3)
+    assert found[1] == pytest.approx(tau2, rel=0.03)
+
+
+def test_filter_with_complex_poles_fails(tmp_path):
+    frequency = np.logspace(5, np.log10(3e9), 200)
+    s = 2j * np.pi * frequency
+    response = 1 / (1 + 2e-9 * s + (5e-9 * s) ** 2)
+    write_columns(tmp_path / "conversion_filter.dat", frequency, response.real, response.imag)
+    with pytest.raises(MeasureError, match="real poles"):
+        frontend.filter_taus(tmp_path)

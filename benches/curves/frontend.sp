@@ -1,15 +1,28 @@
-frontend: tank centre, loss, DAC conductance and swing for the search model
+frontend: tank, DAC, input gain and compression for the search model
 * ==============================================================================
 * frontend.sp   curves for the start-up search front-end model
 * ==============================================================================
 
 .include benches/include/front.inc
 
-.param tune=0 q=0 tkick=20n
+.param tune=0 q=0 tkick=20n ftone=4.5e9 tone_on=0
 
-* source resistance, no input
-rsrcp inp 0 50
-rsrcn inn 0 50
+* ------------------------------------------------------------------------------
+* Differential source, 100 ohm
+* ------------------------------------------------------------------------------
+* vdrive carries the AC drive and btone the stepped tone, whose EMF steps
+* by 5 dB every 8 ns from -50 to -10 dBm after a quiet first dwell. The tone
+* is off unless tone_on is set.
+vdrive  drive  0     dc 0 ac 0
+btone   emf    drive v = tone_on*v(amp)*sin(2*3.141592653589793*ftone*time)
+esrcp   srcp   0     emf 0   0.5
+esrcn   srcn   0     emf 0  -0.5
+rsrcp   srcp   inp   50
+rsrcn   srcn   inn   50
+vamp    amp    0     pwl(0 0  8n 0  8.01n 2.828m  16n 2.828m  16.01n 5.030m  24n 5.030m
++ 24.01n 8.944m  32n 8.944m  32.01n 15.91m  40n 15.91m  40.01n 28.28m  48n 28.28m
++ 48.01n 50.30m  56n 50.30m  56.01n 89.44m  64n 89.44m  64.01n 159.1m  72n 159.1m
++ 72.01n 282.8m  80n 282.8m)
 
 * ring kick, as in the qcode bench
 ikick tn tp dc 0 pulse(0 1.5m {tkick} 5p 5p 10p 1)
@@ -241,6 +254,164 @@ alter vdamp dc = 0
 alter itank acmag = 0
 
 * ------------------------------------------------------------------------------
+* Tank against tune with lowgain high, every 32nd code
+* ------------------------------------------------------------------------------
+* The split cascode may load the tank, so the lowgain tank is read at nine
+* codes and the bench interpolates its difference from the normal curve.
+setplot const
+let fe_lg    = vector(9)*0
+let fe_lgf0  = vector(9)*0
+let fe_lgg0  = vector(9)*0
+let fe_lgf1  = vector(9)*0
+let fe_lgg1  = vector(9)*0
+let fe_v = const.fe_vdd
+alter vlowgain dc = $&fe_v
+alter itank acmag = 1
+foreach bit 0 1 2 3 4 5 6 7
+  alter vq$bit dc = 0
+end
+let fe_j = 0
+repeat 9
+  setplot const
+  let fe_t = 32*fe_j - (fe_j eq 8)
+  let fe_lg[fe_j] = fe_t
+  foreach bit 0 1 2 3 4 5 6 7
+    let fe_v = const.fe_vdd*(floor(const.fe_t/2^$bit) - 2*floor(const.fe_t/2^($bit+1)))
+    alter vtune$bit dc = $&fe_v
+  end
+  foreach dmp 0 1
+    setplot const
+    let fe_v = const.fe_vdd*$dmp
+    alter vdamp dc = $&fe_v
+    let fe_f = fe_flow[fe_t]
+    repeat 12
+      let fe_fa = const.fe_f - const.fe_w/2
+      let fe_fb = const.fe_f + const.fe_w/2
+      ac lin 25 $&fe_fa $&fe_fb
+      let fe_y  = 1/(v(tp) - v(tn))
+      let fe_b  = imag(fe_y)
+      let fe_n  = length(fe_b)
+      let fe_i  = vector(fe_n)
+      let fe_up = fe_b ge 0
+      let fe_k  = vecmin(fe_i + (1 - fe_up)*1e6)
+      let fe_hit = (fe_k ge 1) and (fe_k le fe_n - 1)
+      let fe_fz = 0
+      let fe_gz = 0
+      if fe_hit
+        let fe_fr = fe_b[fe_k - 1]/(fe_b[fe_k - 1] - fe_b[fe_k])
+        let fe_fz = real(frequency[fe_k - 1] + fe_fr*(frequency[fe_k] - frequency[fe_k - 1]))
+        let fe_gz = real(fe_y[fe_k - 1] + fe_fr*(fe_y[fe_k] - fe_y[fe_k - 1]))
+      end
+      let fe_low = fe_k eq 0
+      set fe_plot = $curplot
+      setplot const
+      let fe_hit = {$fe_plot}.fe_hit
+      if fe_hit
+        let fe_f = {$fe_plot}.fe_fz
+        let fe_g = {$fe_plot}.fe_gz
+      else
+        let fe_f = fe_f + fe_w*(1 - 2*{$fe_plot}.fe_low)
+      end
+      destroy $fe_plot
+      if fe_hit
+        break
+      end
+    end
+    setplot const
+    if not fe_hit
+      echo no tank centre found with lowgain high at tune $&fe_t damp $dmp
+      quit 1
+    end
+    if $dmp eq 0
+      let fe_lgf0[fe_j] = fe_f
+      let fe_lgg0[fe_j] = fe_g
+    else
+      let fe_lgf1[fe_j] = fe_f
+      let fe_lgg1[fe_j] = fe_g
+    end
+  end
+  let fe_j = fe_j + 1
+end
+alter itank acmag = 0
+
+* ------------------------------------------------------------------------------
+* Input transfer at tune_ref, q 0 and damp high, both gain states
+* ------------------------------------------------------------------------------
+* The tank voltage per volt of source EMF and the tank impedance, whose
+* ratio is the current that the input pair drives into the tank per volt
+* of EMF, over 3.8 to 5.2 GHz in 25 MHz steps.
+setplot const
+foreach bit 0 1 2 3 4 5 6 7
+  let fe_v = const.fe_vdd*(floor(const.fe_tune/2^$bit) - 2*floor(const.fe_tune/2^($bit+1)))
+  alter vtune$bit dc = $&fe_v
+end
+let fe_v = const.fe_vdd
+alter vdamp dc = $&fe_v
+foreach state 0 1
+  let fe_v = const.fe_vdd*$state
+  alter vlowgain dc = $&fe_v
+  alter vdrive acmag = 1
+  ac lin 57 3.8e9 5.2e9
+  let in_re = real(v(tp) - v(tn))
+  let in_im = imag(v(tp) - v(tn))
+  if $state eq 0
+    wrdata transfer_gain_0.dat in_re in_im
+  else
+    wrdata transfer_gain_1.dat in_re in_im
+  end
+  alter vdrive acmag = 0
+  alter itank acmag = 1
+  ac lin 57 3.8e9 5.2e9
+  let in_re = real(v(tp) - v(tn))
+  let in_im = imag(v(tp) - v(tn))
+  if $state eq 0
+    wrdata transfer_impedance_0.dat in_re in_im
+  else
+    wrdata transfer_impedance_1.dat in_re in_im
+  end
+  alter itank acmag = 0
+end
+setplot const
+alter vlowgain dc = 0
+alter vdamp dc = 0
+
+* ------------------------------------------------------------------------------
+* Stepped tone through the input, both gain states
+* ------------------------------------------------------------------------------
+* At tune_ref with q 0 and damp high, at the damp-high centre. The Q is
+* near 12 there, so each 8 ns level settles and the 4 ps step's warp of
+* some 5 MHz does not matter. The ring kick is moved past the run.
+setplot const
+let fe_ft = fe_fhigh[fe_tune]
+echo curve tone_hz $&fe_ft
+save v(tp) v(tn)
+foreach state 0 1
+  setplot const
+  alterparam tune = $&const.fe_tune
+  alterparam q = 0
+  alterparam damp = 1
+  alterparam code_dc = 1
+  alterparam lowgain = $state
+  alterparam ftone = $&const.fe_ft
+  alterparam tone_on = 1
+  alterparam tkick = 1u
+  reset
+  tran 4p 80.1n 0 4p
+  let tank = v(tp) - v(tn)
+  if $state eq 0
+    wrdata tone_0.dat tank
+  else
+    wrdata tone_1.dat tank
+  end
+  set fe_plot = $curplot
+  setplot const
+  destroy $fe_plot
+end
+alterparam lowgain = 0
+alterparam tone_on = 0
+alterparam tkick = 20n
+
+* ------------------------------------------------------------------------------
 * Tank peak above threshold, damp low
 * ------------------------------------------------------------------------------
 * Two transients at the tune code of 4.5 GHz: q 255 and the code halfway
@@ -317,6 +488,16 @@ repeat 256
   let fe_b = fe_gq[fe_t]
   echo curve q $&fe_t $&fe_a $&fe_b
   let fe_t = fe_t + 1
+end
+let fe_j = 0
+repeat 9
+  let fe_t = fe_lg[fe_j]
+  let fe_a = fe_lgf0[fe_j]
+  let fe_b = fe_lgg0[fe_j]
+  let fe_c = fe_lgf1[fe_j]
+  let fe_d = fe_lgg1[fe_j]
+  echo curve tunelg $&fe_t $&fe_a $&fe_b $&fe_c $&fe_d
+  let fe_j = fe_j + 1
 end
 let curves_done = 1
 print curves_done

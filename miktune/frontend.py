@@ -142,8 +142,10 @@ def tone_gain(directory, state, frequency):
     return gains
 
 
-def conversion(directory, state):
-    """Tank amplitude and settled output above the quiet level per dwell."""
+def conversion(directory, state, quiet=False):
+    """Tank amplitude and settled output above the quiet level per dwell.
+
+    With `quiet`, the quiet level itself is returned as well."""
     time, (tank, output) = _transient(Path(directory) / f"conversion_{state}.dat", 2)
     amplitudes, outputs = [], []
     for k in range(CONVERSION_LEVELS + 1):
@@ -160,6 +162,8 @@ def conversion(directory, state):
     if rise[0] <= 0:
         raise MeasureError(f"conversion state {state}: the output does not rise at "
                            f"{1e3 * amplitudes[0]:.3g} mV")
+    if quiet:
+        return amplitudes, rise, outputs[0]
     return amplitudes, rise
 
 
@@ -182,13 +186,15 @@ def filter_taus(directory):
 
 def waveforms(curves_dir, conversion_dir, tone_hz):
     """Gain, compression, conversion and filter of both gain states."""
-    result = {"transfer": {}, "compress": {}, "conversion": {}}
+    result = {"transfer": {}, "compress": {}, "conversion": {}, "quiet": {}}
     for state in STATES:
         frequency, admittance = transfer(curves_dir, state)
         result["transfer"][state] = (frequency, admittance)
         gains = tone_gain(curves_dir, state, tone_hz)
         result["compress"][state] = gains / gains[0]
-        result["conversion"][state] = conversion(conversion_dir, state)
+        amplitudes, rise, quiet = conversion(conversion_dir, state, quiet=True)
+        result["conversion"][state] = (amplitudes, rise)
+        result["quiet"][state] = quiet
     result["filter_tau"] = filter_taus(conversion_dir)
     return result
 
@@ -254,6 +260,7 @@ def derive(curves, waves=None):
         tau1, tau2 = waves["filter_tau"]
         derived["filter_tau1_ns"] = tau1 * 1e9
         derived["filter_tau2_ns"] = tau2 * 1e9
+        derived["quiet_shift_mv"] = 1e3 * (waves["quiet"][1] - waves["quiet"][0])
         frequency = waves["transfer"][0][0]
         derived["transfer"] = [(f / 1e9, 1e3 * waves["transfer"][0][1][k], 1e3 * waves["transfer"][1][1][k])
                                for k, f in enumerate(frequency)]
@@ -285,7 +292,8 @@ def write_table(path, corner, derived, source):
         f"corner      {corner}",
     ]
     for key in ("vdd_v", "temp_c", "tune_ref", "osc_code", "loss_tc", "dac_tc", "damp_tc",
-                "peak_mid_q", "peak_mid_v", "peak_top_v", "filter_tau1_ns", "filter_tau2_ns"):
+                "peak_mid_q", "peak_mid_v", "peak_top_v", "filter_tau1_ns", "filter_tau2_ns",
+                "quiet_shift_mv"):
         value = derived[key]
         text = f"{value:d}" if isinstance(value, int) else f"{value:.6g}"
         lines.append(f"{key:<11} {text}")

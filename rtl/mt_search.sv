@@ -13,8 +13,8 @@ module mt_search #(
   parameter int CHECK_CLOCKS  = 64,   // level check watch, two periods
   parameter int CONFIRM_CLOCKS = 8,   // confirming auto-zero, a quarter period on
   parameter int REFRESH_CLOCKS = 512, // refresh due 8 us after the last auto-zero
-  parameter int LIMIT_CLOCKS  = 640,  // and forced at 10 us
-  parameter int GAP_CLOCKS    = 8,    // refresh auto-zero end after a pulse's middle
+  parameter int LIMIT_CLOCKS  = 639,  // and forced a clock inside 10 us
+  parameter int GAP_CLOCKS    = 5,    // refresh auto-zero end after a pulse's middle
   parameter int INTERVAL_CLOCKS = 16, // nominal pulse interval
   parameter int PROBE_CLOCKS  = 32,   // one subcarrier period
   parameter int COARSE_STEP   = 16,
@@ -176,7 +176,10 @@ module mt_search #(
   // ----------------------------------------------------------------------------
   // Clocks from a pulse's falling edge to the start of the refresh auto-zero,
   // which ends GAP_CLOCKS after the pulse's middle, or a whole interval
-  // later while it would start before the falling edge.
+  // later while it would start before the falling edge. The decision reaches
+  // the sequencer a clock late and az reaches the slicer two clocks late, so
+  // GAP_CLOCKS of 5 ends the auto-zero 8 clocks after the middle at the
+  // slicer, in the middle of the gap.
   function automatic logic [6:0] gap_wait(input logic [5:0] w);
     int d;
     d = GAP_CLOCKS - ((int'(w) + 1) >> 1);

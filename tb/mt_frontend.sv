@@ -44,7 +44,8 @@ module mt_frontend (
   // ----------------------------------------------------------------------------
   string corner;
   real   vdd_v, temp_c, loss_tc, dac_tc, damp_tc;
-  real   peak_mid_v, peak_top_v, tau1_ns, tau2_ns;
+  real   peak_mid_v, peak_top_v, tau1_ns, tau2_ns, quiet_shift_v;
+  bit    quiet_read;
   int    tune_ref, osc_code, peak_mid_q;
   real   f_low [0:255];
   real   g_low [0:255];
@@ -121,6 +122,7 @@ module mt_frontend (
     osc_code  = -1;
     tau1_ns   = -1.0;
     tau2_ns   = -1.0;
+    quiet_read = 1'b0;
     while (!$feof(fd)) begin
       line = "";
       if ($fgets(line, fd) == 0) break;
@@ -189,6 +191,10 @@ module mt_frontend (
         else if (key == "peak_top_v")     peak_top_v = a;
         else if (key == "filter_tau1_ns") tau1_ns    = a;
         else if (key == "filter_tau2_ns") tau2_ns    = a;
+        else if (key == "quiet_shift_mv") begin
+          quiet_shift_v = a * 1e-3;
+          quiet_read    = 1'b1;
+        end
         else begin
           $display("ERROR frontend: unknown key %s in %s", key, path);
           $fatal(1);
@@ -198,7 +204,7 @@ module mt_frontend (
     $fclose(fd);
     if (rows_tune != 256 || rows_q != 256 || rows_lg != LG_ROWS || rows_tr != TRANSFERS
         || rows_cp != TONES || rows_cv[0] != LEVELS || rows_cv[1] != LEVELS || !ended
-        || osc_code < 0 || tau1_ns <= 0.0 || tau2_ns <= 0.0) begin
+        || osc_code < 0 || tau1_ns <= 0.0 || tau2_ns <= 0.0 || !quiet_read) begin
       $display("ERROR frontend: %s holds %0d tune, %0d q, %0d tunelg, %0d transfer, %0d compress and %0d+%0d conversion rows",
                path, rows_tune, rows_q, rows_lg, rows_tr, rows_cp, rows_cv[0], rows_cv[1]);
       $fatal(1);
@@ -322,8 +328,13 @@ module mt_frontend (
   // Detector conversion
   // ----------------------------------------------------------------------------
   // A power law between the table's levels, the square law below the first
-  // and the last output held above the last, as the model does.
+  // and the last output held above the last, as the model does. The quiet
+  // level moves by the table's shift while lowgain is high.
   function automatic real detector(input real amp, input bit lg);
+    return conversion(amp, lg) + (lg ? quiet_shift_v : 0.0);
+  endfunction
+
+  function automatic real conversion(input real amp, input bit lg);
     int  k;
     real x;
     if (amp <= 0.0) return 0.0;

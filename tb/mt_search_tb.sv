@@ -21,6 +21,8 @@ module mt_search_tb;
   localparam int  PHASES     = 11;
   localparam real CHECK_V    = 32.3e-3;  // the level check's code and the residue after az
   localparam real HOLD_NS    = 1e6;
+  localparam real QUIET_NS   = 100e3;
+  localparam int  REFRESH_MAX = 640;   // clocks, 10 us
   // The threshold follows one code per refresh, so pulses lost while it
   // walks down after a 10 dB step are not counted for four refreshes.
   localparam real FOLLOW_NS  = 40e3;
@@ -294,26 +296,28 @@ module mt_search_tb;
   // ----------------------------------------------------------------------------
   // Each crossing of the tank by the carrier makes one pulse. A slicer edge
   // from EARLY clocks before to LATE clocks after a crossing is its pulse.
-  // Crossings and edges on blanked clocks are left out, and a crossing under
-  // a refresh auto-zero is counted on its own, since the auto-zero must sit
-  // in a gap. Pulses are not counted for FOLLOW_NS after the step.
+  // Crossings and edges on blanked clocks are left out, and a crossing whose
+  // rise falls under a refresh auto-zero is counted on its own, since the
+  // auto-zero must sit in a gap. Pulses are not counted for FOLLOW_NS after
+  // the step.
   // kept static, since Icarus fails on queues in automatic tasks
   bit blanked[];
   bit az_at[];
   int crossings[$];
   int edges_at[$];
 
-  task automatic hold(input string corner, input real search_dbm, input real hold_dbm);
+  task automatic hold(input string corner, input real search_dbm, input real hold_dbm,
+                      input bit with_input = 1'b1, input real hold_ns = HOLD_NS);
     real   took, t0, f_now, f_last, centre_hz;
     bit    finished;
     int    bad, n, clocks, missed, added, under_az, follow_missed, refreshes, longest, since_az;
-    int    first, k, j, matched;
+    int    first, k, j, matched, after_min, before_min;
     string why;
     bit    pulse_last, blank_last, az_last;
     int    codes[8];
     use_corner(corner);
     fe.p_dbm    = search_dbm;
-    fe.input_on = 1'b1;
+    fe.input_on = with_input;
     search(152, took, finished);
     bad = 0;
     why = "";
@@ -322,7 +326,7 @@ module mt_search_tb;
       why = {why, " search not done"};
     end
     fe.p_dbm = hold_dbm;
-    clocks  = int'(HOLD_NS / CLOCK_NS);
+    clocks  = int'(hold_ns / CLOCK_NS);
     first   = int'(FOLLOW_NS / CLOCK_NS);
     blanked = new[clocks];
     az_at   = new[clocks];
@@ -340,7 +344,8 @@ module mt_search_tb;
       @(negedge clk);
       centre_hz = fe.centre(tune, q, damp, lowgain);
       f_now = fe.carrier_hz(fe.t_ns);
-      if ((f_last - centre_hz) * (f_now - centre_hz) <= 0.0 && f_last != f_now) crossings.push_back(n);
+      if (with_input && (f_last - centre_hz) * (f_now - centre_hz) <= 0.0 && f_last != f_now)
+        crossings.push_back(n);
       f_last = f_now;
       // the slicer's decision on this clock used the previous clock's codes
       blanked[n] = blank_last;
@@ -375,7 +380,7 @@ module mt_search_tb;
       under = 1'b0;
       for (k = crossings[c] - EARLY; k <= crossings[c] + LATE; k++) begin
         if (k >= 0 && k < clocks && blanked[k]) skip = 1'b1;
-        if (k >= crossings[c] - 1 && k <= crossings[c] + 2 && k >= 0 && k < clocks && az_at[k]) under = 1'b1;
+        if (k <= crossings[c] + 1 && k >= 0 && k < clocks && az_at[k]) under = 1'b1;
       end
       if (under && crossings[c] >= first) under_az++;
       while (j < edges_at.size() && edges_at[j] < crossings[c] - EARLY) j++;
@@ -404,6 +409,20 @@ module mt_search_tb;
       if (!near) added++;
     end
 
+    // auto-zero ends against the crossings either side, after the follow
+    after_min  = 1 << 20;
+    before_min = 1 << 20;
+    j = 0;
+    for (k = 1; k < clocks && crossings.size() > 1; k++) begin
+      if (!(az_at[k - 1] && !az_at[k]) || k < first) continue;
+      while (j + 1 < crossings.size() && crossings[j + 1] < k) j++;
+      if (crossings[j] < k && k - crossings[j] < after_min) after_min = k - crossings[j];
+      if (j + 1 < crossings.size() && crossings[j + 1] - k < before_min) before_min = crossings[j + 1] - k;
+    end
+    if (with_input)
+      $display("      refresh auto-zero ends at least %0d clocks after a crossing and %0d before the next",
+               after_min, before_min);
+
     if (missed != 0 || added != 0) begin
       bad++;
       why = {why, $sformatf(" %0d pulses missed and %0d added", missed, added)};
@@ -412,7 +431,7 @@ module mt_search_tb;
       bad++;
       why = {why, $sformatf(" %0d pulses under a refresh auto-zero", under_az)};
     end
-    if (longest > dut.LIMIT_CLOCKS) begin
+    if (longest > REFRESH_MAX || refreshes < clocks / REFRESH_MAX) begin
       bad++;
       why = {why, $sformatf(" %0d clocks between refreshes", longest)};
     end
@@ -420,8 +439,11 @@ module mt_search_tb;
              crossings.size(), edges_at.size(), refreshes, longest, follow_missed);
     $display("      running clocks at codes 0 to 5: %0d %0d %0d %0d %0d %0d",
              codes[0], codes[1], codes[2], codes[3], codes[4], codes[5]);
-    book($sformatf("%0d dBm held 1 ms after a search at %0d dBm", $rtoi(hold_dbm), $rtoi(search_dbm)),
-         corner, bad, why);
+    if (with_input)
+      book($sformatf("%0d dBm held 1 ms after a search at %0d dBm", $rtoi(hold_dbm), $rtoi(search_dbm)),
+           corner, bad, why);
+    else
+      book("no input held 100 us after the search", corner, bad, why);
   endtask
 
   // Sweep set to a phase half a clock before reset is released
@@ -618,11 +640,19 @@ module mt_search_tb;
   // ----------------------------------------------------------------------------
   string corners[4] = '{"tt", "ss_hot", "ss_cold", "ff_cold"};
 
+  // +group= runs one group of cases while working; the row runs them all
+  string group;
+
+  function automatic bit runs(input string name);
+    return group == "" || group == name;
+  endfunction
+
   initial begin
     string only;
     real   check;
     if (!$value$plusargs("tables=%s", table_dir)) table_dir = "tests/cases";
     if (!$value$plusargs("corner=%s", only)) only = "";
+    if (!$value$plusargs("group=%s", group)) group = "";
 
     foreach (corners[k]) begin
       string c;
@@ -632,37 +662,48 @@ module mt_search_tb;
       use_corner(c);
       check_dbm(152, check);
       $display("      level check threshold %.2f dBm", check);
-      plain("nominal, -60 dBm",          c, 152, -60.0, 1'b1, -1.0, 0);
-      plain("strong input, -30 dBm",     c, 152, -30.0, 1'b1, -1.0, 1);
-      plain("strong input, -20 dBm",     c, 152, -20.0, 1'b1, -1.0, 1);
-      plain("level check threshold less 2 dB", c, 152, check - 2.0, 1'b1, -1.0, 0);
-      plain("level check threshold",           c, 152, check,       1'b1, -1.0, -1);
-      plain("level check threshold plus 2 dB", c, 152, check + 2.0, 1'b1, -1.0, 1);
-      level_step(c, check - 3.0, check + 3.0, 0, 1);
-      level_step(c, check + 3.0, check - 3.0, 1, 0);
-      hold(c, -60.0, -70.0);
-      plain("tune from 0",               c, 0,   -60.0, 1'b1);
-      plain("tune from 255",             c, 255, -60.0, 1'b1);
-      use_corner(c);
-      plain("tank 20 MHz inside 4.1 GHz",  c, code_at(4.12e9), -60.0, 1'b1);
-      use_corner(c);
-      plain("tank 20 MHz outside 4.1 GHz", c, code_at(4.08e9), -60.0, 1'b1);
-      use_corner(c);
-      plain("tank 20 MHz inside 4.9 GHz",  c, code_at(4.88e9), -60.0, 1'b1);
-      use_corner(c);
-      plain("tank 20 MHz outside 4.9 GHz", c, code_at(4.92e9), -60.0, 1'b1);
-      plain("no input",                  c, 152, -60.0, 1'b0);
-      temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b0);
-      temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b1);
-      back_to_back(c);
-      for (int k = 0; k < PHASES; k++) start_phase(c, k, -30.0);
-      for (int k = 0; k < PHASES; k++) start_phase(c, k, -60.0);
+      if (runs("level")) begin
+        plain("nominal, -60 dBm",                c, 152, -60.0,       1'b1, -1.0, 0);
+        plain("strong input, -30 dBm",           c, 152, -30.0,       1'b1, -1.0, 1);
+        plain("strong input, -20 dBm",           c, 152, -20.0,       1'b1, -1.0, 1);
+        plain("level check threshold less 2 dB", c, 152, check - 2.0, 1'b1, -1.0, 0);
+        plain("level check threshold",           c, 152, check,       1'b1, -1.0, -1);
+        plain("level check threshold plus 2 dB", c, 152, check + 2.0, 1'b1, -1.0, 1);
+        level_step(c, check - 3.0, check + 3.0, 0, 1);
+        level_step(c, check + 3.0, check - 3.0, 1, 0);
+      end
+      if (runs("hold")) begin
+        hold(c, -60.0, -70.0);
+        hold(c, -60.0, -60.0, 1'b0, QUIET_NS);
+      end
+      if (runs("tune")) begin
+        plain("tune from 0",                 c, 0,   -60.0, 1'b1);
+        plain("tune from 255",               c, 255, -60.0, 1'b1);
+        use_corner(c);
+        plain("tank 20 MHz inside 4.1 GHz",  c, code_at(4.12e9), -60.0, 1'b1);
+        use_corner(c);
+        plain("tank 20 MHz outside 4.1 GHz", c, code_at(4.08e9), -60.0, 1'b1);
+        use_corner(c);
+        plain("tank 20 MHz inside 4.9 GHz",  c, code_at(4.88e9), -60.0, 1'b1);
+        use_corner(c);
+        plain("tank 20 MHz outside 4.9 GHz", c, code_at(4.92e9), -60.0, 1'b1);
+        plain("no input",                    c, 152, -60.0, 1'b0);
+      end
+      if (runs("q")) begin
+        temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b0);
+        temperature(c, (c == "ss_hot") ? -20.0 : 20.0, 1'b1);
+        back_to_back(c);
+      end
+      if (runs("phase")) begin
+        for (int k = 0; k < PHASES; k++) start_phase(c, k, -30.0);
+        for (int k = 0; k < PHASES; k++) start_phase(c, k, -60.0);
+      end
     end
-    if (only == "" || only == "ss_hot") begin
+    if ((only == "" || only == "ss_hot") && runs("q")) begin
       top_code_quiet("ss_hot", 0, 1.1);
       dead_pair("ss_hot");
     end
-    if (only == "" || only == "tt") manual_pins("tt");
+    if ((only == "" || only == "tt") && runs("level")) manual_pins("tt");
 
     $display("cases = %0d", cases);
     $display("listed_misses = %0d", misses);

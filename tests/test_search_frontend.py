@@ -72,6 +72,7 @@ def waves():
     return {"transfer": {0: (frequency, np.full(57, 5e-3)), 1: (frequency, np.full(57, 5e-4))},
             "compress": {0: np.linspace(1.0, 0.9, 9), 1: np.ones(9)},
             "conversion": {0: (levels, 470.0 * levels ** 2), 1: (levels, 47.0 * levels ** 2)},
+            "quiet": {0: 0.021, 1: 0.0235},
             "filter_tau": (7.4e-9, 0.43e-9)}
 
 
@@ -92,6 +93,7 @@ def test_table_file_round_trip(tmp_path):
     assert sum(line.startswith("conversion 1 ") for line in text) == 15
     assert "transfer 3.8000  5  0.5" in text
     assert any(line.startswith("filter_tau1_ns 7.4") for line in text)
+    assert "quiet_shift_mv 2.5" in text
 
 
 # missing or garbled input
@@ -226,9 +228,10 @@ def conversion_run(path, law, offset=0.02):
 
 def test_conversion_above_the_quiet_level(tmp_path):
     levels = conversion_run(tmp_path / "conversion_0.dat", lambda a: 470.0 * a * a)
-    amplitude, rise = frontend.conversion(tmp_path, 0)
+    amplitude, rise, quiet = frontend.conversion(tmp_path, 0, quiet=True)
     assert amplitude == pytest.approx(levels, rel=1e-3)
     assert rise == pytest.approx(470.0 * levels ** 2, rel=1e-3)
+    assert quiet == pytest.approx(0.02)
 
 
 def test_conversion_that_does_not_rise_fails(tmp_path):

@@ -12,6 +12,8 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=${1:-$ROOT/build/sweep}
 STEP=${STEP:-1}
 JOBS=${JOBS:-2}
+TABLES=${TABLES:-tests/cases}
+LIST=${LIST:-}                     # +unlisted for tables of other circuits
 PARAMS=${PARAMS:-"AZ_CLOCKS SETTLE_CLOCKS WATCH_CLOCKS OSC_CLOCKS THR_CLOCKS IV_CLOCKS CHECK_CLOCKS
   CONFIRM_CLOCKS REFRESH_CLOCKS LIMIT_CLOCKS GAP_CLOCKS INTERVAL_CLOCKS PROBE_CLOCKS"}
 mkdir -p "$WORK"
@@ -24,10 +26,10 @@ run_one() {
     > "$WORK/$tag.sv"
   iverilog -g2012 -o "$WORK/$tag.vvp" rtl/mt_search.sv tb/mt_frontend.sv tb/mt_search_tb.sv \
     "$WORK/$tag.sv"
-  vvp -n "$WORK/$tag.vvp" +tables=tests/cases > "$WORK/$tag.log"
+  vvp -n "$WORK/$tag.vvp" +tables="$TABLES" $LIST > "$WORK/$tag.log"
 }
 export -f run_one
-export WORK
+export WORK TABLES LIST
 
 jobs_list=()
 for name in $PARAMS; do
@@ -46,6 +48,7 @@ for entry in "${jobs_list[@]}"; do
   log="$WORK/$1_$2.log"
   failures=$(sed -n 's/^failures = //p' "$log")
   [ -n "$failures" ] || failures="no figure"
+  misses=$(sed -n 's/^listed_misses = //p' "$log")
   cases=$(grep '^FAIL' "$log" | sed 's/^FAIL  //; s/  .*//' | paste -sd ';' - || true)
-  printf '%-16s %5s  failures %s  %s\n' "$1" "$2" "$failures" "$cases"
+  printf '%-16s %5s  failures %s  listed misses %s  %s\n' "$1" "$2" "$failures" "$misses" "$cases"
 done

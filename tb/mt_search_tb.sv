@@ -308,8 +308,10 @@ module mt_search_tb;
     check_mode(want_after, bad, why);
     check_codes("", 1'b1, took, finished, bad, why);
     $display("      %.1f dBm to %.1f dBm", from_dbm, to_dbm);
-    book($sformatf("step %s across the level check threshold after the search, then cal",
-                   (to_dbm > from_dbm) ? "up" : "down"), corner, bad, why);
+    if (to_dbm > from_dbm) book("step up across the level check threshold after the search, then cal",
+                                corner, bad, why);
+    else                   book("step down across the level check threshold after the search, then cal",
+                                corner, bad, why);
   endtask
 
   // ----------------------------------------------------------------------------

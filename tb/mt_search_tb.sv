@@ -28,6 +28,7 @@ module mt_search_tb;
   localparam real FOLLOW_NS  = 40e3;
   localparam int  EARLY      = 3;      // clocks of a slicer edge before and after
   localparam int  LATE       = 6;      // the carrier's crossing of the tank
+  localparam int  GAP_MIN    = 4;      // clocks from a refresh auto-zero's end to a crossing
 
   // ----------------------------------------------------------------------------
   // Search and front end
@@ -319,10 +320,11 @@ module mt_search_tb;
   // ----------------------------------------------------------------------------
   // Each crossing of the tank by the carrier makes one pulse. A slicer edge
   // from EARLY clocks before to LATE clocks after a crossing is its pulse.
-  // Crossings and edges on blanked clocks are left out, and a crossing whose
-  // rise falls under a refresh auto-zero is counted on its own, since the
-  // auto-zero must sit in a gap. Pulses are not counted for FOLLOW_NS after
-  // the step.
+  // Crossings and edges on blanked clocks are left out. A refresh auto-zero
+  // must end in the middle half of a gap and hide no pulse, that is no
+  // crossing near it may lack an edge on an open clock. Pulses are not
+  // counted for FOLLOW_NS after the step. The search starts at a fixed
+  // phase of the sweep, so the case does not hang on the cases before it.
   // kept static, since Icarus fails on queues in automatic tasks
   bit blanked[];
   bit az_at[];
@@ -341,7 +343,7 @@ module mt_search_tb;
     use_corner(corner);
     fe.p_dbm    = search_dbm;
     fe.input_on = with_input;
-    search(152, took, finished);
+    search(152, took, finished, 0.0);
     bad = 0;
     why = "";
     if (!finished) begin
@@ -398,21 +400,23 @@ module mt_search_tb;
     follow_missed = 0;
     j = 0;
     foreach (crossings[c]) begin
-      bit skip, under;
+      bit skip, under, seen_edge;
       skip  = 1'b0;
       under = 1'b0;
       for (k = crossings[c] - EARLY; k <= crossings[c] + LATE; k++) begin
         if (k >= 0 && k < clocks && blanked[k]) skip = 1'b1;
-        if (k <= crossings[c] + 1 && k >= 0 && k < clocks && az_at[k]) under = 1'b1;
+        if (k >= 0 && k < clocks && az_at[k]) under = 1'b1;
       end
-      if (under && crossings[c] >= first) under_az++;
       while (j < edges_at.size() && edges_at[j] < crossings[c] - EARLY) j++;
-      matched = 0;
+      matched   = 0;
+      seen_edge = 1'b0;
       k = j;
       while (k < edges_at.size() && edges_at[k] <= crossings[c] + LATE) begin
         matched++;
+        if (!blanked[edges_at[k]]) seen_edge = 1'b1;
         k++;
       end
+      if (under && !seen_edge && crossings[c] >= first) under_az++;
       if (skip) continue;
       if (crossings[c] < first) begin
         if (matched == 0) follow_missed++;
@@ -452,7 +456,12 @@ module mt_search_tb;
     end
     if (under_az != 0) begin
       bad++;
-      why = {why, $sformatf(" %0d pulses under a refresh auto-zero", under_az)};
+      why = {why, $sformatf(" %0d pulses hidden by a refresh auto-zero", under_az)};
+    end
+    if (with_input && (after_min < GAP_MIN || before_min < GAP_MIN)) begin
+      bad++;
+      why = {why, $sformatf(" refresh auto-zero ends %0d clocks after a crossing or %0d before one",
+                            after_min, before_min)};
     end
     if (longest > REFRESH_MAX || refreshes < clocks / REFRESH_MAX) begin
       bad++;

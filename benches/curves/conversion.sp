@@ -9,9 +9,9 @@ vsup vdd 0 dc {vdd}
 vlowgain lowgain_drv 0 dc {vdd*lowgain}
 rlowgain lowgain_drv lowgain 1k
 
-* iref is left open, since its mirror leg does not move ibias
-xbias vbn  vcas  iref  ibias vdd 0 mt_bias
-xamp  tp   tn    ap    an    lowgain ibias vdd 0 mt_rfamp
+* iref is left open, since its mirror leg moves neither ibias nor vrf
+xbias vbn  vcas  iref  ibias vrf vrfc vdd 0 mt_bias
+xamp  tp   tn    ap    an    lowgain vrf vrfc vdd 0 mt_rfamp
 xdet  ap   an    dp    dn    ibias vdd 0 mt_envdet
 xlpf  dp   dn    outp  outn  0 mt_lpf
 
@@ -22,6 +22,8 @@ cwdp   dp    0 5f
 cwdn   dn    0 5f
 cwvbn  vbn   0 5f
 cwvcas vcas  0 5f
+cwvrf  vrf   0 5f
+cwvrfc vrfc  0 5f
 
 * next stage
 cloadp outp 0 50f

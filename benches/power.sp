@@ -30,7 +30,7 @@ else
   alterparam code_dc = 0
   reset
   save v(vdd) i(vsup) v(xdut.xfront.xbias.ndeg)
-  tran 4p 120n 0 4p
+  tran 6p 120n 0 6p
   let pw_supply = -v(vdd)*i(vsup)
   meas tran pw_avg avg pw_supply from=60n to=120n
   meas tran pw_ref avg v(xdut.xfront.xbias.ndeg) from=60n to=120n

@@ -198,7 +198,9 @@ alter vdamp dc = $&qc_vdd
 * The code bits load at 1 ns, as after power-on, and the kick waits until
 * 25 ns, twice the DAC's settling time to 1 %. Each window holds over four
 * periods, and half its peak-to-peak is taken, so a DC offset of the tank
-* under mismatch is not read as ring.
+* under mismatch is not read as ring. The 6 ps trapezoidal step moves the
+* ring 0.24 % below the AC centre but adds no damping, which the ideal LC
+* rung with the same step shows (ctrl_decay_db).
 let decay_db      = 0
 let decay_next_db = 0
 let ctrl_decay_db = 0
@@ -216,7 +218,7 @@ repeat 2
     alterparam q = $&qc_code
     alterparam tkick = $&qc_tk
     reset
-    tran 4p $&qc_stop 0 4p
+    tran 6p $&qc_stop 0 6p
     let vdiff = v(tp) - v(tn)
     let vctrl = v(ctrla)
     let win10 = (time ge qc_tk + 9.5n) and (time le qc_tk + 10.5n)

@@ -104,11 +104,14 @@ xpb   vg    ny    vdd   vdd  sg13_lv_pmos  w=120u  l=8u    ng=8
 * Detector tail and RF cascode gate
 * ------------------------------------------------------------------------------
 * ibias is a copy of the reference's own current. vrfc is a cascode unit's
-* Vgs over xrx, so every unit drain and RF main drain sits near 0.3 V.
+* Vgs over xrx, so every unit drain and RF main drain sits near 0.3 V. Its
+* current comes from the core, not from ny: the reference's cascodes need
+* vrfc to conduct, so fed from ny the two hold each other off, a dead state
+* that the operating point finds at ss_cold.
 xpi   ibias ny    vdd   vdd  sg13_lv_pmos  w=64u   l=8u    ng=4    $ 20 uA to the detector
-xpx   vrfc  ny    vdd   vdd  sg13_lv_pmos  w=30u   l=8u    ng=2    $ 9 uA
+xpx   vrfc  pref  vdd   vdd  sg13_lv_pmos  w=5u    l=0.5u  ng=1    $ PMOS unit, 10 uA
 xkx   vrfc  vrfc  nx    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1    $ cascode density
-xrx   nx    vss   vss        rppd          w=0.5u  l=73.7u b=0     $ 38 kOhm, 0.33 V
+xrx   nx    vss   vss        rppd          w=0.5u  l=66.3u b=0     $ 34 kOhm, 0.33 V
 xcrf  vrf   vss              cap_cmim      w=18u   l=18u           $ 0.49 pF decoupling
 xcrc  vrfc  vss              cap_cmim      w=18u   l=18u
 

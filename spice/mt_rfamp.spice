@@ -26,8 +26,8 @@ xm1p  s1p   g1p   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4    $ 4 units, 30
 xm1n  s1n   g1n   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4
 xk1p  a1p   vrfc  s1p   vss  sg13_lv_nmos  w=10u   l=0.13u ng=4    $ 4 cascode units
 xk1n  a1n   vrfc  s1n   vss  sg13_lv_nmos  w=10u   l=0.13u ng=4
-xr1p  vdd   a1p   vss        rppd          w=1u    l=6.04u b=0     $ 1.63 kOhm, 0.38 V drop
-xr1n  vdd   a1n   vss        rppd          w=1u    l=6.04u b=0
+xr1p  vdd   a1p   vss        rppd          w=1u    l=6.30u b=0     $ 1.70 kOhm, 0.40 V drop
+xr1n  vdd   a1n   vss        rppd          w=1u    l=6.30u b=0
 cw1p  a1p   vss   2f
 cw1n  a1n   vss   2f
 
@@ -54,8 +54,8 @@ xm2p  s2p   g2p   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4    $ 4 units
 xm2n  s2n   g2n   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4
 xk2p  a2p   vrfc  s2p   vss  sg13_lv_nmos  w=10u   l=0.13u ng=4
 xk2n  a2n   vrfc  s2n   vss  sg13_lv_nmos  w=10u   l=0.13u ng=4
-xr2p  vdd   a2p   vss        rppd          w=1u    l=6.04u b=0     $ 1.63 kOhm
-xr2n  vdd   a2n   vss        rppd          w=1u    l=6.04u b=0
+xr2p  vdd   a2p   vss        rppd          w=1u    l=6.30u b=0     $ 1.70 kOhm
+xr2n  vdd   a2n   vss        rppd          w=1u    l=6.30u b=0
 cw2p  a2p   vss   2f
 cw2n  a2n   vss   2f
 
@@ -70,6 +70,6 @@ xm3p  s3p   g3p   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4    $ 4 units
 xm3n  s3n   g3n   vss   vss  sg13_lv_nmos  w=8u    l=0.13u ng=4
 xk3p  ap    vrfc  s3p   vss  sg13_lv_nmos  w=10u   l=0.13u ng=4
 xk3n  an    vrfc  s3n   vss  sg13_lv_nmos  w=10u   l=0.13u ng=4
-xr3p  vdd   ap    vss        rppd          w=1u    l=6.04u b=0     $ 1.63 kOhm
-xr3n  vdd   an    vss        rppd          w=1u    l=6.04u b=0
+xr3p  vdd   ap    vss        rppd          w=1u    l=6.30u b=0     $ 1.70 kOhm
+xr3n  vdd   an    vss        rppd          w=1u    l=6.30u b=0
 .ends mt_rfamp

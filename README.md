@@ -1,8 +1,23 @@
 # Miktune
 
-Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the low band of UWB-FM, on IHP SG13G2. A Q-enhanced LC tank, about 56 MHz wide at a loaded Q of 80, sits at the centre of the 800 MHz carrier sweep. Each time the carrier crosses the tank it rings up, so the tank turns the FM carrier into two AM pulses per subcarrier period. A four-stage RF amplifier, a self-mixing envelope detector and a second-order RC filter recover those pulses, and no wideband delay line is needed. A switched rppd across the tank (the Q reference) sets the loaded Q once the crossed pair has been brought to its oscillation threshold, so the Q does not rest on the process corner of the pair or the DAC. An auto-zeroed slicer turns the pulses into a clocked bit, and a start-up search in synthesisable logic sets the tank centre and the Q from that bit.
+Miktune is a 4.5 GHz regenerative preamplifier and FM-to-AM demodulator for the low band of UWB-FM, on IHP SG13G2. A Q-enhanced LC tank, about 56 MHz wide at a loaded Q of 80, sits at the centre of the 800 MHz carrier sweep. Each time the carrier crosses the tank it rings up, so the tank turns the FM carrier into two AM pulses per subcarrier period. A three-stage RF amplifier, a self-mixing envelope detector and a second-order RC filter recover those pulses, and no wideband delay line is needed. A switched rppd across the tank (the Q reference) sets the loaded Q once the crossed pair has been brought to its oscillation threshold, so the Q does not rest on the process corner of the pair or the DAC. An auto-zeroed slicer turns the pulses into a clocked bit, and a start-up search in synthesisable logic sets the tank centre and the Q from that bit.
 
 The IP is transistor-level SPICE from sg13_lv MOS, cap_cmim and rppd. The coils and the input match are lumped models outside the core. The FM-to-AM conversion in a narrow preamplifier follows "Low Power Preamplifier for UWB-FM Receiver" (N. Saputra and J. R. Long), sections III and IV.
+
+The block diagram follows, with the cell of each block. lowgain takes about 20 dB off at the tank (the input pair's cascode split) and about 10 dB in the RF amplifier.
+
+```
+            lowgain ---------+--------------------+
+                             |                    |
+ rfp/rfn --> match --> [ input pair ] --> tank --+--> [ RF amplifier ] --> [ squarer ] --> [ RC filter ] --> outp/outn
+                       mt_inpair         mt_varbank   mt_rfamp             mt_envdet       mt_lpf               |
+                                         mt_negr                                                                 v
+                                         mt_qdac, mt_qref                                              [ auto-zeroed slicer ] --> pulse
+                                              ^   ^                                                     mt_slicer   ^
+                                              |   |                                                                 |
+                                         tune code, q code <----------- [ start-up search, rtl/ ] <------ az, thr ---+
+                        mt_bias: core, cascode and gm reference for every block
+```
 
 The datasheet is doc/datasheet.md. It gives every row with its worst value, its source (extracted core, schematic, model or RTL) and the run that made it. In run I, the fresh-clone CI of commit 32b7dd1, the tuning range, Q, ring-down, S11, noise figure, compression and the chain's pulse rate met their limits at every corner on the extracted core, the power was 5.73 mW at tt, the model recovered pulses from -70 to -30 dBm with a worst pulse SNR of 18.9 dB at ss_cold, the slicer's offset after auto-zero read -0.26 to 0.19 mV at 3 sigma (schematic slicer), the search bench passed all 139 cases and the three planted faults were caught. The tuning range also holds at the four corner crossings (doc/records.md). Two items stay open as out of reach, in signoff/pending and in section 10 of the datasheet: the squarer's own offset under mismatch, which the slicer stores, and the density rules of the bare search block.
 

@@ -74,3 +74,6 @@ The failures below were met while the slicer (schematic, on the squarer and filt
 | F45 | mt_slicer | Storing the fourth stage on its own outputs during az (xs4p and xs4n tied to o4n and o4p), with a 2/0.3 um cross-coupled NMOS pair in the latch, cut the offset sigma over five samples at tt from 0.187 to about 0.09 mV, but the 3 sigma band stayed near -0.32 to 0.25 mV. One sample, and the slicer deck at tt in the code 4 ramp, stopped with a timestep too small on a rising clock edge. | The latch input pair's own offset (7.1 mV sigma, 1/183 at the input) is left. A wider pair (8/0.3 um) moved three samples by +0.25 to +0.35 mV, cause not found. | Not kept (doc/attempts/slicer_offset_5.md). Kept with the tail filter of F47. |
 | F46 | flow, mt_search | With the kit's own filler the routed search block still failed 8 of the deck's 14 density and fill items (Activ 32.1 %, Metal1 to Metal5 20.7 to 33.2 % against 35 %). | Activ fill must keep 1 um from every NWell edge and Metal1 fill meets the rails and the cells' own Metal1, so the rows take neither, and the 18 um margin is too narrow to lift the average. | A 160 um margin of fill met all 14 with a die 3.7 times larger, which was not kept (doc/attempts/search_density_2.md and 3.md). The items stay open in signoff/pending for the chip's own fill. |
 | F47 | mt_slicer, slicerhold.sp | Design R2 of F45 stopped ngspice with a timestep too small at ibias or xbias.nref exactly on rising clock edges (the slicer deck at tt in the code 4 ramp, one mismatch sample). At tt and ss_hot signoff left slicerhold's drift of 4e-5 mV unjudged as a unit slip. | Gear integration failed to converge on the shared bias node at the clock breakpoint, with no node out of range. Trap integration, or 155 fF on ibias, ran the same ramp through. The hold's trip landed on the same clock before and after the hold. | The tail gates sit behind 100 kOhm and 155 fF (xrtl, xctl), and slicerhold declares drift_mv as printed in mV. slicoff at tt reads -0.261 to 0.186 mV (3 sigma of five samples, mean -0.037, sigma 0.075 mV), and every slicer row is met at the four corners (doc/attempts/slicer_offset_6.md). |
+| F48 | mt_bias | The CI of commit d9e0908 failed at ss_cold: the chain's rate error read 1500 %, the slicer deck found no trip for codes 0, 2 and 3, and tune_back read 56.7 MHz. | The operating point fell back to a transient op and landed in a dead state of the gm reference: vrfc was fed from ny, and the reference's cascodes need vrfc to conduct before ny can fall, so the two held each other off (vrfc 0.04 V, vrf at vdd, no detector current). | vrfc takes its 10 uA from the core (xpx on pref, xrx 34 kOhm), whose own start-up leg brings it up. With `signoff sim` at ss_cold, one thread a run, the chain read 0.00108 %, the slicer rows and slicer_drift were met and tune_back read 0 MHz. |
+| F49 | mt_rfamp, detsnr.sp | After F48 det_snr read 19.73 dB at ss_cold (20 dB allowed). | The output noise (174.7 uV) is the squarer's and the filter's own, so only the pulse ahead of the squarer moves the ratio. | The three loads went from 1.63 to 1.70 kOhm. detsnr at ss_cold read 20.36 dB, detgain 0.414 mV at tt (0.329 at ss_hot, 0.450 at ff_cold, limits re-centred 3 dB either side of 0.414) and power 5.929 mW at tt. |
+| F50 | mt_slicer, slicoff.sp | After F48 slicoff at tt read -0.349 to 0.287 mV (3 sigma of five samples, sigma 0.106 mV) against 0.3 mV, on the same draw order as F47's -0.261 to 0.186 mV. | The latch pair's own offset is the largest term left (F45). | Two attempts with `signoff sim`, one thread a run, were not kept: latch input pair 2/0.6 um read -0.234 to 0.322 mV (sigma 0.093), and with the cross-coupled pair at 2/0.6 um too -0.385 to 0.298 mV, while the slicer deck's threshold error rose to 23.9 % at tt. The row stays open in signoff/pending. |

@@ -5,7 +5,7 @@ Miktune design review
 1 Findings on the plan
 ======================
 
-The plan was reviewed against the requirements before design work. Each finding below has the case that failed, its severity, the fix taken into the plan and the bench or run that covers it. Findings DR1 to DR13 come from the first review and R1 to R4 from a second reading of the start-up search and the Q DAC. DR14 to DR24 come from a review of the first cut, with its benches rerun, and of the revised start-up search.
+The plan was reviewed against the requirements before design work. Each finding below has the case that failed, its severity, the fix taken into the plan and the bench or run that covers it. Findings DR1 to DR13 come from the first review and R1 to R4 from a second reading of the start-up search and the Q DAC. DR14 to DR24 come from a review of the first cut, with its benches rerun, and of the revised start-up search, and DR25 to DR29 from a review of the landed design.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +156,28 @@ The plan was reviewed against the requirements before design work. Each finding 
      - minor
      - The threshold never goes below 1 mV.
      - Search bench, case "no input" at every corner.
+   * - DR25
+     - The slicer's stored level is never refreshed after the search.
+     - major
+     - After done the search repeats a short az at least every 10 us, placed in the gap after a pulse.
+     - Search bench, the 1 ms hold at -70 dBm after a search at -60 dBm, and the model's sensitivity over whole frames (sens, open in signoff/pending).
+   * - DR26
+     - A held gain that rests on an absolute R or C moves by its eighth power.
+     - major
+     - The RF stages take their gm from an rppd-ratio gm reference in mt_bias, on units of the RF devices themselves.
+     - detgain row at every corner (0.329 to 0.450 mV with `signoff sim` after doc/failures.md F49, limits 3 dB either side of 0.414 mV). The drawn mt_rfamp at the crossings is not run, since mt_rfamp is not drawn yet.
+   * - DR27
+     - A cut ahead of the tank cuts the signal but not the tank's noise.
+     - major
+     - About 20 dB at the cascode split and about 10 dB in mt_rfamp after the tank.
+     - pulse_snr_lowgain row in the model at the lowest level that the check selects, s11_lowgain at every corner, and chain_strong at -30 dBm at tt.
+   * - DR28
+     - The clocked slicer draws current in power-down.
+     - minor
+     - pd stops the slicer's clock inside mt_slicer, latch in reset and pulse low.
+     - Not built: the power-down pin and its bench stand in signoff/pending (powerdown).
+   * - DR29
+     - The new benches push CI past its aim.
+     - major
+     - 6 ps steps, carrier windows no longer than each figure needs, chain_strong at tt only, sensitivity in the model, and the longest own rows first.
+     - CI's wall time in the README at each landing.

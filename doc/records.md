@@ -24,6 +24,9 @@ Runs too long or too narrow for CI are make targets. Each result below is kept, 
 | Chain over 1.3 us, first run | the recipe of `make chain-long` at tt on the circuits of commit 5343e94 (single-tuned match) | 2026-12-21 | extracted | no figure: the run passed the chain bench's 90-minute limit, which the target copied from signoff/miktune.toml, on cores shared with other runs. The target now sets 240 minutes. |
 | Chain over 1.3 us, second run | `make chain-long` at tt on commit 122651a | 2026-12-21 | extracted | no figure: stopped after 40 minutes, so that it did not share the cores of the fresh-clone CI of run G. The last 1.3 us runs with four intervals are run F's chain bench at the four corners on the single-tuned match (rate error at most 0.000506 %, ss_hot). |
 | Chain over 1.3 us, third run | `make chain-long` at tt on commit 23feefc (the circuits of run G with the 1.8 um varactor bank) | 2026-12-21 | extracted | 5 pulses at 50, 300, 550, 800 and 1050 ns, 145.5 mV, rate error 0.00083 % from four intervals, tune code 142, q code 103, 29 minutes of analysis on cores shared with two other runs |
+| Bias dead state at ss_cold | `signoff sim signoff/miktune.toml` with chain, slicer, slicerhold, tank and detgain at ss_cold, one thread a run, before and after the repair of doc/failures.md F48 | 2026-12-22 | schematic (chain: extracted core) | before: vrfc 0.04 V and no detector current, the slicer deck with no trip at codes 0, 2 and 3, tune_back 56.7 MHz. After: chain 0.00108 %, slicer_threshold 11.8 %, no pulse missed or added, drift 0.016 mV, tune_back 0 MHz |
+| Conversion over corners | `signoff sim signoff/miktune.toml detgain` at tt, ss_hot, ss_cold and ff_cold, and detsnr and power at one corner, on the loads of doc/failures.md F49 | 2026-12-22 | schematic | detgain 0.414 mV (tt), 0.329 (ss_hot), 0.347 (ss_cold, on the 1.63 kOhm loads), 0.450 (ff_cold), a spread of 2.7 dB; det_snr 20.36 dB at ss_cold; power 5.929 mW at tt |
+| Slicer offset attempts | `signoff sim signoff/miktune.toml slicoff` at tt, five samples, with two latch sizes | 2026-12-22 | schematic | -0.349 to 0.287 mV kept design, -0.234 to 0.322 mV (input pair 2/0.6 um), -0.385 to 0.298 mV (both pairs 2/0.6 um); none meets 0.3 mV (doc/failures.md F50) |
 
 ## 2 Corner crossings
 

@@ -33,6 +33,7 @@ The analog top cell miktune has the pins in the next table. Code pins are static
 | tune0 to tune7 | digital in | tank centre code, a higher code raises the centre |
 | q0 to q7 | digital in | negative-resistance code, 0 is off |
 | damp | digital in | connects the Q reference across the tank, high in normal operation |
+| lowgain | digital in | strong-input mode, about 20 dB less at the tank from the input pair's cascode split and about 10 dB less in the RF amplifier, and the search's level check selects it |
 | clk | digital in | slicer clock, 64 MHz |
 | az | digital in | slicer auto-zero, stores the quiet detector level while high |
 | thr0 to thr2 | digital in | slicer threshold, codes 0 to 5 give 1, 2, 4, 8, 16 and 32 mV at its input, 6 and 7 give 32 mV |
@@ -242,6 +243,11 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 
 | Item | State | Best figure |
 |---|---|---|
+| slicer_offset_mismatch | not met after the bias repair of failures.md F48, two latch sizes tried (F50) | -0.349 to 0.287 mV against 0.3 mV, slicoff at tt with `signoff sim`, schematic |
+| sens | not met, no attempt recorded yet | -75.96 dBm best, -71.97 dBm at ss_cold, model, CI of commit d9e0908 |
+| pulse_snr_75 (stretch) | not met, the model's recovery finds no pulse at -75 dBm at three corners | no figure, model, CI of commit d9e0908 |
+| Power-down | not built | none |
+| Six cells drawn | not built, simulated from the SPICE netlist | none |
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |
 | Density rules of the search block | out of reach on the block's own area after three attempts (doc/attempts/search_density_1.md to 3.md), met only with a die 3.7 times larger, which was not kept | 14 density and fill items, 8 with the kit's own filler |
 

@@ -244,8 +244,8 @@ The items in the next table are not met or not built. Each stands in signoff/pen
 | Item | State | Best figure |
 |---|---|---|
 | slicer_offset_mismatch | not met after the bias repair of failures.md F48, two latch sizes tried (F50) | -0.349 to 0.287 mV against 0.3 mV, slicoff at tt with `signoff sim`, schematic |
-| sens | not met, no attempt recorded yet | -75.96 dBm best, -71.97 dBm at ss_cold, model, CI of commit d9e0908 |
-| pulse_snr_75 (stretch) | not met, the model's recovery finds no pulse at -75 dBm at three corners | no figure, model, CI of commit d9e0908 |
+| sens | not met, no attempt recorded yet | -75.97 dBm best, -71.98 dBm at ss_cold, model, run J |
+| pulse_snr_75 (stretch) | not met, the model's recovery finds no pulse at -75 dBm at ss_hot and ff_cold | no figure there, model, run J |
 | Power-down | not built | none |
 | Six cells drawn | not built, simulated from the SPICE netlist | none |
 | det_offset_mismatch | out of reach in this squarer after three recorded attempts (failures.md F15, doc/attempts) | -34.3 to 37.6 mV against 20 mV, absorbed by the slicer's stored level |

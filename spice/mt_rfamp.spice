@@ -8,7 +8,7 @@
 * coupled. The gates rest on vrf and the cascodes on vrfc from the gm
 * reference in mt_bias, whose units are these 2 um fingers at the same
 * density and drain voltage, so each gm is a fixed multiple of 1/R of the
-* loads' own rppd. Each load pole sits at 4.5 to 4.9 GHz, as far out as the
+* loads' own rppd. Each load pole sits near 4.3 to 4.7 GHz, as far out as the
 * current allows, so half of the rppd corner still reaches each stage's
 * gain. The reference follows the corner a third less than the loads, and
 * the squarer's conversion follows it too, which takes up most of the rest.

@@ -39,7 +39,7 @@ The failures below were met when signoff/miktune.toml took the four drawn cells 
 
 | No. | Block or bench | Failure | Cause | Fix |
 |---|---|---|---|---|
-| F20 | mt_varbank, tools/merge_fingers.py | With the drawn cells merged finger by finger into whole devices and the wire estimates of F14 taken out of mt_lna, the extracted tank spanned 4.30 to 5.59 GHz at ss_cold, so tune_low and tune_step failed. | Magic writes as=0 on a finger whose shared diffusion it gave to a neighbour, and the kit's model then puts in its own area estimate, so the finger-by-finger netlist carried about 170 fF per side of junctions that are not drawn (cmin 755 fF against 586 fF in the bank's bench, extracted, tt). F14 and the 150 fF estimate had followed those junctions. | The project's own extracted netlist merges the parallel fingers and keeps the drawn areas (a merged device with none keeps 1e-24 m2), and the fixed capacitor is back to 0.38 pF per side. Extracted band 3.99 to 5.12 GHz, worst 4.029 GHz (ss_hot) and 4.984 GHz (ss_cold). |
+| F20 | mt_varbank, tools/merge_fingers.py | With the drawn cells merged finger by finger into whole devices and the wire estimates of F14 taken out of mt_lna, the extracted tank spanned 4.30 to 5.59 GHz at ss_cold, so tune_low and tune_step failed. | The kit's model divides its gate fringe capacitance by ng, and Magic writes each finger as a device of its own, so every one-finger varactor carried a whole device's fringe (cmin 755 fF against 586 fF in the bank's bench, extracted, tt). F14 and the 150 fF estimate had followed that fringe. | The project's own extracted netlist merges the parallel fingers into devices with ng as drawn and keeps the drawn areas (a merged device with none keeps 1e-24 m2). The fixed capacitor is back to 0.38 pF per side. Extracted band 3.99 to 5.12 GHz, worst 4.029 GHz (ss_hot) and 4.984 GHz (ss_cold). |
 | F21 | dacstep.sp, startup.sp | Both benches placed the detector on the tank nodes without mt_rfamp, from a copy of the top level made before the RF amplifier was added. | A bench that repeats the top level's instances instead of using it. | mt_rfamp and its wire loads added, as in miktune. |
 | F22 | p1db.sp, CI | p1db timed out at 30 minutes at all four corners on the extracted design (`signoff sim`, six runs sharing 8 cores), and the last landing's CI took 79 minutes. | One 4 ps step of the whole chain costs about 5 ms, nearly all of it in the 259 PSP devices, so a transient costs about 1.4 s per ns at tt: 0.68 us for p1db, 1.3 us for the chain. The detector's mismatch samples also repeated the 450 ns transient of detsnr for an operating-point figure. | p1db gets 60 minutes, and the chain, which then ran 55 minutes of its 60 in CI, gets 90. The offset has its own bench, detoff (trim and .op), and the power bench averages 60 to 120 ns instead of 100 to 300 ns. CI still exceeds its 30-minute aim (README section 3). |
 | F23 | mt_varbank, tools/layout.py | At the crossing ss_hot_bcs the extracted tank reached only 4.127 GHz at code 0, and S11 read -8.90 dB there and -9.40 dB at ff_hot_lv (make crossings). | The tuning ratio of about 1.26 leaves no room for the centre's 5.8 % spread when ss transistors meet best-case passives. S11: the MIM and MOS parts of the gate-source capacitor move the same way at those crossings. | Tank: varactor units of 1.9 x 0.2 um failed DRC (M1.b), because the layout script held the shared gate strap at a fixed 2.13 um, and 1.8 x 0.21 um was wider than its slot. The strap now sits 0.33 um above the finger tops. Units of 2.0 um with a 0.33 pF fixed capacitor met every tank row with 48 and 62 MHz to spare (attempt 2, doc/attempts/crossing_tune_2.md). Units of 2.1 um with 0.31 pF (attempt 3, crossing_tune_3.md) reach 4.019 GHz at ss_hot_bcs and 4.984 GHz at ff_cold_wcs, with steps of at most 6.70 MHz and Q, S11 and noise figure unchanged. S11: gate coils of 3.5 nH gave -10.00 dB at ss_hot_bcs but -9.85 dB at ss_cold (attempt 1), and a shunt resistor of 330 Ohm per pin met every crossing with 1.1 dB of margin but cost 0.65 dB of noise figure (attempt 2, doc/attempts/crossing_s11_2.md). A parallel tank of 1.3 nH and 0.9 pF at each input pin makes the match double-tuned (attempt 3, doc/attempts/crossing_s11_3.md): worst S11 -14.46 dB (ss_cold) over the four corners and four crossings, noise figure at most 6.11 dB, 0.36 dB less gain from source to tank. |

@@ -103,7 +103,7 @@ The project needs these tools:
 | OpenROAD flow scripts under $FLOW_HOME, with yosys, openroad and klayout | the search's flow |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk and the klayout module | measurement scripts, their tests and the layout script (installed by `make deps`, except klayout, which the machine has) |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run J took 2,406 s, the sign-off of the main configuration 1,906 s of it, over the 30 minutes that CI aims at. Earlier, run I, a fresh clone of commit 32b7dd1, took 2,045 s for 232 core-minutes of benches (doc/failures.md F22, F37, F40).
+CI runs `bash .ci/run`, which installs what it uses and calls `make test`. Run K, the fresh-clone CI of commit d420177 with an empty HOME on 8 cores (2026-12-23), took 3,686 s, the sign-off of the main configuration 2,843 s of it, far over the 30 minutes that CI aims at. It had the circuits and benches of run J, which took 2,406 s (1,906 s for the main sign-off). Earlier, run I, a fresh clone of commit 32b7dd1, took 2,045 s for 232 core-minutes of benches (doc/failures.md F22, F37, F40).
 
 ## 3 Documents
 

@@ -10,13 +10,10 @@ drain-source pair are one device: widths, areas and perimeters add, and
 ng counts the fingers, so the kit's model sees the finger width it saw
 before. Capacitors between the same two nets add. Nothing else changes.
 
-The kit's model divides its gate fringe capacitance by ng, so each
-one-finger device of Magic's netlist carries a whole device's fringe,
-and the merged netlist, with ng as drawn, puts the tank higher. Magic
-gives a shared diffusion to one finger and writes as=0 on the others,
-which the model replaces by its own estimate. A merged device whose
-whole source area went to a neighbour keeps a source area of 1e-24 m2,
-under anything drawn but over the model's zero test.
+Magic gives a shared diffusion to one finger and writes as=0 on the
+others, which the kit's model replaces by its own estimate. A merged
+device whose whole source area went to a neighbour keeps a source area
+of 1e-24 m2, under anything drawn but over the model's zero test.
 """
 
 import argparse

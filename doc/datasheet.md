@@ -189,7 +189,7 @@ The DAC steers every mirror's current to its tail or to vdd, so no mirror drain 
 
 tools/layout.py draws mt_inpair, mt_negr, mt_varbank and mt_qdac with gdstk from the kit's KLayout PCells, placed one at a time and read from each cell's schematic. `make layout` writes build/gds (never committed). The input pair and the crossed pair are common-centroid with dummies, the varactor bank and the DAC are unit arrays with their bits interleaved, and tp and tn are wired as mirror images. Each cell has a configuration of kind analog (signoff/mt_inpair.toml and the like) with DRC, LVS, C-only extraction and one row on the extracted cell. The planted layout fault drops one contact of the crossed pair's resistor and must fail LVS.
 
-signoff/miktune.toml simulates the four drawn cells from their extraction. `make extracted` runs `signoff extract` on each cell's configuration and then tools/merge_fingers.py, which joins the parallel fingers of Magic's netlist into whole devices (256 fingers of a DAC mirror become one device with ng = 256) and keeps every capacitor. The merged netlist runs about as fast as the schematic; the finger-by-finger one has about eight times the devices and did not fit CI. Merging also sets ng as drawn. The kit's model divides its gate fringe capacitance by ng, so each one-finger device of Magic's netlist carries a whole device's fringe, and the finger-by-finger netlist puts the tank lower. On that netlist tune_high fails at every corner (failures.md F20). The estimated junctions of that netlist sit on the bank's control nodes and do not move the tank. The tuning range, tune_start = 152 and every figure marked extracted core hold on the merged netlist. signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. Each cell's own configuration of kind analog still simulates signoff's own finger-by-finger extraction. The bank's swing, a difference of two codes, read the same within 0.01 fF on both netlists at tt, ss_hot and ff_cold (2026-12-21).
+signoff/miktune.toml simulates the four drawn cells from their extraction. `make extracted` runs `signoff extract` on each cell's configuration and then tools/merge_fingers.py, which joins the parallel fingers of Magic's netlist into whole devices (256 fingers of a DAC mirror become one device with ng = 256) and keeps every capacitor. The merged netlist runs about as fast as the schematic; the finger-by-finger one has about eight times the devices and did not fit CI. The kit's model divides its gate fringe capacitance by ng, so each one-finger device of Magic's netlist carries a whole device's fringe, and the finger-by-finger netlist puts the tank lower. On that netlist tune_high fails at every corner (failures.md F20). The estimated junctions of that netlist sit on the bank's control nodes and do not move the tank. The tuning range, tune_start = 152 and every figure marked extracted core hold on the merged netlist. signoff checks that the merged netlist matches the schematic and holds at least half of Magic's capacitance. Each cell's own configuration of kind analog still simulates signoff's own finger-by-finger extraction. The bank's swing, a difference of two codes, read the same within 0.01 fF on both netlists at tt, ss_hot and ff_cold (2026-12-21).
 
 The next table gives each drawn cell's own row, worst over its corners tt, ss_hot and ff_cold, from `signoff run signoff/CELL.toml` in run I (extracted, C only). All four configurations reached SIGNOFF PASS.
 
